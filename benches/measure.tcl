@@ -1,0 +1,321 @@
+namespace eval measure {
+    variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+}
+
+# SCRIPT PLUMBING
+
+proc measure::main {body} {
+    if {[catch {uplevel 1 $body} message]} {
+        puts stderr "[file tail $::argv0]: $message"
+        exit 1
+    }
+}
+
+proc measure::data_path {name arguments} {
+    if {[llength $arguments] > 1} {
+        error "too many arguments: $arguments"
+    }
+    if {[llength $arguments] == 1} {
+        return [lindex $arguments 0]
+    }
+    if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
+        return [file join $::env(SIGNOFF_DIR) $name.dat]
+    }
+    error "no data file given and SIGNOFF_DIR is not set"
+}
+
+proc measure::emit {name value} {
+    if {[catch {expr {abs($value) < 1e300}} finite] || !$finite} {
+        error "$name is not finite ($value)"
+    }
+    puts "$name = [format %.6g $value]"
+}
+
+# TABLE INPUT
+
+# The first column is the scale whatever its name (a DC sweep writes
+# v-sweep there), so it is checked for order but looked up like any other.
+proc measure::read_table {path columns {min_points 3}} {
+    variable number_pattern
+    if {![file exists $path]} {
+        error "$path: file not found"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set header {}
+    set rows {}
+    set line_number 0
+    foreach line $lines {
+        incr line_number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {$header eq ""} {
+            set header $fields
+            continue
+        }
+        if {[llength $fields] != [llength $header]} {
+            error "$path:$line_number: [llength $fields] fields, header has [llength $header]"
+        }
+        foreach field $fields {
+            if {![regexp $number_pattern $field] || [catch {expr {double($field)}}]} {
+                error "$path:$line_number: not a number: $field"
+            }
+        }
+        lappend rows $fields
+    }
+    if {$header eq ""} {
+        error "$path: empty file"
+    }
+
+    set table [dict create]
+    foreach name $columns {
+        set index [lsearch -exact $header $name]
+        if {$index < 0} {
+            error "$path: missing column $name (header: $header)"
+        }
+        dict set table $name [lmap row $rows {expr {double([lindex $row $index])}}]
+    }
+    if {[llength $rows] < $min_points} {
+        error "$path: [llength $rows] points, at least $min_points needed"
+    }
+    set scale [lmap row $rows {lindex $row 0}]
+    if {![monotonic $scale]} {
+        error "$path: scale [lindex $header 0] is not strictly monotonic"
+    }
+    return $table
+}
+
+proc measure::monotonic {values} {
+    set rising 1
+    set falling 1
+    foreach previous [lrange $values 0 end-1] next [lrange $values 1 end] {
+        if {$next <= $previous} {set rising 0}
+        if {$next >= $previous} {set falling 0}
+    }
+    return [expr {$rising || $falling}]
+}
+
+proc measure::check_increasing {name values} {
+    foreach previous [lrange $values 0 end-1] next [lrange $values 1 end] {
+        if {$next <= $previous} {
+            error "$name is not strictly increasing"
+        }
+    }
+}
+
+proc measure::check_lengths {args} {
+    set length [llength [lindex $args 0]]
+    foreach values $args {
+        if {[llength $values] != $length} {
+            error "columns differ in length"
+        }
+    }
+    if {$length < 3} {
+        error "$length points, at least 3 needed"
+    }
+}
+
+proc measure::db {value what} {
+    if {$value <= 0} {
+        error "$what is $value, no dB value"
+    }
+    return [expr {20.0 * log10($value)}]
+}
+
+proc measure::max {values} {
+    return [tcl::mathfunc::max {*}$values]
+}
+
+proc measure::min {values} {
+    return [tcl::mathfunc::min {*}$values]
+}
+
+# FREQUENCY RESPONSE
+
+proc measure::bandwidth {frequency gain} {
+    check_lengths $frequency $gain
+    check_increasing frequency $frequency
+    if {[lindex $frequency 0] <= 0} {
+        error "frequency must be positive"
+    }
+    set target [expr {[db [lindex $gain 0] "low-frequency gain"] - 10.0 * log10(2.0)}]
+    for {set i 1} {$i < [llength $gain]} {incr i} {
+        set high [db [lindex $gain $i] "gain at [lindex $frequency $i] Hz"]
+        if {$high < $target} {
+            set low [db [lindex $gain $i-1] gain]
+            set log_f0 [expr {log10([lindex $frequency $i-1])}]
+            set log_f1 [expr {log10([lindex $frequency $i])}]
+            set fraction [expr {($low - $target) / ($low - $high)}]
+            return [expr {10.0 ** ($log_f0 + $fraction * ($log_f1 - $log_f0))}]
+        }
+    }
+    error "gain never falls 3 dB below its low-frequency value, bandwidth undefined"
+}
+
+proc measure::peaking {gain} {
+    set low [lindex $gain 0]
+    if {$low <= 0} {
+        error "low-frequency gain is $low, peaking undefined"
+    }
+    set value [expr {20.0 * log10([max $gain] / $low)}]
+    return [expr {$value > 0 ? $value : 0.0}]
+}
+
+proc measure::shelf {frequency gate corner} {
+    check_lengths $frequency $gate
+    set worst 0.0
+    foreach f $frequency g $gate {
+        if {$f > $corner} {
+            break
+        }
+        set droop [expr {abs([db $g "gate drive at $f Hz"])}]
+        if {$droop > $worst} {
+            set worst $droop
+        }
+    }
+    return $worst
+}
+
+# STEP RESPONSE
+
+# Index of the first sample after $start where the signal has crossed
+# level in the given direction (up or down), or -1.
+proc measure::crossing {values level direction {start 0}} {
+    for {set i [expr {$start + 1}]} {$i < [llength $values]} {incr i} {
+        set previous [lindex $values $i-1]
+        set value [lindex $values $i]
+        if {$direction eq "up" && $previous < $level && $value >= $level} {
+            return $i
+        }
+        if {$direction eq "down" && $previous > $level && $value <= $level} {
+            return $i
+        }
+    }
+    return -1
+}
+
+# The edge is taken to start at the last sample still within a tenth of
+# the step of the old level, so a slow stimulus ramp does not leak into
+# the settled values.
+proc measure::edge_start {stim index old step} {
+    while {$index > 0 && abs([lindex $stim $index] - $old) > 0.1 * $step} {
+        incr index -1
+    }
+    return $index
+}
+
+proc measure::overshoot {time stim line} {
+    check_lengths $time $stim $line
+    check_increasing time $time
+    set low [min $stim]
+    set high [max $stim]
+    set step [expr {$high - $low}]
+    if {$step <= 0} {
+        error "stimulus is flat, no edges"
+    }
+    set middle [expr {($low + $high) / 2.0}]
+
+    set up [crossing $stim $middle up]
+    if {$up < 0} {
+        error "no rising edge in stimulus"
+    }
+    set down [crossing $stim $middle down $up]
+    if {$down < 0} {
+        error "no falling edge in stimulus after the rising edge"
+    }
+    set up [edge_start $stim $up $low $step]
+    set down [edge_start $stim $down $high $step]
+
+    set v0 [lindex $line $up]
+    set v1 [lindex $line $down]
+    set v2 [lindex $line end]
+    if {$v1 - $v0 < 0.1 * $step} {
+        error "line moves [format %.4g [expr {$v1 - $v0}]] V on a [format %.4g $step] V rising step, not following"
+    }
+    if {$v1 - $v2 < 0.1 * $step} {
+        error "line moves [format %.4g [expr {$v2 - $v1}]] V on a [format %.4g $step] V falling step, not following"
+    }
+
+    set peak [max [lrange $line $up $down]]
+    set dip [min [lrange $line $down end]]
+    set rising [expr {100.0 * ($peak - $v1) / ($v1 - $v0)}]
+    set falling [expr {100.0 * ($v2 - $dip) / ($v1 - $v2)}]
+    return [dict create \
+        up [expr {$rising > 0 ? $rising : 0.0}] \
+        down [expr {$falling > 0 ? $falling : 0.0}]]
+}
+
+# OUTPUT RESISTANCE SPAN
+
+proc measure::span {line0 line1 itest {limit 500.0}} {
+    check_lengths $line0 $line1 $itest
+
+    # qualifying runs
+    set routs {}
+    set best {}
+    set start -1
+    set count [llength $line0]
+    for {set i 0} {$i <= $count} {incr i} {
+        set good 0
+        if {$i < $count} {
+            set current [lindex $itest $i]
+            if {$current == 0} {
+                error "test current is zero at point $i, output resistance undefined"
+            }
+            set rout [expr {([lindex $line1 $i] - [lindex $line0 $i]) / $current}]
+            lappend routs $rout
+            set good [expr {$rout > 0 && $rout <= $limit}]
+        }
+        if {$good && $start < 0} {
+            set start $i
+        } elseif {!$good && $start >= 0} {
+            if {$best eq "" || $i - $start > [lindex $best 1] - [lindex $best 0] + 1} {
+                set best [list $start [expr {$i - 1}]]
+            }
+            set start -1
+        }
+    }
+    if {$best eq ""} {
+        return [dict create span_mv 0.0]
+    }
+
+    lassign $best first last
+    set run [lrange $line0 $first $last]
+    set low [min $run]
+    set high [max $run]
+    return [dict create \
+        span_mv [expr {1000.0 * ($high - $low)}] \
+        span_low_v $low \
+        span_high_v $high \
+        rout_min_ohm [min [lrange $routs $first $last]]]
+}
+
+# STARTUP
+
+proc measure::t95 {time iref} {
+    check_lengths $time $iref
+    check_increasing time $time
+    set final [lindex $iref end]
+    if {$final <= 0} {
+        error "final reference copy current is $final A, t95 undefined"
+    }
+    set threshold [expr {0.95 * $final}]
+    for {set i [expr {[llength $iref] - 1}]} {$i >= 0} {incr i -1} {
+        if {[lindex $iref $i] < $threshold} {
+            break
+        }
+    }
+    if {$i < 0} {
+        return [lindex $time 0]
+    }
+    set t0 [lindex $time $i]
+    set t1 [lindex $time $i+1]
+    set i0 [lindex $iref $i]
+    set i1 [lindex $iref $i+1]
+    return [expr {$t0 + ($threshold - $i0) / ($i1 - $i0) * ($t1 - $t0)}]
+}

@@ -1,0 +1,16 @@
+NIPPER-BIAS start-up on a 10 us supply ramp
+.include cells/nipper_bias.sp
+.include benches/loads.sp
+
+Vsupply supply 0 PWL(0 0 10u {vdd})
+Rsupply supply vdd 1
+Xdut vdd 0 line out1 out2 out3 out4 nipper_bias
+Xload line out1 out2 out3 out4 0 periphery
+
+.option method=gear reltol=1e-4
+.control
+tran 20n 60u
+let iref = i(v.xload.vout1)
+wrdata startup.dat iref
+.endc
+.end

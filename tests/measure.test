@@ -1,0 +1,281 @@
+package require tcltest
+namespace import tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $root benches measure.tcl]
+
+# HELPERS
+
+proc case {name} {
+    return [file join $::here cases $name]
+}
+
+# Run a post script in its own tclsh, as the sign-off tool does.
+proc post {name args} {
+    set script [file join $::root benches post_$name.tcl]
+    close [file tempfile error_path]
+    set status 0
+    if {[catch {exec [info nameofexecutable] $script {*}$args 2> $error_path} output options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            file delete $error_path
+            return -options $options $output
+        }
+        set status [lindex $code 2]
+        regsub {\n?child process exited abnormally$} $output "" output
+    }
+    set channel [open $error_path r]
+    set errors [read $channel]
+    close $channel
+    file delete $error_path
+
+    set figures [dict create]
+    set text {}
+    foreach line [split $output \n] {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> figure value]} {
+            dict set figures $figure $value
+        } elseif {$line ne ""} {
+            lappend text $line
+        }
+    }
+    return [dict create status $status figures $figures text $text errors $errors]
+}
+
+proc figure {result name} {
+    return [dict get $result figures $name]
+}
+
+proc near {value expected tolerance} {
+    if {abs($value - $expected) <= $tolerance} {
+        return ok
+    }
+    return "$value, expected $expected within $tolerance"
+}
+
+proc failure {result} {
+    if {[dict get $result status] == 0} {
+        return "exit status 0"
+    }
+    if {[dict size [dict get $result figures]] > 0} {
+        return "figures printed: [dict get $result figures]"
+    }
+    if {[string trim [dict get $result errors]] eq ""} {
+        return "no message on stderr"
+    }
+    return failed
+}
+
+proc scratch_directory {} {
+    close [file tempfile path]
+    file delete $path
+    file mkdir $path
+    return $path
+}
+
+# FREQUENCY RESPONSE
+
+test ac-1 {first-order response gives its 8 MHz corner} {
+    near [figure [post ac [case ac_rc.dat]] bw_mhz] 8.0 0.16
+} ok
+
+test ac-2 {monotonic response has no peaking} {
+    figure [post ac [case ac_rc.dat]] peaking_db
+} 0
+
+test ac-3 {shelf is the gate droop at the last point below the corner} {
+    set f [expr {10.0 ** 6.9}]
+    near [figure [post ac [case ac_rc.dat]] shelf_db] \
+        [expr {10.0 * log10(1.0 + ($f / 20e6) ** 2)}] 0.001
+} ok
+
+test ac-4 {second order with Q = 1 peaks by 1.25 dB} {
+    near [figure [post ac [case ac_q1.dat]] peaking_db] \
+        [expr {-10.0 * log10(0.75)}] 0.05
+} ok
+
+test ac-5 {second order with Q = 1 has its corner at 1.272 fn} {
+    near [figure [post ac [case ac_q1.dat]] bw_mhz] \
+        [expr {5.0 * sqrt((1.0 + sqrt(5.0)) / 2.0)}] 0.1
+} ok
+
+test ac-6 {flat response has no bandwidth and prints nothing} {
+    failure [post ac [case ac_flat.dat]]
+} failed
+
+test ac-7 {peaking is taken against the lowest frequency} {
+    near [measure::peaking {0.5 1.0 0.2}] [expr {20.0 * log10(2.0)}] 1e-9
+} ok
+
+test ac-8 {zero gain has no dB value} -body {
+    measure::bandwidth {1e3 1e4 1e5} {1.0 0.0 0.0}
+} -returnCodes error -match glob -result {*no dB value*}
+
+# STEP RESPONSE
+
+test step-1 {rising edge worse than falling} {
+    set result [post step [case step_up_worse.dat]]
+    list [near [figure $result overshoot_up_pct] 16.30 0.5] \
+        [near [figure $result overshoot_down_pct] 4.60 0.5] \
+        [expr {[figure $result overshoot_pct] == [figure $result overshoot_up_pct]}]
+} {ok ok 1}
+
+test step-2 {falling edge worse than rising} {
+    set result [post step [case step_down_worse.dat]]
+    list [near [figure $result overshoot_up_pct] 4.60 0.5] \
+        [near [figure $result overshoot_down_pct] 16.30 0.5] \
+        [expr {[figure $result overshoot_pct] == [figure $result overshoot_down_pct]}]
+} {ok ok 1}
+
+test step-3 {monotonic edges give zero overshoot} {
+    measure::overshoot {0 1 2 3 4 5 6 7} \
+        {0.35 0.35 0.4 0.4 0.4 0.35 0.35 0.35} \
+        {0.35 0.35 0.36 0.38 0.39 0.38 0.36 0.35}
+} {up 0.0 down 0.0}
+
+test step-4 {no falling edge} -body {
+    measure::overshoot {0 1 2 3 4} {0.35 0.35 0.4 0.4 0.4} {0.35 0.35 0.4 0.4 0.4}
+} -returnCodes error -match glob -result {no falling edge*}
+
+test step-5 {flat stimulus has no edges} -body {
+    measure::overshoot {0 1 2 3} {0.35 0.35 0.35 0.35} {0.35 0.35 0.35 0.35}
+} -returnCodes error -match glob -result {*no edges*}
+
+test step-6 {line that stays put is not following} -body {
+    measure::overshoot {0 1 2 3 4 5} {0.35 0.35 0.4 0.4 0.35 0.35} {0.3 0.3 0.3 0.3 0.3 0.3}
+} -returnCodes error -match glob -result {*not following*}
+
+test step-7 {inverted line is not following} -body {
+    measure::overshoot {0 1 2 3 4 5} {0.35 0.35 0.4 0.4 0.35 0.35} {0.4 0.4 0.35 0.35 0.4 0.4}
+} -returnCodes error -match glob -result {*not following*}
+
+# OUTPUT RESISTANCE SPAN
+
+test span-1 {longer run first} {
+    set result [post span [case span_long_first.dat]]
+    lmap name {span_mv span_low_v span_high_v rout_min_ohm} {figure $result $name}
+} {360 0.2 0.56 300}
+
+test span-2 {longer run second} {
+    set result [post span [case span_long_second.dat]]
+    lmap name {span_mv span_low_v span_high_v rout_min_ohm} {figure $result $name}
+} {450 0.245 0.695 450}
+
+test span-3 {lower limit leaves only the second run} {
+    set result [post span -limit 250 [case span_long_first.dat]]
+    lmap name {span_mv span_low_v span_high_v rout_min_ohm} {figure $result $name}
+} {90 0.74 0.83 100}
+
+test span-4 {lower limit leaves only the first run} {
+    set result [post span -limit 200 [case span_long_second.dat]]
+    lmap name {span_mv span_low_v span_high_v rout_min_ohm} {figure $result $name}
+} {45 0.11 0.155 100}
+
+test span-5 {no qualifying point measures zero} {
+    set result [post span [case span_none.dat]]
+    list [dict get $result status] [dict get $result figures] [llength [dict get $result text]]
+} {0 {span_mv 0} 1}
+
+test span-6 {runs of equal width take the first} {
+    set result [measure::span {0.1 0.2 0.3 0.4 0.6 0.7} {0.102 0.203 0.4 0.4025 0.602 0.8} \
+        {1e-5 1e-5 1e-5 1e-5 1e-5 1e-5}]
+    list [near [dict get $result span_mv] 100.0 1e-6] [near [dict get $result span_low_v] 0.1 1e-9]
+} {ok ok}
+
+test span-7 {resistance at the limit qualifies, negative does not} {
+    dict get [measure::span {0.0 1.0 2.0 3.0} {250.0 251.0 1.0 3.5} {1.0 1.0 1.0 1.0} 250] span_mv
+} 1000.0
+
+test span-8 {fewer than three points} -body {
+    measure::span {0.1 0.2} {0.1 0.2} {1e-5 1e-5}
+} -returnCodes error -match glob -result {*at least 3*}
+
+test span-9 {zero test current} -body {
+    measure::span {0.1 0.2 0.3} {0.1 0.2 0.3} {0 0 0}
+} -returnCodes error -match glob -result {*test current is zero*}
+
+# STARTUP
+
+test startup-1 {t95 is taken after the last upward crossing} {
+    set result [post startup [case startup_good.dat]]
+    list [near [figure $result iref_final_ua] 1.0 0.001] \
+        [near [figure $result t95_us] [expr {2.0 + 2.0 * log(20.0)}] 0.02]
+} {ok ok}
+
+test startup-2 {dead reference prints its final value and no t95} {
+    set result [post startup [case startup_dead.dat]]
+    list [dict get $result status] [dict keys [dict get $result figures]] \
+        [near [figure $result iref_final_ua] 0.012 0.0001] \
+        [string match {t95 not printed*} [lindex [dict get $result text] 0]]
+} {0 iref_final_ua ok 1}
+
+test startup-3 {final value of exactly 0.5 uA is inside the window} {
+    set result [post startup [case startup_edge.dat]]
+    list [figure $result iref_final_ua] [near [figure $result t95_us] 4.995 0.0001]
+} {0.5 ok}
+
+test startup-4 {settled from the first sample} {
+    measure::t95 {1e-6 2e-6 3e-6} {1e-6 1e-6 1e-6}
+} 1e-6
+
+# BAD INPUT
+
+test input-1 {missing file fails in every post script} {
+    lmap name {ac step span startup} {failure [post $name [case missing.dat]]}
+} {failed failed failed failed}
+
+test input-2 {missing column} {
+    failure [post ac [case ac_missing_column.dat]]
+} failed
+
+test input-3 {non-numeric field} {
+    failure [post ac [case ac_garbled.dat]]
+} failed
+
+test input-4 {infinite field} {
+    failure [post ac [case ac_infinite.dat]]
+} failed
+
+test input-5 {empty file} {
+    failure [post ac [case empty.dat]]
+} failed
+
+test input-6 {scale out of order} {
+    failure [post ac [case ac_unsorted.dat]]
+} failed
+
+test input-7 {too few points} {
+    failure [post ac [case ac_short.dat]]
+} failed
+
+test input-8 {no path and no SIGNOFF_DIR} -setup {
+    set saved [array get ::env SIGNOFF_DIR]
+    unset -nocomplain ::env(SIGNOFF_DIR)
+} -body {
+    failure [post ac]
+} -cleanup {
+    array set ::env $saved
+} -result failed
+
+test input-9 {data file is found in SIGNOFF_DIR} -setup {
+    set saved [array get ::env SIGNOFF_DIR]
+    set directory [scratch_directory]
+    file copy [case step_up_worse.dat] [file join $directory step.dat]
+    set ::env(SIGNOFF_DIR) $directory
+} -body {
+    near [figure [post step] overshoot_pct] 16.30 0.5
+} -cleanup {
+    file delete -force $directory
+    unset ::env(SIGNOFF_DIR)
+    array set ::env $saved
+} -result ok
+
+test input-10 {missing column reported by the reader} -body {
+    measure::read_table [case ac_missing_column.dat] {frequency gain gate}
+} -returnCodes error -match glob -result {*missing column gate*}
+
+test input-11 {garbled field reported with its line} -body {
+    measure::read_table [case ac_garbled.dat] {frequency gain gate}
+} -returnCodes error -match glob -result {*ac_garbled.dat:4: not a number*}
+
+cleanupTests
