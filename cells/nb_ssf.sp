@@ -1,0 +1,44 @@
+* Super source follower
+.subckt nb_ssf vdd vss ibs pc in line
+
+* REFERENCE DIODE
+* MB's gate is taken below its cascode, as in the peripheral mirror, so MB and
+* the M3 units sit at the same V_SD.
+XMB   mb   ibs vdd vdd sg13_lv_pmos w=4u l=1u    ; 0.1 V overdrive, leaves headroom for x
+XMBC  ibs  pc  mb  vdd sg13_lv_pmos w=4u l=1u    ; cascode, same size
+
+* FOLLOWER CURRENT
+* Five units of MB, 5 uA into x.
+XM3a  m3a  ibs vdd vdd sg13_lv_pmos w=4u l=1u    ; unit of MB
+XM3Ca x    pc  m3a vdd sg13_lv_pmos w=4u l=1u    ; cascode, keeps r_o3 out of the loop gain
+XM3b  m3b  ibs vdd vdd sg13_lv_pmos w=4u l=1u    ; unit of MB
+XM3Cb x    pc  m3b vdd sg13_lv_pmos w=4u l=1u    ; cascode
+XM3c  m3c  ibs vdd vdd sg13_lv_pmos w=4u l=1u    ; unit of MB
+XM3Cc x    pc  m3c vdd sg13_lv_pmos w=4u l=1u    ; cascode
+XM3d  m3d  ibs vdd vdd sg13_lv_pmos w=4u l=1u    ; unit of MB
+XM3Cd x    pc  m3d vdd sg13_lv_pmos w=4u l=1u    ; cascode
+XM3e  m3e  ibs vdd vdd sg13_lv_pmos w=4u l=1u    ; unit of MB
+XM3Ce x    pc  m3e vdd sg13_lv_pmos w=4u l=1u    ; cascode
+
+* FOLLOWER
+* M1 is a self-cascode. A plain M1 gives r_o1 near 160 kohm at this current and
+* a loop gain near 10, far short of 500 ohm. The wide upper half runs at a lower
+* V_GS, so the lower half keeps about 0.13 V of V_DS and r_o1 is multiplied by
+* the upper half's gain, while x needs only 0.3 V above the line.
+XM1   d1   in  line vss sg13_lv_nmos w=4u l=0.3u   ; short, its halo threshold sets V_DS of M1
+XM1C  x    in  d1   vss sg13_lv_nmos w=20u l=1u    ; weakly inverted at 5 uA
+
+* FEEDBACK
+XM2   line x   vss  vss sg13_lv_nmos w=0.3u l=0.13u ; short and narrow, x near 0.6 V for M1's headroom
+
+* COMPENSATION
+XCc   x    vss cap_cmim w=55u l=55u              ; 4.5 pF, damping 1.75 at ss_cold
+
+* WIRE LOADS
+Cw_x    x    vss 5f    ; wire load, M3 array to M1, M2 and Cc
+Cw_d1   d1   vss 1f    ; wire load
+Cw_line line vss 10f   ; wire load, inside the core
+Cw_ibs  ibs  vdd 3f    ; wire load, gate bus over six units
+Cw_pc   pc   vdd 3f    ; wire load
+Cw_in   in   vss 2f    ; wire load
+.ends
