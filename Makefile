@@ -4,7 +4,7 @@ CONFIG  := signoff/nipper_bias.toml
 CORNER  ?= tt
 TEMP    ?=
 VDD     ?=
-BENCHES := op ac step span startup kick
+BENCHES := op ac step span startup kick margin
 OUT     := build/sim
 
 # Short names map onto the locked corners; TEMP and VDD move the corner's own.

@@ -5,8 +5,8 @@
 * MU and MUC are M1 and M1C at a fifth of their width, so at 1 uA they run at
 * M1's current density and their V_GS, body effect included, cancels M1's.
 XMUC  lvf  lvf  mu  vss sg13_lv_nmos w=4u l=1u     ; 1:5 replica of M1C
-XMU   mu   lvf  mid vss sg13_lv_nmos w=0.8u l=0.3u ; 1:5 replica of M1
-XML   mid  mid  vss vss sg13_lv_nmos w=1u l=0.5u   ; sets the line, 0.3 V below x
+XMU   mu   lvf  mid vss sg13_lv_nmos w=1.2u l=0.3u ; 1:5 replica of M1
+XML   mid  mid  vss vss sg13_lv_nmos w=0.8u l=0.5u ; sets the line, 0.3 V below x
 
 * BYPASS
 XMC   vss  lvf  vss vss sg13_lv_nmos w=24u l=22u   ; MOS capacitor, 6.3 pF, 100 times M1's gate capacitance

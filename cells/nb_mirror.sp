@@ -5,17 +5,17 @@
 * MD's gate is taken below its cascode (wide-swing diode), so MD sits at the
 * same V_SD as the output units and the copies carry no systematic error.
 XMD   md    ibm vdd vdd sg13_lv_pmos w=2u l=4u    ; unit size, 8 um2 for matching, 0.2 V overdrive
-XMDC  ibm   pc  md  vdd sg13_lv_pmos w=4u l=1u    ; cascode at 0.1 V overdrive, keeps 0.25 V for MD
+XMDC  ibm   pc  md  vdd sg13_lv_pmos w=12u l=1u   ; wide, so its low V_SG leaves MD 0.25 V from the shared pc
 
 * PERIPHERAL OUTPUTS
 XMU1  mu1   ibm vdd vdd sg13_lv_pmos w=2u l=4u    ; 8 um2 unit, 3 % neighbour mismatch at 3 sigma
-XMUC1 out1  pc  mu1 vdd sg13_lv_pmos w=4u l=1u    ; wide cascode for output compliance
+XMUC1 out1  pc  mu1 vdd sg13_lv_pmos w=12u l=1u   ; same as MDC, so MU sits at MD's V_SD
 XMU2  mu2   ibm vdd vdd sg13_lv_pmos w=2u l=4u    ; 8 um2 unit
-XMUC2 out2  pc  mu2 vdd sg13_lv_pmos w=4u l=1u    ; wide cascode
+XMUC2 out2  pc  mu2 vdd sg13_lv_pmos w=12u l=1u   ; same as MDC
 XMU3  mu3   ibm vdd vdd sg13_lv_pmos w=2u l=4u    ; 8 um2 unit
-XMUC3 out3  pc  mu3 vdd sg13_lv_pmos w=4u l=1u    ; wide cascode
+XMUC3 out3  pc  mu3 vdd sg13_lv_pmos w=12u l=1u   ; same as MDC
 XMU4  mu4   ibm vdd vdd sg13_lv_pmos w=2u l=4u    ; 8 um2 unit
-XMUC4 out4  pc  mu4 vdd sg13_lv_pmos w=4u l=1u    ; wide cascode
+XMUC4 out4  pc  mu4 vdd sg13_lv_pmos w=12u l=1u   ; same as MDC
 
 * LEVEL FEED
 * Plain copy with no cascode, so lvf can sit within 0.25 V of vdd at ss_cold.

@@ -23,12 +23,17 @@ XMSM  ibm  ng  vss vss sg13_lv_nmos w=5u l=2u    ; copy of MN1 for the periphera
 XMSS  ibs  ng  vss vss sg13_lv_nmos w=5u l=2u    ; copy of MN1 for the follower
 
 * CASCODE BIAS
-XMSC  pc   ng  vss vss sg13_lv_nmos w=2.5u l=2u  ; half of MN1, 0.5 uA
-XMPC  pc   pc  vdd vdd sg13_lv_pmos w=0.5u l=8u  ; narrow diode, vdd - pc near 0.65 V
+* A replica of the 4 um / 1 um cascodes sits on a narrow PMOS whose V_SD, about
+* 0.2 V, is the room left below each cascode. pc then tracks the cascodes'
+* threshold over the corners.
+XMSC  pc   ng  vss vss sg13_lv_nmos w=5u l=2u    ; copy of MN1, 1 uA
+XMPC  pc   pc  pcs vdd sg13_lv_pmos w=4u l=1u    ; replica of the follower's cascodes
+XMPX  pcs  pc  vdd vdd sg13_lv_pmos w=1u l=4u    ; sets the room below the cascodes
 
 * WIRE LOADS
 Cw_ng  ng  vss 5f    ; wire load, gate bus over eleven units
 Cw_pg  pg  vdd 2f    ; wire load
 Cw_rs  rs  vss 2f    ; wire load
 Cw_pc  pc  vdd 2f    ; wire load
+Cw_pcs pcs vdd 1f    ; wire load
 .ends

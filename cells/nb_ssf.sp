@@ -2,10 +2,9 @@
 .subckt nb_ssf vdd vss ibs pc in line
 
 * REFERENCE DIODE
-* MB's gate is taken below its cascode, as in the peripheral mirror, so MB and
-* the M3 units sit at the same V_SD.
-XMB   mb   ibs vdd vdd sg13_lv_pmos w=4u l=1u    ; 0.1 V overdrive, leaves headroom for x
-XMBC  ibs  pc  mb  vdd sg13_lv_pmos w=4u l=1u    ; cascode, same size
+* MB is a plain diode. A cascoded one could not keep its cascode saturated at
+* ff_hot, and the few percent that MB's larger V_SD costs only moves M1's current.
+XMB   ibs  ibs vdd vdd sg13_lv_pmos w=4u l=1u    ; 0.1 V overdrive, leaves headroom for x
 
 * FOLLOWER CURRENT
 * Five units of MB, 5 uA into x.
@@ -25,7 +24,7 @@ XM3Ce x    pc  m3e vdd sg13_lv_pmos w=4u l=1u    ; cascode
 * a loop gain near 10, far short of 500 ohm. The wide upper half runs at a lower
 * V_GS, so the lower half keeps about 0.13 V of V_DS and r_o1 is multiplied by
 * the upper half's gain, while x needs only 0.3 V above the line.
-XM1   d1   in  line vss sg13_lv_nmos w=4u l=0.3u   ; short, its halo threshold sets V_DS of M1
+XM1   d1   in  line vss sg13_lv_nmos w=6u l=0.3u   ; short, its halo threshold sets V_DS of M1
 XM1C  x    in  d1   vss sg13_lv_nmos w=20u l=1u    ; weakly inverted at 5 uA
 
 * FEEDBACK
