@@ -2,14 +2,16 @@ NIPPER-BIAS idle operating point after a supply ramp
 .include cells/nipper_bias.sp
 .include benches/loads.sp
 
-Vsupply supply 0 PWL(0 0 10u {vdd})
+* Ramp, then 50 mV down at 50 us for the line's supply sensitivity.
+Vsupply supply 0 PWL(0 0 10u {vdd} 50u {vdd} 50.01u {vdd-0.05})
 Rsupply supply vdd 1
 Xdut vdd 0 line out1 out2 out3 out4 nipper_bias
 Xload line out1 out2 out3 out4 0 periphery
 
 .option method=gear reltol=1e-4
 .control
-tran 20n 50u
+save all @n.xdut.xmirror.xmf.nsg13_lv_pmos[ids]
+tran 20n 70u
 
 * READ 40 US AFTER THE RAMP
 meas tran isupply avg i(Vsupply) from=45u to=50u
@@ -18,6 +20,8 @@ meas tran iout2 avg i(v.xload.vout2) from=45u to=50u
 meas tran iout3 avg i(v.xload.vout3) from=45u to=50u
 meas tran iout4 avg i(v.xload.vout4) from=45u to=50u
 meas tran vline avg v(line) from=45u to=50u
+meas tran ifeed avg @n.xdut.xmirror.xmf.nsg13_lv_pmos[ids] from=45u to=50u
+meas tran vline_low avg v(line) from=65u to=70u
 
 let idd = -isupply*1e6
 let i1 = iout1*1e6
@@ -31,5 +35,11 @@ echo "iout_ua = $&i2"
 echo "iout_ua = $&i3"
 echo "iout_ua = $&i4"
 echo "vline_v = $&vline"
+
+* LEVEL FEED AND SUPPLY
+let feed = abs(ifeed)*1e6
+let move = (vline_low - vline)*1e3
+echo "ifeed_ua = $&feed"
+echo "line_supply_mv = $&move"
 .endc
 .end

@@ -9,8 +9,15 @@ Xload line out1 out2 out3 out4 0 periphery
 
 .option method=gear reltol=1e-4
 .control
+save all @n.xdut.xstartup.xmsu1.nsg13_lv_pmos[ids] @n.xdut.xstartup.xmk.nsg13_lv_nmos[ids]
 tran 20n 60u
 let iref = i(v.xload.vout1)
 wrdata startup.dat iref
+
+* START-UP CURRENT LEFT AFTER RELEASE
+meas tran ipull avg @n.xdut.xstartup.xmsu1.nsg13_lv_pmos[ids] from=55u to=60u
+meas tran ikick avg @n.xdut.xstartup.xmk.nsg13_lv_nmos[ids] from=55u to=60u
+let residual = (abs(ipull) + abs(ikick))*1e6
+echo "startup_residual_ua = $&residual"
 .endc
 .end
