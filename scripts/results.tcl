@@ -44,7 +44,9 @@ foreach block [lrange [split [regsub -all {\[\[spec\]\]} [read_file $limits_path
     if {[regexp -line {^min\s*=\s*(\S+)} $block -> min]} { lappend limit "at least $min" }
     if {[regexp -line {^max\s*=\s*(\S+)} $block -> max]} { lappend limit "at most $max" }
     regexp -line {^unit\s*=\s*"([^"]*)"} $block -> unit
-    set only [expr {[regexp -line {^corners\s*=\s*\[\s*"tt"\s*\]} $block] ? "tt only" : "not run"}]
+    # Rows bound to typical and the fixed-seed mismatch rows run at tt alone.
+    set typical [expr {[regexp -line {^corners\s*=\s*\[\s*"tt"\s*\]} $block] || [regexp -line {^samples\s*=} $block]}]
+    set only [expr {$typical ? "tt only" : "not run"}]
     lappend rows $name [list [join $limit ", "] $unit $only]
 }
 
@@ -54,7 +56,7 @@ if {[split_csv [lindex $lines 0]] ne {row where value unit netlist}} {
     puts stderr "error: $values_path does not start with the header row,where,value,unit,netlist"
     exit 1
 }
-set corners {tt ss_cold ss_hot ff_cold ff_hot}
+set corners {}
 foreach line [lrange $lines 1 end] {
     lassign [split_csv $line] row where value unit view
     if {![string is double -strict $value]} {
@@ -62,9 +64,12 @@ foreach line [lrange $lines 1 end] {
         exit 1
     }
     set corner [lindex [split $where ,] 0]
-    if {$corner ni $corners} {
-        puts stderr "error: unknown corner in: $line"
+    if {![regexp {^[a-z][a-z0-9_]*$} $corner]} {
+        puts stderr "error: no corner in: $line"
         exit 1
+    }
+    if {$corner ni $corners} {
+        lappend corners $corner
     }
     dict set figures $row $corner [format %.4g $value]
     dict set views $row $view 1
