@@ -1,0 +1,93 @@
+# NIPPER-BIAS
+
+NIPPER-BIAS is a bias generator for the analog peripherals of a microcontroller on IHP SG13G2 at 1.2 V. It sources four cascoded 1 uA currents into the peripherals' NMOS mirrors and holds their shared low-reference line near 0.35 V at well under 500 ohm, on about 15 uA in all. The line is driven by a super source follower (Gray, Hurst, Lewis and Meyer, *Analysis and Design of Analog Integrated Circuits*, 5th ed., section 3.4.4) biased at 5 uA, whose local loop divides the follower's output resistance by its loop gain. Its input comes from a diode-stack level generator that replicates the follower, so the line tracks the follower's own V_GS over process and temperature.
+
+```
+            nb_startup
+                | ng, pg
+   +------------+---------------------------+
+   | nb_reference  beta multiplier, rppd    |
+   +----+--------------+----------------+---+
+        | ibm          | pc             | ibs
+        v              v (both)         v
+   +-----------+                 +---------------------+
+   | nb_mirror |--> out1..out4   | nb_ssf              |
+   | MD, 4 x MU|                 | MB, 5 x M3, M1/M1C, |--> line
+   | feed MF   |                 | M2, Cc              |
+   +-----+-----+                 +----------^----------+
+         | lvf    +----------+              | in
+         +------->| nb_level |--------------+
+                  +----------+   (lvf = in at the top level)
+```
+
+All blocks are hand-written SPICE subcircuits under `cells/`, on sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim, with estimated wire loads named `Cw_*`. The top level `cells/nipper_bias.sp` only joins them.
+
+| Block | Function | Current at tt |
+|---|---|---|
+| `nb_reference` | Beta multiplier with its K = 8 NMOS pair weakly inverted and one 104 kohm rppd resistor. Gives the 1 uA sinks `ibm` and `ibs` and the cascode bias `pc`, which comes from a replica of the cascodes | 3 uA |
+| `nb_startup` | Senses the zero-current state through a copy of the NMOS diode, pulls the PMOS gates down until the reference runs, then lets go | 0.07 uA |
+| `nb_mirror` | Wide-swing PMOS diode MD on `ibm`, four cascoded 1 uA outputs of 8 um2 each, and a plain PMOS feed for the level generator | 6 uA |
+| `nb_level` | Replica of the follower's M1 and M1C at a fifth of their width on the feed, over a diode that sets the line, with a 7.4 pF MOS bypass on `lvf` | (in the feed) |
+| `nb_ssf` | MB diode on `ibs`, five cascoded M3 units giving 5 uA, the self-cascode follower M1/M1C, the feedback device M2 and Cc of 4.5 pF on its drain x | 6 uA |
+
+We departed from the plan in one place. A plain M1 has only about 160 kohm of output resistance at 5 uA in this process, which gave 570 ohm at tt. M1 is therefore a self-cascode: a short lower half under a wide upper half with one gate, so the lower half keeps about 0.13 V of V_DS while x needs only 0.3 V above the line. `doc/design_review.rst` keeps this change beside the review's findings, and `doc/failures.rst` keeps the failures met on the way.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| `vdd` | supply | 1.08 to 1.32 V |
+| `vss` | ground | ground and substrate |
+| `line` | output | shared low reference, 0.26 to 0.43 V over the corners, for 1 pF plus the peripherals' gates |
+| `out1` .. `out4` | output | 1 uA at tt, sourced into the peripherals' NMOS mirror diodes |
+
+The reference is a constant-gm design, so its current follows temperature: the outputs give 0.59 uA at ss_cold and 1.51 uA at ff_hot (`op`). The specification bounds the output current at typical only.
+
+## Results
+
+Every locked row at every corner, from the CI run described below (`signoff run signoff/nipper_bias.toml`, table made by `tclsh scripts/results.tcl` from that run's `values.csv`). Besides the five locked corners, the configuration adds three crossings: slow transistors with fast passives at 85 C and 1.08 V (`ss_fastp_hot`), fast transistors at 85 C and 1.08 V (`ff_hot_lowv`) and fast transistors with slow passives at -40 C and 1.32 V (`ff_slowp_cold`). Every figure is from the schematic. The core is not drawn yet, so the rows that the specification places on the extracted core (output resistance, bandwidth, peaking, overshoot) are met on the schematic only and stay open in `signoff/pending`, as does the model row.
+
+RESULTS_TABLE
+
+Mismatch rows are the 3-sigma spread of 50 fixed-seed samples at tt. The stretch rows are printed and gate nothing.
+
+## Set-up and use
+
+The project needs these tools, which no package registry serves: `signoff` (the project's sign-off command), ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs Tcl, make, git and patch from Debian where they are missing, and stops with a clear error if one of the three is absent.
+
+On a fresh machine two commands do all the set-up and checking:
+
+```
+bash .ci/run     # main job: tests, then signoff run on every configuration in signoff/
+make test        # the tests of our measurement scripts
+```
+
+`signoff` is the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason, and CI prints that list.
+
+While designing:
+
+| Command | What it does |
+|---|---|
+| `make sim CORNER=tt` | every bench at that corner, each figure tagged schematic, extracted or model (`CORNER` is tt, ss, ff or a corner name; `TEMP=` and `VDD=` move it) |
+| `make mc` | the mismatch bench over 50 fixed-seed samples at tt |
+| `make signoff` | `signoff run` on the main configuration |
+| `make layout`, `drc`, `lvs`, `pex`, `model`, `datasheet` | not built yet; each fails with a message |
+
+## Benches
+
+| Bench | Prints |
+|---|---|
+| `op` | supply current, the four output currents, line voltage, feed current, line move for 50 mV less supply |
+| `ac` | output resistance at 1 kHz, bandwidth, peaking, input shelf |
+| `step` | overshoot of 50 mV steps up and down, the worse of the two |
+| `span` | span of line voltage with output resistance at 500 ohm or less |
+| `startup` | t95 from the start of a 10 us supply ramp, start-up residual current |
+| `mismatch` | signed difference of neighbouring outputs |
+| `kick` | line peak and shift for 2 uA load steps into and out of the line |
+| `margin` | V_DS - V_DSAT of every stack device |
+
+Every bench that starts from an operating point also prints the reference copy (`iref_ua`), so a reference left at zero current shows. The post-processing scripts (`benches/post_*.tcl`, `benches/measure.tcl`) have their tests in `tests/`.
+
+## CI
+
+`.ci/run` takes CI_TIME on a clean clone with an empty HOME (measured with the run above). Planted faults in `tests/faults/` are applied to a copy by `signoff run`: Cc sized for a damping of 1 must fail the overshoot and peaking rows, and a start-up release device drawn too weak must fail `main_typical`.
