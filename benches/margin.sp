@@ -15,97 +15,41 @@ echo "iref_ua = $&iref"
 
 * V_DS - V_DSAT IN MV
 * The kit's PSP model reports both as magnitudes, PMOS included.
-let worst = 1e3
 let m = (abs(@n.xdut.xreference.xmp1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xreference.xmp1.nsg13_lv_pmos[vdss]))*1e3
 echo "margin_mp1_mv = $&m"
-if m < worst
-  let worst = m
-end
 let m = (abs(@n.xdut.xreference.xmp2.nsg13_lv_pmos[vds]) - abs(@n.xdut.xreference.xmp2.nsg13_lv_pmos[vdss]))*1e3
 echo "margin_mp2_mv = $&m"
-if m < worst
-  let worst = m
-end
 let m = (abs(@n.xdut.xreference.xmn1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xreference.xmn1.nsg13_lv_nmos[vdss]))*1e3
 echo "margin_mn1_mv = $&m"
-if m < worst
-  let worst = m
-end
 let m = (abs(@n.xdut.xreference.xmn2a.nsg13_lv_nmos[vds]) - abs(@n.xdut.xreference.xmn2a.nsg13_lv_nmos[vdss]))*1e3
 echo "margin_mn2a_mv = $&m"
-if m < worst
-  let worst = m
-end
 let m = (abs(@n.xdut.xreference.xmsm.nsg13_lv_nmos[vds]) - abs(@n.xdut.xreference.xmsm.nsg13_lv_nmos[vdss]))*1e3
 echo "margin_msm_mv = $&m"
-if m < worst
-  let worst = m
-end
 let m = (abs(@n.xdut.xreference.xmss.nsg13_lv_nmos[vds]) - abs(@n.xdut.xreference.xmss.nsg13_lv_nmos[vdss]))*1e3
 echo "margin_mss_mv = $&m"
-if m < worst
-  let worst = m
-end
 let m = (abs(@n.xdut.xreference.xmsc.nsg13_lv_nmos[vds]) - abs(@n.xdut.xreference.xmsc.nsg13_lv_nmos[vdss]))*1e3
 echo "margin_msc_mv = $&m"
-if m < worst
-  let worst = m
-end
 let m = (abs(@n.xdut.xmirror.xmd.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmirror.xmd.nsg13_lv_pmos[vdss]))*1e3
 echo "margin_md_mv = $&m"
-if m < worst
-  let worst = m
-end
 let m = (abs(@n.xdut.xmirror.xmdc.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmirror.xmdc.nsg13_lv_pmos[vdss]))*1e3
 echo "margin_mdc_mv = $&m"
-if m < worst
-  let worst = m
-end
 let m = (abs(@n.xdut.xmirror.xmu1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmirror.xmu1.nsg13_lv_pmos[vdss]))*1e3
 echo "margin_mu1_mv = $&m"
-if m < worst
-  let worst = m
-end
 let m = (abs(@n.xdut.xmirror.xmuc1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmirror.xmuc1.nsg13_lv_pmos[vdss]))*1e3
 echo "margin_muc1_mv = $&m"
-if m < worst
-  let worst = m
-end
 let m = (abs(@n.xdut.xmirror.xmf.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmirror.xmf.nsg13_lv_pmos[vdss]))*1e3
 echo "margin_mf_mv = $&m"
-if m < worst
-  let worst = m
-end
 let m = (abs(@n.xdut.xfollower.xmb.nsg13_lv_pmos[vds]) - abs(@n.xdut.xfollower.xmb.nsg13_lv_pmos[vdss]))*1e3
 echo "margin_mb_mv = $&m"
-if m < worst
-  let worst = m
-end
 let m = (abs(@n.xdut.xfollower.xm3a.nsg13_lv_pmos[vds]) - abs(@n.xdut.xfollower.xm3a.nsg13_lv_pmos[vdss]))*1e3
 echo "margin_m3a_mv = $&m"
-if m < worst
-  let worst = m
-end
 let m = (abs(@n.xdut.xfollower.xm3ca.nsg13_lv_pmos[vds]) - abs(@n.xdut.xfollower.xm3ca.nsg13_lv_pmos[vdss]))*1e3
 echo "margin_m3ca_mv = $&m"
-if m < worst
-  let worst = m
-end
 let m = (abs(@n.xdut.xfollower.xm1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xfollower.xm1.nsg13_lv_nmos[vdss]))*1e3
 echo "margin_m1_mv = $&m"
-if m < worst
-  let worst = m
-end
 let m = (abs(@n.xdut.xfollower.xm1c.nsg13_lv_nmos[vds]) - abs(@n.xdut.xfollower.xm1c.nsg13_lv_nmos[vdss]))*1e3
 echo "margin_m1c_mv = $&m"
-if m < worst
-  let worst = m
-end
 let m = (abs(@n.xdut.xfollower.xm2.nsg13_lv_nmos[vds]) - abs(@n.xdut.xfollower.xm2.nsg13_lv_nmos[vdss]))*1e3
 echo "margin_m2_mv = $&m"
-if m < worst
-  let worst = m
-end
-echo "margin_min_mv = $&worst"
 .endc
 .end
