@@ -30,7 +30,7 @@ All blocks are hand-written SPICE subcircuits under `cells/`, on sg13_lv_nmos, s
 | `nb_level` | Replica of the follower's M1 and M1C at a fifth of their width on the feed, over a diode that sets the line, with a 7.4 pF MOS bypass on `lvf` | (in the feed) |
 | `nb_ssf` | MB diode on `ibs`, five cascoded M3 units giving 5 uA, the self-cascode follower M1/M1C, the feedback device M2 and Cc of 4.5 pF on its drain x | 6 uA |
 
-We departed from the plan in one place. A plain M1 has only about 160 kohm of output resistance at 5 uA in this process, which gave 570 ohm at tt. M1 is therefore a self-cascode: a short lower half under a wide upper half with one gate, so the lower half keeps about 0.13 V of V_DS while x needs only 0.3 V above the line. `doc/design_review.rst` keeps this change beside the review's findings, and `doc/failures.rst` keeps the failures met on the way.
+We departed from the original architecture in one place. A plain M1 has only about 160 kohm of output resistance at 5 uA in this process, which gave 570 ohm at tt. M1 is therefore a self-cascode: a short lower half under a wide upper half with one gate, so the lower half keeps about 0.13 V of V_DS while x needs only 0.3 V above the line. `doc/design_review.rst` keeps this change beside the review's findings, and `doc/failures.rst` keeps the failures met on the way.
 
 ## Ports
 
@@ -45,9 +45,25 @@ The reference is a constant-gm design, so its current follows temperature: the o
 
 ## Results
 
-Every locked row at every corner, from the CI run described below (`signoff run signoff/nipper_bias.toml`, table made by `tclsh scripts/results.tcl` from that run's `values.csv`). Besides the five locked corners, the configuration adds three crossings: slow transistors with fast passives at 85 C and 1.08 V (`ss_fastp_hot`), fast transistors at 85 C and 1.08 V (`ff_hot_lowv`) and fast transistors with slow passives at -40 C and 1.32 V (`ff_slowp_cold`). Every figure is from the schematic. The core is not drawn yet, so the rows that the specification places on the extracted core (output resistance, bandwidth, peaking, overshoot) are met on the schematic only and stay open in `signoff/pending`, as does the model row.
+Every locked row at every corner, from the CI run of commit f8e62a0 on a clean clone (`signoff run signoff/nipper_bias.toml` inside `.ci/run`). The table was made from that run's `build/signoff/nipper_bias/spec/values.csv` by `tclsh scripts/results.tcl`. Besides the five locked corners, the configuration adds three crossings: slow transistors with fast passives at 85 C and 1.08 V (`ss_fastp_hot`), fast transistors at 85 C and 1.08 V (`ff_hot_lowv`) and fast transistors with slow passives at -40 C and 1.32 V (`ff_slowp_cold`). Every figure is from the schematic. The core is not drawn yet, so the rows that the specification places on the extracted core (output resistance, bandwidth, peaking, overshoot) are met on the schematic only and stay open in `signoff/pending`, as does the model row.
 
-RESULTS_TABLE
+| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_fastp_hot | ff_hot_lowv | ff_slowp_cold | View |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| supply_current | at most 30 | uA | 14.77 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | schematic |
+| output_resistance | at most 500 | ohm | 74.03 | 59.96 | 106.9 | 46.83 | 93.78 | 98.26 | 100.2 | 51.56 | schematic |
+| bandwidth | at least 5 | MHz | 20.34 | 14.65 | 15.79 | 26.18 | 26.4 | 21.86 | 23.88 | 18.8 | schematic |
+| peaking | at most 1 | dB | 0.2753 | 0.3346 | 0.2826 | 0.2697 | 0.1506 | 0.2761 | 0.1572 | 0.2746 | schematic |
+| overshoot | at most 10 | % | 3.837 | 4.412 | 3.913 | 3.868 | 2.823 | 3.876 | 2.94 | 3.786 | schematic |
+| low_resistance_span | at least 200 | mV | 451.9 | 477.1 | 446.3 | 449.6 | 376.3 | 455.4 | 355.3 | 435.1 | schematic |
+| startup | at most 20 | us | 9.312 | 9.393 | 9.363 | 9.254 | 9.209 | 9.388 | 9.264 | 9.211 | schematic |
+| mismatch_12 | at least -5, at most 5 | % | 3.285 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | schematic |
+| mismatch_23 | at least -5, at most 5 | % | 2.674 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | schematic |
+| mismatch_34 | at least -5, at most 5 | % | 3.02 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | schematic |
+| main_typical | at least 0.9, at most 1.1 | uA | 0.998 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | schematic |
+| main_corners | at least 0.15, at most 0.55 | V | 0.3432 | 0.4236 | 0.3583 | 0.3292 | 0.272 | 0.3682 | 0.262 | 0.3218 | schematic |
+| model_bandwidth | at least -15, at most 15 | % | not run | not run | not run | not run | not run | not run | not run | not run | none yet |
+| supply_current_stretch | at most 20 | uA | 14.77 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | schematic |
+| output_resistance_stretch | at most 200 | ohm | 74.03 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | schematic |
 
 Mismatch rows are the 3-sigma spread of 50 fixed-seed samples at tt. The stretch rows are printed and gate nothing.
 
@@ -90,4 +106,4 @@ Every bench that starts from an operating point also prints the reference copy (
 
 ## CI
 
-`.ci/run` takes CI_TIME on a clean clone with an empty HOME (measured with the run above). Planted faults in `tests/faults/` are applied to a copy by `signoff run`: Cc sized for a damping of 1 must fail the overshoot and peaking rows, and a start-up release device drawn too weak must fail `main_typical`.
+A whole `.ci/run` took 35 s on a clean clone with an empty HOME, in the run above, on this 8-core machine. Most of it is the 50 mismatch samples and the three planted faults. Planted faults in `tests/faults/` are applied to a copy by `signoff run`: Cc sized for a damping of 1 must fail the overshoot and peaking rows, and a start-up release device drawn too weak must fail `main_typical`.
