@@ -106,4 +106,4 @@ Every bench that starts from an operating point also prints the reference copy (
 
 ## CI
 
-A whole `.ci/run` took 35 s on a clean clone with an empty HOME, in the run above, on this 8-core machine. Most of it is the 50 mismatch samples and the three planted faults. Planted faults in `tests/faults/` are applied to a copy by `signoff run`: Cc sized for a damping of 1 must fail the overshoot and peaking rows, and a start-up release device drawn too weak must fail `main_typical`.
+A whole `.ci/run` took 35 s on a clean clone with an empty HOME, in the run above, on this 8-core machine. In that run the rows took 20 s and the three planted faults 14 s. Planted faults in `tests/faults/` are applied to a copy by `signoff run`: Cc sized for a damping of 1 must fail the overshoot and peaking rows, and a start-up release device drawn too weak must fail `main_typical`.
