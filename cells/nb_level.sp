@@ -9,7 +9,7 @@ XMU   mu   lvf  mid vss sg13_lv_nmos w=1.2u l=0.3u ; 1:5 replica of M1
 XML   mid  mid  vss vss sg13_lv_nmos w=0.8u l=0.5u ; sets the line, 0.3 V below x
 
 * BYPASS
-XMC   vss  lvf  vss vss sg13_lv_nmos w=26u l=24u   ; MOS capacitor, 7.4 pF, over 100 times the gate capacitance of M1 and M1C
+XMC   vss  lvf  vss vss sg13_lv_nmos w=26u l=24u   ; MOS capacitor, 7.4 pF, 119 times M1 and M1C's gates
 
 * WIRE LOADS
 Cw_mid mid vss 2f    ; wire load

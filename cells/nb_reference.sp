@@ -6,8 +6,9 @@ XMP1  ng   pg  vdd vdd sg13_lv_pmos w=2u l=4u    ; long, so the 0.5 V drain diff
 XMP2  pg   pg  vdd vdd sg13_lv_pmos w=2u l=4u    ; diode, same size as MP1
 
 * NMOS PAIR
-* K = 8 at 1 uA keeps both sides weakly inverted, so I = n U_T ln(8) / R.
-XMN1  ng   ng  vss vss sg13_lv_nmos w=5u l=2u    ; unit, weakly inverted at 1 uA
+* At 1 uA the K = 8 pair is only moderately inverted and its drains sit 0.4 V
+* apart, so R sees about 104 mV, not the n U_T ln(8) of weak inversion.
+XMN1  ng   ng  vss vss sg13_lv_nmos w=5u l=2u    ; unit
 XMN2a pg   ng  rs  vss sg13_lv_nmos w=5u l=2u    ; eight units of MN1
 XMN2b pg   ng  rs  vss sg13_lv_nmos w=5u l=2u
 XMN2c pg   ng  rs  vss sg13_lv_nmos w=5u l=2u
@@ -31,7 +32,7 @@ XMPC  pc   pc  pcs vdd sg13_lv_pmos w=4u l=1u    ; replica of the follower's cas
 XMPX  pcs  pc  vdd vdd sg13_lv_pmos w=1u l=4u    ; sets the room below the cascodes
 
 * WIRE LOADS
-Cw_ng  ng  vss 5f    ; wire load, gate bus over eleven units
+Cw_ng  ng  vss 5f    ; wire load, gate bus over the pair and the sinks
 Cw_pg  pg  vdd 2f    ; wire load
 Cw_rs  rs  vss 2f    ; wire load
 Cw_pc  pc  vdd 2f    ; wire load

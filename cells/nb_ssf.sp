@@ -31,7 +31,7 @@ XM1C  x    in  d1   vss sg13_lv_nmos w=20u l=1u    ; weakly inverted at 5 uA
 XM2   line x   vss  vss sg13_lv_nmos w=0.3u l=0.13u ; short and narrow, x near 0.6 V for M1's headroom
 
 * COMPENSATION
-XCc   x    vss cap_cmim w=55u l=55u              ; 4.5 pF, damping 1.75 at ss_cold
+XCc   x    vss cap_cmim w=55u l=55u              ; 4.5 pF, sized for damping 1.75 at ss_cold
 
 * WIRE LOADS
 Cw_x    x    vss 5f    ; wire load, M3 array to M1, M2 and Cc
