@@ -15,41 +15,25 @@ echo "iref_ua = $&iref"
 
 * V_DS - V_DSAT IN MV
 * The kit's PSP model reports both as magnitudes, PMOS included.
-let m = (abs(@n.xdut.xreference.xmp1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xreference.xmp1.nsg13_lv_pmos[vdss]))*1e3
-echo "margin_mp1_mv = $&m"
-let m = (abs(@n.xdut.xreference.xmp2.nsg13_lv_pmos[vds]) - abs(@n.xdut.xreference.xmp2.nsg13_lv_pmos[vdss]))*1e3
-echo "margin_mp2_mv = $&m"
-let m = (abs(@n.xdut.xreference.xmn1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xreference.xmn1.nsg13_lv_nmos[vdss]))*1e3
-echo "margin_mn1_mv = $&m"
-let m = (abs(@n.xdut.xreference.xmn2a.nsg13_lv_nmos[vds]) - abs(@n.xdut.xreference.xmn2a.nsg13_lv_nmos[vdss]))*1e3
-echo "margin_mn2a_mv = $&m"
-let m = (abs(@n.xdut.xreference.xmsm.nsg13_lv_nmos[vds]) - abs(@n.xdut.xreference.xmsm.nsg13_lv_nmos[vdss]))*1e3
-echo "margin_msm_mv = $&m"
-let m = (abs(@n.xdut.xreference.xmss.nsg13_lv_nmos[vds]) - abs(@n.xdut.xreference.xmss.nsg13_lv_nmos[vdss]))*1e3
-echo "margin_mss_mv = $&m"
-let m = (abs(@n.xdut.xreference.xmsc.nsg13_lv_nmos[vds]) - abs(@n.xdut.xreference.xmsc.nsg13_lv_nmos[vdss]))*1e3
-echo "margin_msc_mv = $&m"
-let m = (abs(@n.xdut.xmirror.xmd.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmirror.xmd.nsg13_lv_pmos[vdss]))*1e3
-echo "margin_md_mv = $&m"
-let m = (abs(@n.xdut.xmirror.xmdc.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmirror.xmdc.nsg13_lv_pmos[vdss]))*1e3
-echo "margin_mdc_mv = $&m"
-let m = (abs(@n.xdut.xmirror.xmu1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmirror.xmu1.nsg13_lv_pmos[vdss]))*1e3
-echo "margin_mu1_mv = $&m"
-let m = (abs(@n.xdut.xmirror.xmuc1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmirror.xmuc1.nsg13_lv_pmos[vdss]))*1e3
-echo "margin_muc1_mv = $&m"
-let m = (abs(@n.xdut.xmirror.xmf.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmirror.xmf.nsg13_lv_pmos[vdss]))*1e3
-echo "margin_mf_mv = $&m"
-let m = (abs(@n.xdut.xfollower.xmb.nsg13_lv_pmos[vds]) - abs(@n.xdut.xfollower.xmb.nsg13_lv_pmos[vdss]))*1e3
-echo "margin_mb_mv = $&m"
-let m = (abs(@n.xdut.xfollower.xm3a.nsg13_lv_pmos[vds]) - abs(@n.xdut.xfollower.xm3a.nsg13_lv_pmos[vdss]))*1e3
-echo "margin_m3a_mv = $&m"
-let m = (abs(@n.xdut.xfollower.xm3ca.nsg13_lv_pmos[vds]) - abs(@n.xdut.xfollower.xm3ca.nsg13_lv_pmos[vdss]))*1e3
-echo "margin_m3ca_mv = $&m"
-let m = (abs(@n.xdut.xfollower.xm1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xfollower.xm1.nsg13_lv_nmos[vdss]))*1e3
-echo "margin_m1_mv = $&m"
-let m = (abs(@n.xdut.xfollower.xm1c.nsg13_lv_nmos[vds]) - abs(@n.xdut.xfollower.xm1c.nsg13_lv_nmos[vdss]))*1e3
-echo "margin_m1c_mv = $&m"
-let m = (abs(@n.xdut.xfollower.xm2.nsg13_lv_nmos[vds]) - abs(@n.xdut.xfollower.xm2.nsg13_lv_nmos[vdss]))*1e3
-echo "margin_m2_mv = $&m"
+foreach dev mp1 mp2
+  let m = (abs(@n.xdut.xreference.x{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xreference.x{$dev}.nsg13_lv_pmos[vdss]))*1e3
+  echo "margin_{$dev}_mv = $&m"
+end
+foreach dev mn1 mn2a msm mss msc
+  let m = (abs(@n.xdut.xreference.x{$dev}.nsg13_lv_nmos[vds]) - abs(@n.xdut.xreference.x{$dev}.nsg13_lv_nmos[vdss]))*1e3
+  echo "margin_{$dev}_mv = $&m"
+end
+foreach dev md mdc mu1 muc1 mf
+  let m = (abs(@n.xdut.xmirror.x{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmirror.x{$dev}.nsg13_lv_pmos[vdss]))*1e3
+  echo "margin_{$dev}_mv = $&m"
+end
+foreach dev mb m3a m3ca
+  let m = (abs(@n.xdut.xfollower.x{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xfollower.x{$dev}.nsg13_lv_pmos[vdss]))*1e3
+  echo "margin_{$dev}_mv = $&m"
+end
+foreach dev m1 m1c m2
+  let m = (abs(@n.xdut.xfollower.x{$dev}.nsg13_lv_nmos[vds]) - abs(@n.xdut.xfollower.x{$dev}.nsg13_lv_nmos[vdss]))*1e3
+  echo "margin_{$dev}_mv = $&m"
+end
 .endc
 .end
