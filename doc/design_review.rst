@@ -113,7 +113,7 @@ core is not drawn yet.
      - minor
      - One timed whole run.
      - Timed ``.ci/run`` on a clean clone.
-     - 35 s on a clean clone with an empty HOME, recorded in the README.
+     - 37 s on a clean clone with an empty HOME, recorded in the README.
    * - DR12
      - Wake-up from power-down recharges the bypass from the 1 uA feed.
      - later

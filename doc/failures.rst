@@ -78,3 +78,11 @@ Feed current read as zero
 ``op`` read the level feed's current as exactly 0, because a device's
 current is not kept in a transient unless it is saved. Fix: the bench saves
 that current before the transient.
+
+Device names in a control loop
+------------------------------
+
+The margin bench's loop over device names first wrote ``x$dev`` inside the
+``@n...`` vector name, and ngspice found no such device, because it does not
+substitute a variable in the middle of a word. Fix: ``x{$dev}``, in the echo
+label too.

@@ -45,7 +45,7 @@ The reference is a constant-gm design, so its current follows temperature: the o
 
 ## Results
 
-Every locked row at every corner, from the CI run of commit f8e62a0 on a clean clone (`signoff run signoff/nipper_bias.toml` inside `.ci/run`). The table was made from that run's `build/signoff/nipper_bias/spec/values.csv` by `tclsh scripts/results.tcl`. Besides the five locked corners, the configuration adds three crossings: slow transistors with fast passives at 85 C and 1.08 V (`ss_fastp_hot`), fast transistors at 85 C and 1.08 V (`ff_hot_lowv`) and fast transistors with slow passives at -40 C and 1.32 V (`ff_slowp_cold`). Every figure is from the schematic. The core is not drawn yet, so the rows that the specification places on the extracted core (output resistance, bandwidth, peaking, overshoot) are met on the schematic only and stay open in `signoff/pending`, as does the model row.
+Every locked row at every corner, from the CI run of commit 889a635 on a clean clone (`signoff run signoff/nipper_bias.toml` inside `.ci/run`). The table was made from that run's `build/signoff/nipper_bias/spec/values.csv` by `tclsh scripts/results.tcl`. Besides the five locked corners, the configuration adds three crossings: slow transistors with fast passives at 85 C and 1.08 V (`ss_fastp_hot`), fast transistors at 85 C and 1.08 V (`ff_hot_lowv`) and fast transistors with slow passives at -40 C and 1.32 V (`ff_slowp_cold`). Every figure is from the schematic. The core is not drawn yet, so the rows that the specification places on the extracted core (output resistance, bandwidth, peaking, overshoot) are met on the schematic only and stay open in `signoff/pending`, as does the model row.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_fastp_hot | ff_hot_lowv | ff_slowp_cold | View |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -106,4 +106,4 @@ Every bench that starts from an operating point also prints the reference copy (
 
 ## CI
 
-A whole `.ci/run` took 35 s on a clean clone with an empty HOME, in the run above, on this 8-core machine. In that run the rows took 20 s and the three planted faults 14 s. Planted faults in `tests/faults/` are applied to a copy by `signoff run`: Cc sized for a damping of 1 must fail the overshoot and peaking rows, and a start-up release device drawn too weak must fail `main_typical`.
+A whole `.ci/run` took 37 s on a clean clone with an empty HOME, in the run above, on this 8-core machine. In that run the rows took 20 s and the three planted faults 16 s. Planted faults in `tests/faults/` are applied to a copy by `signoff run`: Cc sized for a damping of 1 must fail the overshoot and peaking rows, and a start-up release device drawn too weak must fail `main_typical`.
