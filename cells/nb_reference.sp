@@ -2,32 +2,44 @@
 .subckt nb_reference vdd vss ng pg pc ibm ibs
 
 * PMOS MIRROR
-XMP1  ng   pg  vdd vdd sg13_lv_pmos w=2u l=4u    ; long, so the 0.5 V drain difference costs little
-XMP2  pg   pg  vdd vdd sg13_lv_pmos w=2u l=4u    ; diode, same size as MP1
+XMP1  ng   pg  vdd vdd sg13_lv_pmos w=8u l=16u    ; long, so the drain difference costs little
+XMP2  pg   pg  vdd vdd sg13_lv_pmos w=8u l=16u    ; diode, same size as MP1
 
 * NMOS PAIR
-* At 1 uA the K = 8 pair is only moderately inverted and its drains sit 0.4 V
-* apart, so R sees about 104 mV, not the n U_T ln(8) of weak inversion.
-XMN1  ng   ng  vss vss sg13_lv_nmos w=5u l=2u    ; unit
-XMN2a pg   ng  rs  vss sg13_lv_nmos w=5u l=2u    ; eight units of MN1
-XMN2b pg   ng  rs  vss sg13_lv_nmos w=5u l=2u
-XMN2c pg   ng  rs  vss sg13_lv_nmos w=5u l=2u
-XMN2d pg   ng  rs  vss sg13_lv_nmos w=5u l=2u
-XMN2e pg   ng  rs  vss sg13_lv_nmos w=5u l=2u
-XMN2f pg   ng  rs  vss sg13_lv_nmos w=5u l=2u
-XMN2g pg   ng  rs  vss sg13_lv_nmos w=5u l=2u
-XMN2h pg   ng  rs  vss sg13_lv_nmos w=5u l=2u
-XR    rs   vss vss rppd w=0.5u l=200u b=0         ; sets 1 uA at tt
+* MN2 sits under a cascode eight times MNC's width. Its V_GS is lower by about
+* n U_T ln 8, close to the resistor's drop, so MN2's V_DS comes near MN1's and
+* no longer follows the supply through pg.
+XMN1  ng   ng  vss vss sg13_lv_nmos w=10u l=4u    ; unit, weakly inverted at 1 uA
+XMN2a d2   ng  rs  vss sg13_lv_nmos w=10u l=4u    ; eight units of MN1
+XMN2b d2   ng  rs  vss sg13_lv_nmos w=10u l=4u
+XMN2c d2   ng  rs  vss sg13_lv_nmos w=10u l=4u
+XMN2d d2   ng  rs  vss sg13_lv_nmos w=10u l=4u
+XMN2e d2   ng  rs  vss sg13_lv_nmos w=10u l=4u
+XMN2f d2   ng  rs  vss sg13_lv_nmos w=10u l=4u
+XMN2g d2   ng  rs  vss sg13_lv_nmos w=10u l=4u
+XMN2h d2   ng  rs  vss sg13_lv_nmos w=10u l=4u
+XMCP  pg   nc  d2  vss sg13_lv_nmos w=32u l=2u   ; MN2 cascode, eight MNC units in width
+XR    rs   vss vss rppd w=0.5u l=135u b=0         ; sets 1 uA at tt
+
+* CASCODE BIAS FOR THE SINKS
+* A replica of MN1 under a replica of the sink cascode, so each sink's drain
+* sits at MN1's V_GS, which is MN1's own V_DS.
+XMPN  nc   pg  vdd vdd sg13_lv_pmos w=8u l=16u    ; copy of MP2, 1 uA
+XMNR  nr   nr  vss vss sg13_lv_nmos w=10u l=4u    ; replica of MN1
+XMNRC nc   nc  nr  vss sg13_lv_nmos w=4u l=2u    ; replica of MNC
 
 * SINKS
-XMSM  ibm  ng  vss vss sg13_lv_nmos w=5u l=2u    ; copy of MN1 for the peripheral mirror
-XMSS  ibs  ng  vss vss sg13_lv_nmos w=5u l=2u    ; copy of MN1 for the follower
+XMSM  sm   ng  vss vss sg13_lv_nmos w=10u l=4u    ; copy of MN1 for the peripheral mirror
+XMCM  ibm  nc  sm  vss sg13_lv_nmos w=4u l=2u    ; MNC, holds MSM at MN1's V_DS
+XMSS  ss   ng  vss vss sg13_lv_nmos w=10u l=4u    ; copy of MN1 for the follower
+XMCS  ibs  nc  ss  vss sg13_lv_nmos w=4u l=2u    ; MNC
 
-* CASCODE BIAS
+* CASCODE BIAS FOR THE PMOS MIRRORS
 * A replica of the 4 um / 1 um cascodes sits on a narrow PMOS whose V_SD, about
 * 0.2 V, is the room left below each cascode. pc then tracks the cascodes'
-* threshold over the corners.
-XMSC  pc   ng  vss vss sg13_lv_nmos w=5u l=2u    ; copy of MN1, 1 uA
+* threshold over the corners. Its sink stays plain, because pc is only a bias
+* voltage and a cascode there would starve at ss_cold.
+XMSC  pc   ng  vss vss sg13_lv_nmos w=10u l=4u    ; copy of MN1, 1 uA
 XMPC  pc   pc  pcs vdd sg13_lv_pmos w=4u l=1u    ; replica of the follower's cascodes
 XMPX  pcs  pc  vdd vdd sg13_lv_pmos w=1u l=4u    ; sets the room below the cascodes
 
@@ -35,6 +47,7 @@ XMPX  pcs  pc  vdd vdd sg13_lv_pmos w=1u l=4u    ; sets the room below the casco
 Cw_ng  ng  vss 5f    ; wire load, gate bus over the pair and the sinks
 Cw_pg  pg  vdd 2f    ; wire load
 Cw_rs  rs  vss 2f    ; wire load
+Cw_nc  nc  vss 3f    ; wire load, cascode gate bus
 Cw_pc  pc  vdd 2f    ; wire load
 Cw_pcs pcs vdd 1f    ; wire load
 .ends

@@ -31,10 +31,14 @@ XM1C  x    in  d1   vss sg13_lv_nmos w=20u l=1u    ; weakly inverted at 5 uA
 XM2   line x   vss  vss sg13_lv_nmos w=0.3u l=0.13u ; short and narrow, x near 0.6 V for M1's headroom
 
 * COMPENSATION
-XCc   x    vss cap_cmim w=55u l=55u              ; 4.5 pF, sized for damping 1.75 at ss_cold
+* The lead network raises the loop's slow pole by about 1 + g_m2 Rz at the
+* same damping, so the line stays low-ohmic up to the kickback's frequencies.
+XRz   x    z    vss rppd w=0.5u l=77u b=0       ; 40 kohm
+XCc   z    vss  cap_cmim w=25.8u l=25.8u         ; 1 pF
 
 * WIRE LOADS
-Cw_x    x    vss 5f    ; wire load, M3 array to M1, M2 and Cc
+Cw_x    x    vss 5f    ; wire load, M3 array to M1, M2 and Rz
+Cw_z    z    vss 2f    ; wire load
 Cw_d1   d1   vss 1f    ; wire load
 Cw_line line vss 10f   ; wire load, inside the core
 Cw_ibs  ibs  vdd 3f    ; wire load, gate bus over six units
