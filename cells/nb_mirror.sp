@@ -19,7 +19,7 @@ XMUC4 out4  pc  mu4 vdd sg13_lv_pmos w=12u l=1u   ; same as MDC
 
 * LEVEL FEED
 * Plain copy with no cascode, so lvf can sit within 0.25 V of vdd at ss_cold.
-XMF   lvf   ibm vdd vdd sg13_lv_pmos w=2u l=4u    ; long, so its current moves little with lvf
+XMF   lvf   ibm vdd vdd sg13_lv_pmos w=4u l=8u    ; MD's W/L at twice the length, so lvf moves its current less
 
 * WIRE LOADS
 Cw_ibm  ibm  vdd 6f    ; wire load, gate bus over six units

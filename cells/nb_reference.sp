@@ -2,8 +2,8 @@
 .subckt nb_reference vdd vss ng pg pc ibm ibs
 
 * PMOS MIRROR
-XMP1  ng   pg  vdd vdd sg13_lv_pmos w=8u l=16u    ; long, so the drain difference costs little
-XMP2  pg   pg  vdd vdd sg13_lv_pmos w=8u l=16u    ; diode, same size as MP1
+XMP1  ng   pg  vdd vdd sg13_lv_pmos w=16u l=16u   ; long, so its unmatched V_SD costs little
+XMP2  pg   pg  vdd vdd sg13_lv_pmos w=16u l=16u   ; diode, wide so pg leaves MN2's cascode room
 
 * NMOS PAIR
 * MN2 sits under a cascode eight times MNC's width. Its V_GS is lower by about
@@ -24,7 +24,7 @@ XR    rs   vss vss rppd w=0.5u l=135u b=0         ; sets 1 uA at tt
 * CASCODE BIAS FOR THE SINKS
 * A replica of MN1 under a replica of the sink cascode, so each sink's drain
 * sits at MN1's V_GS, which is MN1's own V_DS.
-XMPN  nc   pg  vdd vdd sg13_lv_pmos w=8u l=16u    ; copy of MP2, 1 uA
+XMPN  nc   pg  vdd vdd sg13_lv_pmos w=16u l=16u   ; copy of MP2, 1 uA
 XMNR  nr   nr  vss vss sg13_lv_nmos w=10u l=4u    ; replica of MN1
 XMNRC nc   nc  nr  vss sg13_lv_nmos w=4u l=2u    ; replica of MNC
 
