@@ -69,7 +69,7 @@ Mismatch rows are the 3-sigma spread of 50 fixed-seed samples at tt. The stretch
 
 ## Set-up and use
 
-The project needs these tools, which no package registry serves: `signoff` (the project's sign-off command), ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs Tcl, make, git and patch from Debian where they are missing, and stops with a clear error if one of the three is absent.
+The project needs these tools, which no package registry serves: `signoff` (the project's sign-off command), ngspice 45, KLayout (for `make rules` and its tests) and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs Tcl, make, git and patch from Debian where they are missing, and stops with a clear error if one of the three is absent.
 
 On a fresh machine two commands do all the set-up and checking:
 
@@ -87,6 +87,7 @@ While designing:
 | `make sim CORNER=tt` | every bench at that corner, each figure tagged schematic, extracted or model (`CORNER` is tt, ss, ff or a corner name; `TEMP=` and `VDD=` move it) |
 | `make mc` | the mismatch bench over 50 fixed-seed samples at tt |
 | `make signoff` | `signoff run` on the main configuration |
+| `make rules` | our own LU.b and wide-metal spacing checks on every cell in `RULE_CELLS` (nb_ssf and nb_level), read from `build/gds/CELL.gds`; fails if a file is missing |
 | `make layout`, `drc`, `lvs`, `pex`, `model`, `datasheet` | not built yet; each fails with a message |
 
 ## Benches
@@ -103,6 +104,33 @@ While designing:
 | `margin` | V_DS - V_DSAT of every stack device |
 
 Every bench that starts from an operating point also prints the reference copy (`iref_ua`), so a reference left at zero current shows. The post-processing scripts (`benches/post_*.tcl`, `benches/measure.tcl`) have their tests in `tests/`.
+
+## Own rule checks
+
+`layout/rules.py` measures two of the kit's rules on one drawn cell in KLayout (`klayout -b -r layout/rules.py -rd gds=FILE -rd cell=NAME`). It exits with 1 when a rule is broken and with 2 when the layout can't be read: a missing file, a file that is not GDS, a missing or empty cell, or a cell with no shape on Activ or on any metal layer the rules read.
+
+LU.b asks that every part of an N+ area outside NWell lie within 20 um of a substrate tie. N+ is Activ outside pSD and nSD block, and a tie is Activ inside pSD, both outside NWell and PWell block, as the kit's deck derives them. The kit's own LU.b only asks that some part of each N+ area be within reach, so ours is stricter. The ties are grown by a 360-sided disc, and the worst distance is the radius, bisected to 1 nm, at which they first cover all N+.
+
+A line is wide where it survives shrinking and regrowing by half the width limit, as in the kit's deck, so a line of exactly the limit is not wide. Its space to every other shape of the layer is checked where the two run side by side for longer than the run limit.
+
+| Class | Layers | Wider than | Run above | Space at least | Kit rule |
+|---|---|---|---|---|---|
+| `wide` | metal1 | 0.3 um | 1 um | 0.22 um | M1.e |
+| `wide` | metal2 to metal5 | 0.39 um | 1 um | 0.24 um | M2.e to M5.e |
+| `wide10` | metal1 to metal5 | 10 um | 10 um | 0.6 um | M1.f to M5.f |
+| `wide` | topmetal2 | 5 um | 50 um | 5 um | TM2.bR |
+
+The kit holds Metal1 to the 1 um run and to the 10 um class as well, and we follow it. TM2.bR is only a recommended rule in the kit's deck, but it counts here, and inductor areas (IND) are left out of the wide part as the kit does.
+
+| Figure | Meaning |
+|---|---|
+| `lub_worst_um` | largest distance from any point of N+ outside NWell to the nearest tie; not printed when the cell has no such N+ or no tie |
+| `lub_violations` | N+ areas with a part more than 20 um from every tie |
+| `LAYER_CLASS_space_min_um` | least space beside a wide line, sought out to four times the rule; not printed when the layer has no wide line or nothing that near, with a line saying which |
+| `LAYER_CLASS_violations` | spaces under the rule, one for each pair of facing edges |
+| `violations` | total of all the counts above |
+
+Every broken rule is also listed with its place in um. The tests in `tests/rules.test` draw small layouts with known answers at test time (`tests/cases/make_rule_layouts.py`).
 
 ## CI
 
