@@ -10,8 +10,4 @@ XML   mid  mid  vss vss sg13_lv_nmos w=0.8u l=0.5u ; sets the line, 0.3 V below 
 
 * BYPASS
 XMC   vss  lvf  vss vss sg13_lv_nmos w=26u l=24u   ; MOS capacitor, 7.4 pF, 119 times M1 and M1C's gates
-
-* WIRE LOADS
-Cw_mid mid vss 2f    ; wire load
-Cw_mu  mu  vss 1f    ; wire load
 .ends
