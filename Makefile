@@ -15,7 +15,7 @@ corners   := tt ss_cold ss_hot ff_cold ff_hot
 SIGNOFF_CORNER := $(or $(corner_$(CORNER)),$(filter $(CORNER),$(corners)))
 AT := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
 
-.PHONY: all sim mc test signoff layout drc lvs pex model datasheet clean
+.PHONY: all sim mc test signoff layout layout-png drc lvs pex model datasheet clean
 
 all: test signoff
 
@@ -34,7 +34,28 @@ test:
 signoff:
 	signoff run $(CONFIG)
 
-layout drc lvs pex model datasheet:
+# LAYOUT
+# Magic draws each core cell from the kit's generators; KLayout then adds the
+# EXTBlock that Magic leaves off rppd.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE  := nb_ssf nb_level
+
+layout:
+	@mkdir -p build/gds
+	@for cell in $(CORE); do \
+	    rm -f build/gds/$$cell.gds; \
+	    $(MAGIC) layout/$$cell.tcl > build/gds/$$cell.log 2>&1 </dev/null; \
+	    test -s build/gds/$$cell.gds || { cat build/gds/$$cell.log; echo "error: Magic wrote no build/gds/$$cell.gds" >&2; exit 1; }; \
+	    klayout -b -r layout/extblock.py -rd gds=build/gds/$$cell.gds || exit 1; \
+	done
+
+layout-png: layout
+	klayout -b -r doc/layout_png.py -rd outdir=doc $(CORE:%=-rd gds_%=build/gds/%.gds)
+
+drc lvs pex:
+	@status=0; for cell in $(CORE); do signoff run signoff/$$cell.toml --only $@ || status=1; done; exit $$status
+
+model datasheet:
 	@echo "error: 'make $@' is not built yet; it stands in signoff/pending" >&2
 	@exit 1
 

@@ -35,13 +35,4 @@ XM2   line x   vss  vss sg13_lv_nmos w=0.3u l=0.13u ; short and narrow, x near 0
 * same damping, so the line stays low-ohmic up to the kickback's frequencies.
 XRz   x    z    vss rppd w=0.5u l=77u b=0       ; 40 kohm
 XCc   z    vss  cap_cmim w=25.8u l=25.8u         ; 1 pF
-
-* WIRE LOADS
-Cw_x    x    vss 5f    ; wire load, M3 array to M1, M2 and Rz
-Cw_z    z    vss 2f    ; wire load
-Cw_d1   d1   vss 1f    ; wire load
-Cw_line line vss 10f   ; wire load, inside the core
-Cw_ibs  ibs  vdd 3f    ; wire load, gate bus over six units
-Cw_pc   pc   vdd 3f    ; wire load
-Cw_in   in   vss 2f    ; wire load
 .ends

@@ -63,6 +63,16 @@ proc tie {kind x1 y1 x2 y2} {
         [expr {max($x1, $x2) - 0.07}] [expr {max($y1, $y2) - 0.07}]
 }
 
+# LABELS
+# A label on metal at (x, y); a port unless told otherwise.
+proc pin {name layer x y {port 1}} {
+    rect $layer [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
+    label $name c $layer
+    if {$port} {
+        port make
+    }
+}
+
 # DEVICES
 # Places a kit generator's cell with its own origin at (x, y) and returns the
 # positions of its labels in the parent, as a dict of label name to {x y}.

@@ -1,0 +1,369 @@
+source [file join [file dirname [info script]] draw.tcl]
+
+# SIZES
+set mirror_w 4;    set mirror_l 1     ;# XMB and XM3a..e, two fingers each
+set cascode_w 4;   set cascode_l 1    ;# XM3Ca..e, two fingers each
+set m1_w 6;        set m1_l 0.3       ;# XM1
+set m1c_w 20;      set m1c_l 1        ;# XM1C, two fingers
+set m2_w 0.3;      set m2_l 0.13      ;# XM2
+set rz_w 0.5;      set rz_l 77        ;# XRz, whole body length, in straight segments
+set cc_w 25.8;     set cc_l 25.8      ;# XCc, each unit
+set cc_units 1                        ;# XCc, units in parallel
+
+load nb_ssf
+units microns
+set tie 0.36                          ;# height of a tie strip
+set track 0.6                         ;# pitch of Metal3 tracks
+
+# MIRROR ROW ORDER
+# Fingers from left to right, in pairs that share a source. Each unit has one
+# finger in each half, so every unit's centroid is the row's centre. The end
+# dummies share a source with their neighbours and are tied to vdd.
+set fingers {dummy a b c d e mb mb e d c b a dummy}
+set units {a b c d e}
+
+# PMOS CELLS
+set mirror [list w [expr {$mirror_w / 2.0}] l $mirror_l nf 2 topc 1 botc 0 viagate 0]
+set cascode [list w [expr {$cascode_w / 2.0}] l $cascode_l nf 2 topc 0 botc 1 viagate 0]
+set single [dict replace $cascode nf 1]
+set probe [device probe_m sg13_lv_pmos 0 0 $mirror]
+set mirror_box [extent probe_m]
+set probe [device probe_c sg13_lv_pmos 0 0 $cascode]
+set cascode_box [extent probe_c]
+foreach name {probe_m probe_c} {
+    select cell $name
+    delete
+}
+set pitch [expr {max([lindex $mirror_box 2] - [lindex $mirror_box 0], [lindex $cascode_box 2] - [lindex $cascode_box 0])}]
+set pairs [expr {[llength $fingers] / 2}]
+
+# Cascode row at the bottom of the well, gates facing down onto pc.
+set x0 2.0
+set cascode_y 3.0
+set channel [expr {$cascode_y + $cascode_w / 2.0}]
+set mirror_y [expr {$channel + ([llength $units] + 1) * $track}]
+
+# MIRROR ROW
+set mirror_cells {}
+for {set k 0} {$k < $pairs} {incr k} {
+    set centre [expr {$x0 + ($k + 0.5) * $pitch}]
+    set labels [mos xmir$k sg13_lv_pmos $mirror [expr {$centre - $pitch / 2.0}] $mirror_y]
+    set labels [shift xmir$k $labels [expr {$centre - [lindex [columns $labels 2] 1]}] 0]
+    lappend mirror_cells $labels
+}
+set mirror_pad [gate [lindex $mirror_cells 0]]
+
+# CASCODE ROW
+# Each unit finger has its cascode finger below it. The pairs at the ends and
+# the one under MB hold a single cascode finger or none, and a dummy closes
+# each end.
+set cascode_cells {}
+for {set k 0} {$k < $pairs} {incr k} {
+    set left [lindex $fingers [expr {2 * $k}]]
+    set right [lindex $fingers [expr {2 * $k + 1}]]
+    set centre [expr {$x0 + ($k + 0.5) * $pitch}]
+    set mirror_columns [columns [lindex $mirror_cells $k] 2]
+    if {$left in $units && $right in $units} {
+        set labels [mos xcas$k sg13_lv_pmos $cascode 0 $cascode_y]
+        set labels [shift xcas$k $labels [expr {$centre - [lindex [columns $labels 2] 1]}] 0]
+        lappend cascode_cells [list pair $left $right $labels]
+    } elseif {$left in $units || $right in $units} {
+        set owner [expr {$left in $units ? $left : $right}]
+        set finger [expr {$left in $units ? ([lindex $mirror_columns 0] + [lindex $mirror_columns 1]) / 2.0 \
+            : ([lindex $mirror_columns 1] + [lindex $mirror_columns 2]) / 2.0}]
+        set labels [mos xcas$k sg13_lv_pmos $single 0 $cascode_y]
+        set labels [shift xcas$k $labels [expr {$finger - [lindex [dict get $labels G] 0]}] 0]
+        lappend cascode_cells [list [expr {$left in $units ? "left" : "right"}] $owner $owner $labels]
+    } else {
+        lappend cascode_cells [list none {} {} {}]
+    }
+}
+set cascode_pad [expr {$cascode_y - 0.22}]
+foreach entry $cascode_cells {
+    if {[lindex $entry 0] ne "none"} {
+        set cascode_pad [gate [lindex $entry 3]]
+        break
+    }
+}
+
+# Dummies beside the outer cascode fingers
+set first [extent xcas0]
+set labels [mos xcdl sg13_lv_pmos $single 0 $cascode_y]
+set labels [shift xcdl $labels [expr {[lindex $first 0] - [lindex [extent xcdl] 2]}] 0]
+set cascode_dummies [list $labels]
+set last [extent xcas[expr {$pairs - 1}]]
+set labels [mos xcdr sg13_lv_pmos $single 0 $cascode_y]
+set labels [shift xcdr $labels [expr {[lindex $last 2] - [lindex [extent xcdr] 0]}] 0]
+lappend cascode_dummies $labels
+
+# WELL AND ITS TIES
+# A ring of n+ ties, vdd on Metal1
+set well_left [expr {[lindex [extent xcdl] 0] - 1.2}]
+set well_right [expr {[lindex [extent xcdr] 2] + 1.2}]
+set lower_tie [expr {$cascode_pad - 0.08 - 0.3 - 0.5 - $tie}]
+set upper_tie [expr {$mirror_pad + 0.08 + 0.3 + 0.5}]
+set ring_left [expr {$well_left + 0.4}]
+set ring_right [expr {$well_right - 0.4}]
+tie n $ring_left $lower_tie $ring_right [expr {$lower_tie + $tie}]
+tie n $ring_left $upper_tie $ring_right [expr {$upper_tie + $tie}]
+tie n $ring_left $lower_tie [expr {$ring_left + $tie}] [expr {$upper_tie + $tie}]
+tie n [expr {$ring_right - $tie}] $lower_tie $ring_right [expr {$upper_tie + $tie}]
+rect nwell $well_left [expr {$lower_tie - 0.4}] $well_right [expr {$upper_tie + $tie + 0.4}]
+set vdd_low [expr {$lower_tie + $tie / 2.0}]
+set vdd_high [expr {$upper_tie + $tie / 2.0}]
+
+# IBS
+# Gate bar over the real mirror fingers. MB's drains join it.
+set gates {}
+for {set k 0} {$k < $pairs} {incr k} {
+    set columns [lindex [columns [lindex $mirror_cells $k] 2]]
+    foreach side {0 1} {
+        set owner [lindex $fingers [expr {2 * $k + $side}]]
+        set x [expr {([lindex $columns $side] + [lindex $columns [expr {$side + 1}]]) / 2.0}]
+        if {$owner eq "dummy"} {
+            vwire m1 $x $mirror_pad $vdd_high 0.3
+        } else {
+            lappend gates $x
+        }
+        if {$owner eq "mb"} {
+            set drain [lindex $columns [expr {2 * $side}]]
+            vwire m1 $drain [middle [lindex $mirror_cells $k]] $mirror_pad 0.3
+        }
+    }
+}
+set ibs_left [expr {[lindex $gates 0] - $mirror_l / 2.0}]
+set ibs_right [expr {[lindex $gates end] + $mirror_l / 2.0}]
+rect m1 $ibs_left [expr {$mirror_pad - 0.08}] $ibs_right [expr {$mirror_pad + 0.22}]
+
+# MIRROR SOURCES AND DUMMIES
+for {set k 0} {$k < $pairs} {incr k} {
+    set labels [lindex $mirror_cells $k]
+    set columns [columns $labels 2]
+    set tied [list [lindex $columns 1]]
+    if {[lindex $fingers [expr {2 * $k}]] eq "dummy"} {lappend tied [lindex $columns 0]}
+    if {[lindex $fingers [expr {2 * $k + 1}]] eq "dummy"} {lappend tied [lindex $columns 2]}
+    foreach x $tied {
+        vwire m2 $x [middle $labels] $vdd_high 0.2
+        via 1 $x $vdd_high
+    }
+}
+
+# UNIT NETS
+# Each mirror drain meets the cascode source below it, and a Metal3 track per
+# unit joins the unit's two halves.
+for {set k 0} {$k < $pairs} {incr k} {
+    set entry [lindex $cascode_cells $k]
+    if {[lindex $entry 0] eq "none"} continue
+    set mirror_columns [columns [lindex $mirror_cells $k] 2]
+    set labels [lindex $entry 3]
+    switch [lindex $entry 0] {
+        pair {
+            set links [list [lindex $entry 1] [lindex $mirror_columns 0] [lindex [columns $labels 2] 0] \
+                [lindex $entry 2] [lindex $mirror_columns 2] [lindex [columns $labels 2] 2]]
+        }
+        left {
+            set links [list [lindex $entry 1] [lindex $mirror_columns 0] [lindex [columns $labels 1] 0]]
+        }
+        right {
+            set links [list [lindex $entry 1] [lindex $mirror_columns 2] [lindex [columns $labels 1] 1]]
+        }
+    }
+    foreach {owner upper lower} $links {
+        set y [expr {$channel + (1 + [lsearch $units $owner]) * $track}]
+        rect m2 [expr {min($upper, $lower) - 0.1}] [middle $labels] \
+            [expr {max($upper, $lower) + 0.1}] [middle [lindex $mirror_cells $k]]
+        via 2 $upper $y
+        if {abs($upper - $lower) > 0.45} {via 2 $lower $y}
+    }
+}
+set track_left [lindex [columns [lindex $mirror_cells 0] 2] 2]
+set track_right [lindex [columns [lindex $mirror_cells end] 2] 0]
+foreach owner $units {
+    hwire m3 [expr {$track_left - 0.15}] [expr {$track_right + 0.15}] \
+        [expr {$channel + (1 + [lsearch $units $owner]) * $track}] 0.3
+}
+
+# PC AND X
+# Cascode gates on a bar over pc, cascode drains down to the x bus, which runs
+# over the lower well tie on Metal3.
+set pc {}
+set x_columns {}
+foreach entry $cascode_cells {
+    set labels [lindex $entry 3]
+    switch [lindex $entry 0] {
+        pair {
+            set columns [columns $labels 2]
+            lappend pc [expr {([lindex $columns 0] + [lindex $columns 1]) / 2.0}] \
+                [expr {([lindex $columns 1] + [lindex $columns 2]) / 2.0}]
+            lappend x_columns [list [lindex $columns 1] [middle $labels]]
+        }
+        left {
+            lappend pc [lindex [dict get $labels G] 0]
+            lappend x_columns [list [lindex [columns $labels 1] 1] [middle $labels]]
+        }
+        right {
+            lappend pc [lindex [dict get $labels G] 0]
+            lappend x_columns [list [lindex [columns $labels 1] 0] [middle $labels]]
+        }
+    }
+}
+rect m1 [expr {[lindex $pc 0] - $cascode_l / 2.0}] [expr {$cascode_pad - 0.22}] \
+    [expr {[lindex $pc end] + $cascode_l / 2.0}] [expr {$cascode_pad + 0.08}]
+foreach column $x_columns {
+    lassign $column x y
+    vwire m2 $x $y $vdd_low 0.2
+    via 2 $x $vdd_low
+}
+hwire m3 $well_left $well_right $vdd_low 0.3
+
+# Cascode dummies, gate and both sides on the lower well tie
+foreach labels $cascode_dummies {
+    vwire m1 [lindex [dict get $labels G] 0] [gate $labels] $vdd_low 0.3
+    foreach x [columns $labels 1] {
+        vwire m2 $x [middle $labels] $vdd_low 0.2
+        via 1 $x $vdd_low
+    }
+}
+
+# NMOS ROW
+# Under the well, gates facing down onto a bar over in. Drains and sources
+# leave upwards to three Metal3 tracks, d1, line and x.
+set n_tie [expr {$lower_tie - 0.4 - 0.8 - $tie}]
+set d1_track [expr {$n_tie - 0.6}]
+set line_track [expr {$d1_track - $track}]
+set x_track [expr {$line_track - $track}]
+set n_top [expr {$x_track - 0.6}]
+set n_y [expr {$n_top - max($m1c_w / 2.0, $m1_w, $m2_w)}]
+set bottom {topc 0 botc 1 viagate 0}
+set m2 [mos xm2 sg13_lv_nmos [dict merge $bottom [list w $m2_w l $m2_l]] [expr {$x0 + 1.0}] $n_y]
+set m1 [mos xm1 sg13_lv_nmos [dict merge $bottom [list w $m1_w l $m1_l]] [expr {[lindex [extent xm2] 2] + 0.8}] $n_y]
+set m1c [mos xm1c sg13_lv_nmos [dict merge $bottom [list w [expr {$m1c_w / 2.0}] l $m1c_l nf 2]] \
+    [expr {[lindex [extent xm1] 2] + 0.6}] $n_y]
+
+# M1C's drain column continues a cascode drain column up to the x bus
+set natural [lindex [columns $m1c 2] 1]
+foreach column $x_columns {
+    set x_riser [lindex $column 0]
+    if {$x_riser >= $natural} break
+}
+set m1c [shift xm1c $m1c [expr {$x_riser - $natural}] 0]
+set m2_columns [columns $m2 1]
+set m1_columns [columns $m1 1]
+set m1c_columns [columns $m1c 2]
+
+foreach {x labels y} [list \
+        [lindex $m2_columns 1] $m2 $line_track \
+        [lindex $m1_columns 0] $m1 $line_track \
+        [lindex $m1_columns 1] $m1 $d1_track \
+        [lindex $m1c_columns 0] $m1c $d1_track \
+        [lindex $m1c_columns 2] $m1c $d1_track \
+        [lindex $m1c_columns 1] $m1c $x_track] {
+    vwire m2 $x [middle $labels] $y 0.2
+    via 2 $x $y
+}
+set n_left [expr {[lindex $m2_columns 0] - 1.0}]
+set n_right [expr {[lindex $m1c_columns 2] + 0.15}]
+hwire m3 [lindex $m2_columns 1] $n_right $line_track 0.3
+hwire m3 [lindex $m1_columns 1] $n_right $d1_track 0.3
+
+vwire m2 $x_riser $x_track $vdd_low 0.2
+
+# M2's drain and source contacts are smaller than Metal1's minimum area
+foreach x $m2_columns {
+    vwire m1 $x [middle $m2] [expr {[middle $m2] + 0.3}] 0.3
+}
+
+# M2's gate is x, brought from below the row up the left side
+set m2_gate [lindex [dict get $m2 G] 0]
+set below [expr {[gate $m2] - 0.45}]
+vwire m1 $m2_gate [gate $m2] $below 0.26
+via 1 $m2_gate $below
+hwire m2 $n_left $m2_gate $below 0.3
+vwire m2 $n_left $below $x_track 0.3
+via 2 $n_left $x_track
+hwire m3 $n_left $x_riser $x_track 0.3
+
+# in bar under M1 and M1C
+set in_left [expr {[lindex [dict get $m1 G] 0] - 0.2}]
+set in_right [expr {[lindex $m1c_columns 2] - 0.4}]
+rect m1 $in_left [expr {[gate $m1] - 0.38}] $in_right [expr {[gate $m1] + 0.08}]
+
+# Substrate ties above and below, vss from M2's source
+set n_floor [expr {$below - 0.5 - $tie}]
+tie p [expr {$n_left - 1.0}] $n_tie $well_right [expr {$n_tie + $tie}]
+vwire m2 [lindex $m2_columns 0] [middle $m2] [expr {$n_tie + $tie / 2.0}] 0.2
+via 1 [lindex $m2_columns 0] [expr {$n_tie + $tie / 2.0}]
+
+tie p [expr {$n_left - 1.0}] $n_floor $well_right [expr {$n_floor + $tie}]
+tie p [expr {$n_left - 1.0}] $n_floor [expr {$n_left - 1.0 + $tie}] [expr {$n_tie + $tie}]
+
+# RZ
+# Straight rppd segments in series beside M1C, as many as its height needs.
+# The first segment's top end is x, and z leaves from the last one's free end.
+set rz_x [expr {[lindex [extent xm1c] 2] + 1.5}]
+set room [expr {$n_tie - $n_floor - $tie - 3.0}]
+set segments [expr {int(ceil($rz_l / $room))}]
+set segment [snap [expr {double($rz_l) / $segments}]]
+set rz [device xrz rppd 0 0 [list w $rz_w l $segment nx $segments guard 0 bar 0]]
+set rz [shift xrz $rz [expr {$rz_x - [lindex [extent xrz] 0]}] \
+    [expr {$n_floor + $tie + 1.5 - [lindex [extent xrz] 1]}]]
+for {set i 0} {$i < $segments - 1} {incr i} {
+    set end [expr {$i % 2 == 0 ? "R2" : "R1"}]
+    lassign [dict get $rz ${end}_$i] xa ya
+    lassign [dict get $rz ${end}_[expr {$i + 1}]] xb yb
+    hwire m2 [expr {$xa - 0.18}] [expr {$xb + 0.18}] $ya 0.36
+}
+lassign [dict get $rz R1_0] rz_in y
+rect m2 [expr {$rz_in - 0.2}] [expr {min($y, $x_track) - 0.2}] [expr {$rz_in + 0.2}] [expr {max($y, $x_track) + 0.2}]
+via 2 $rz_in $x_track
+hwire m3 $x_riser $rz_in $x_track 0.3
+set free [expr {$segments % 2 == 0 ? "R1" : "R2"}]
+lassign [dict get $rz ${free}_[expr {$segments - 1}]] z_x z_y
+
+# CC
+# Units side by side, top plates strapped on TopMetal1 to z, bottom plates
+# tabbed down to the substrate tie.
+set cc_x [expr {max($well_right, [lindex [extent xrz] 2]) + 3.0}]
+set plates {}
+for {set j 0} {$j < $cc_units} {incr j} {
+    set labels [device xcc$j cap_cmim 0 0 [list w $cc_w l $cc_l]]
+    set here [extent xcc$j]
+    set labels [shift xcc$j $labels [expr {$cc_x - [lindex $here 0]}] [expr {$n_floor + $tie + 1.0 - [lindex $here 1]}]]
+    lappend plates $labels
+    set cc_x [expr {[lindex [extent xcc$j] 2] + 1.5}]
+}
+set cc_right [lindex [extent xcc[expr {$cc_units - 1}]] 2]
+tie p $well_right $n_floor $cc_right [expr {$n_floor + $tie}]
+foreach labels $plates {
+    lassign [dict get $labels C1] top_x top_y
+    set plate [extent xcc[lsearch $plates $labels]]
+    set tab_x [expr {([lindex $plate 0] + [lindex $plate 2]) / 2.0}]
+    vwire m5 $tab_x [expr {$n_floor + $tie / 2.0}] [expr {[lindex $plate 1] + 1.0}] 2.0
+    foreach k {-0.8 0 0.8} {
+        stack 1 5 [expr {$tab_x + $k}] [expr {$n_floor + $tie / 2.0}]
+    }
+}
+
+# z on TopMetal1
+lassign [dict get [lindex $plates 0] C1] top_x top_y
+set z_pad [expr {[lindex [extent xcc0] 0] - 1.5}]
+hwire m2 $z_x $z_pad $z_y 0.36
+vwire m2 $z_pad $z_y $top_y 0.36
+stack 2 5 $z_pad $top_y
+via 5 $z_pad $top_y
+hwire m6 [expr {$z_pad - 0.82}] [lindex [extent xcc[expr {$cc_units - 1}]] 2] $top_y 2.0
+
+# LABELS
+pin vdd m1 [expr {$well_left + 1.0}] $vdd_high
+pin vss m1 [expr {$n_left + 1.0}] [expr {$n_floor + $tie / 2.0}]
+pin ibs m1 [expr {$ibs_left + 0.2}] [expr {$mirror_pad + 0.07}]
+pin pc m1 [expr {[lindex $pc 0]}] [expr {$cascode_pad - 0.07}]
+pin in m1 [expr {$in_left + 0.2}] [expr {[gate $m1] - 0.15}]
+pin line m3 [expr {$n_right - 0.3}] $line_track
+pin x m3 [expr {$well_left + 0.5}] $vdd_low 0
+pin z m2 $z_pad $z_y 0
+
+# OUTPUT
+file mkdir build/gds
+gds write build/gds/nb_ssf.gds
+quit -noprompt
