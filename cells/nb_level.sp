@@ -9,5 +9,5 @@ XMU   mu   lvf  mid vss sg13_lv_nmos w=1.2u l=0.3u ; 1:5 replica of M1
 XML   mid  mid  vss vss sg13_lv_nmos w=0.8u l=0.5u ; sets the line, 0.3 V below x
 
 * BYPASS
-XMC   vss  lvf  vss vss sg13_lv_nmos w=26u l=24u   ; MOS capacitor, 7.4 pF, 119 times M1 and M1C's gates
+XMC   vss  lvf  vss vss sg13_lv_nmos w=26u l=24u ng=4   ; MOS capacitor, 7.4 pF, 119 times M1 and M1C's gates
 .ends

@@ -4,20 +4,20 @@
 * REFERENCE DIODE
 * MB is a plain diode. A cascoded one could not keep its cascode saturated at
 * ff_hot, and the few percent that MB's larger V_SD costs only moves M1's current.
-XMB   ibs  ibs vdd vdd sg13_lv_pmos w=4u l=1u    ; 0.1 V overdrive, leaves headroom for x
+XMB   ibs  ibs vdd vdd sg13_lv_pmos w=4u l=1u ng=2    ; 0.1 V overdrive, leaves headroom for x
 
 * FOLLOWER CURRENT
 * Five units of MB, 5 uA into x.
-XM3a  m3a  ibs vdd vdd sg13_lv_pmos w=4u l=1u    ; unit of MB
-XM3Ca x    pc  m3a vdd sg13_lv_pmos w=4u l=1u    ; cascode, keeps r_o3 out of the loop gain
-XM3b  m3b  ibs vdd vdd sg13_lv_pmos w=4u l=1u    ; unit of MB
-XM3Cb x    pc  m3b vdd sg13_lv_pmos w=4u l=1u    ; cascode
-XM3c  m3c  ibs vdd vdd sg13_lv_pmos w=4u l=1u    ; unit of MB
-XM3Cc x    pc  m3c vdd sg13_lv_pmos w=4u l=1u    ; cascode
-XM3d  m3d  ibs vdd vdd sg13_lv_pmos w=4u l=1u    ; unit of MB
-XM3Cd x    pc  m3d vdd sg13_lv_pmos w=4u l=1u    ; cascode
-XM3e  m3e  ibs vdd vdd sg13_lv_pmos w=4u l=1u    ; unit of MB
-XM3Ce x    pc  m3e vdd sg13_lv_pmos w=4u l=1u    ; cascode
+XM3a  m3a  ibs vdd vdd sg13_lv_pmos w=4u l=1u ng=2    ; unit of MB
+XM3Ca x    pc  m3a vdd sg13_lv_pmos w=4u l=1u ng=2    ; cascode, keeps r_o3 out of the loop gain
+XM3b  m3b  ibs vdd vdd sg13_lv_pmos w=4u l=1u ng=2    ; unit of MB
+XM3Cb x    pc  m3b vdd sg13_lv_pmos w=4u l=1u ng=2    ; cascode
+XM3c  m3c  ibs vdd vdd sg13_lv_pmos w=4u l=1u ng=2    ; unit of MB
+XM3Cc x    pc  m3c vdd sg13_lv_pmos w=4u l=1u ng=2    ; cascode
+XM3d  m3d  ibs vdd vdd sg13_lv_pmos w=4u l=1u ng=2    ; unit of MB
+XM3Cd x    pc  m3d vdd sg13_lv_pmos w=4u l=1u ng=2    ; cascode
+XM3e  m3e  ibs vdd vdd sg13_lv_pmos w=4u l=1u ng=2    ; unit of MB
+XM3Ce x    pc  m3e vdd sg13_lv_pmos w=4u l=1u ng=2    ; cascode
 
 * FOLLOWER
 * M1 is a self-cascode. A plain M1 gives r_o1 near 160 kohm at this current and
@@ -25,7 +25,7 @@ XM3Ce x    pc  m3e vdd sg13_lv_pmos w=4u l=1u    ; cascode
 * V_GS, so the lower half keeps about 0.13 V of V_DS and r_o1 is multiplied by
 * the upper half's gain, while x needs only 0.3 V above the line.
 XM1   d1   in  line vss sg13_lv_nmos w=6u l=0.3u   ; short, its halo threshold sets V_DS of M1
-XM1C  x    in  d1   vss sg13_lv_nmos w=20u l=1u    ; weakly inverted at 5 uA
+XM1C  x    in  d1   vss sg13_lv_nmos w=20u l=1u ng=2    ; weakly inverted at 5 uA
 
 * FEEDBACK
 XM2   line x   vss  vss sg13_lv_nmos w=0.3u l=0.13u ; short and narrow, x near 0.6 V for M1's headroom

@@ -1,0 +1,36 @@
+NIPPER-BIAS follower core alone, line output resistance
+.include cells/nb_level.sp
+.include benches/loads.sp
+
+Vsupply supply 0 {vdd}
+Rsupply supply vdd 1
+Xdut vdd 0 ibs pc in line nb_ssf
+Xload line 0 line_load
+
+* BIAS AS IN THE CHIP
+* The reference's 1 uA sink on MB, pc from a replica of the reference's
+* cascode branch, and the level generator on a PMOS copy of the mirror's feed.
+Ibs   ibs  0   1u
+Ipc   pc   0   1u
+XMPC  pc   pc  pcs vdd sg13_lv_pmos w=4u l=1u   ; replica of the follower's cascodes
+XMPX  pcs  pc  vdd vdd sg13_lv_pmos w=1u l=4u   ; sets the room below them
+Ifeed md   0   1u
+XMD   md   md  vdd vdd sg13_lv_pmos w=2u l=4u   ; the mirror's diode
+XMF   in   md  vdd vdd sg13_lv_pmos w=2u l=4u   ; the mirror's level feed
+Xlevel in  0   nb_level
+
+* TEST CURRENT
+Itest 0 line dc 0 ac 1
+
+.option method=gear reltol=1e-4
+.control
+op
+let vline = v(line)
+let vx = v(xdut.x)
+echo "vline_v = $&vline"
+echo "vx_v = $&vx"
+ac lin 1 1k 1k
+let rout_ohm = abs(v(line))
+echo "rout_ohm = $&rout_ohm"
+.endc
+.end
