@@ -26,15 +26,15 @@ set units {a b c d e}
 set mirror [list w [expr {$mirror_w / 2.0}] l $mirror_l nf 2 topc 1 botc 0 viagate 0]
 set cascode [list w [expr {$cascode_w / 2.0}] l $cascode_l nf 2 topc 0 botc 1 viagate 0]
 set single [dict replace $cascode nf 1]
-set probe [device probe_m sg13_lv_pmos 0 0 $mirror]
-set mirror_box [extent probe_m]
-set probe [device probe_c sg13_lv_pmos 0 0 $cascode]
-set cascode_box [extent probe_c]
-foreach name {probe_m probe_c} {
+# Both rows take the wider cell's pitch, so each cascode sits under its unit.
+set pitch 0
+foreach {name parameters} [list probe_m $mirror probe_c $cascode] {
+    device $name sg13_lv_pmos 0 0 $parameters
+    set here [extent $name]
+    set pitch [expr {max($pitch, [lindex $here 2] - [lindex $here 0])}]
     select cell $name
     delete
 }
-set pitch [expr {max([lindex $mirror_box 2] - [lindex $mirror_box 0], [lindex $cascode_box 2] - [lindex $cascode_box 0])}]
 set pairs [expr {[llength $fingers] / 2}]
 
 # Cascode row at the bottom of the well, gates facing down onto pc.
@@ -78,13 +78,7 @@ for {set k 0} {$k < $pairs} {incr k} {
         lappend cascode_cells [list none {} {} {}]
     }
 }
-set cascode_pad [expr {$cascode_y - 0.22}]
-foreach entry $cascode_cells {
-    if {[lindex $entry 0] ne "none"} {
-        set cascode_pad [gate [lindex $entry 3]]
-        break
-    }
-}
+set cascode_pad [gate [lindex $cascode_cells 1 3]]
 
 # Dummies beside the outer cascode fingers
 set first [extent xcas0]
@@ -116,7 +110,7 @@ set vdd_high [expr {$upper_tie + $tie / 2.0}]
 # Gate bar over the real mirror fingers. MB's drains join it.
 set gates {}
 for {set k 0} {$k < $pairs} {incr k} {
-    set columns [lindex [columns [lindex $mirror_cells $k] 2]]
+    set columns [columns [lindex $mirror_cells $k] 2]
     foreach side {0 1} {
         set owner [lindex $fingers [expr {2 * $k + $side}]]
         set x [expr {([lindex $columns $side] + [lindex $columns [expr {$side + 1}]]) / 2.0}]
