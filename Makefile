@@ -50,7 +50,7 @@ layout:
 	done
 
 layout-png: layout
-	klayout -b -r doc/layout_png.py -rd outdir=doc $(CORE:%=-rd gds_%=build/gds/%.gds)
+	klayout -b -r doc/layout_png.py -rd cells="$(CORE)" -rd gds=build/gds -rd outdir=doc
 
 drc lvs pex:
 	@status=0; for cell in $(CORE); do signoff run signoff/$$cell.toml --only $@ || status=1; done; exit $$status
