@@ -1,4 +1,3 @@
-# Run as klayout -b -r doc/layout_png.py -rd cells="nb_ssf nb_level" -rd gds=build/gds -rd outdir=doc
 import os
 import struct
 import zlib

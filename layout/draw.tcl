@@ -1,5 +1,5 @@
-# Drawing steps shared by the core's layout scripts, in um on Magic's 5 nm grid
-
+# GRID
+# Coordinates are in um, snapped to Magic's 5 nm grid.
 proc snap {value} {
     format %.3f [expr {round($value / 0.005) * 0.005}]
 }

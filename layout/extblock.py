@@ -1,6 +1,3 @@
-# Magic writes rppd without EXTBlock (111/0), which the kit needs over the
-# resistor's body and heads. This adds it, cell by cell, over the pSD and
-# SalBlock that touch each PolyRes body. Run as klayout -b -r layout/extblock.py -rd gds=FILE.
 import klayout.db as db
 
 POLYRES = (128, 0)
@@ -12,6 +9,9 @@ layout = db.Layout()
 layout.read(gds)
 bodies_layer = layout.layer(*POLYRES)
 extblock_layer = layout.layer(*EXTBLOCK)
+
+# Magic writes rppd without the EXTBlock that the kit's rules expect over its
+# body and heads, so each cell gets it over the pSD and SalBlock that touch a body.
 count = 0
 for cell in layout.each_cell():
     bodies = db.Region(cell.shapes(bodies_layer))
@@ -22,5 +22,6 @@ for cell in layout.each_cell():
         cover += db.Region(cell.shapes(layout.layer(*layer))).interacting(bodies)
     cell.shapes(extblock_layer).insert(cover.merged())
     count += bodies.count()
+
 layout.write(gds)
 print("%s: EXTBlock over %d rppd bodies" % (gds, count))

@@ -27,6 +27,9 @@ set ml [mos xml sg13_lv_nmos [dict merge $top [list w $ml_w l $ml_l]] [expr {[li
 # to clear the diode stack.
 set row [expr {$mc_fingers / 2}]
 set finger [expr {double($mc_w) / $mc_fingers}]
+if {$mc_fingers % 2 || $finger > 10} {
+    error "XMC needs an even number of fingers of at most 10 um, not $mc_fingers of $finger um"
+}
 set stack [expr {max($muc_w, $mu_w, $ml_w) + 1.2}]
 set mc_y [expr {$y0 + max(0.0, $stack - $finger)}]
 set mc_x [expr {[lindex [extent xml] 2] + 1.0}]
