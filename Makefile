@@ -52,7 +52,7 @@ layout:
 layout-png: layout
 	klayout -b -r doc/layout_png.py -rd cells="$(CORE)" -rd gds=build/gds -rd outdir=doc
 
-drc lvs pex:
+drc lvs pex: layout
 	@status=0; for cell in $(CORE); do signoff run signoff/$$cell.toml --only $@ || status=1; done; exit $$status
 
 model datasheet:
