@@ -5,7 +5,7 @@ Xdut lvf 0 nb_level
 
 * FEED AS IN THE CHIP
 * A PMOS copy of the mirror's diode, as the mirror's feed device drives lvf.
-Ifeed md  0   1u
+Ifeed md  0   1u                               ; the reference's mirror sink
 XMD   md  md  vdd vdd sg13_lv_pmos w=2u l=4u   ; the mirror's diode
 XMF   lvf md  vdd vdd sg13_lv_pmos w=2u l=4u   ; the mirror's level feed
 
