@@ -328,9 +328,8 @@ for {set j 0} {$j < $cc_units} {incr j} {
 }
 set cc_right [lindex [extent xcc[expr {$cc_units - 1}]] 2]
 tie p $well_right $n_floor $cc_right [expr {$n_floor + $tie}]
-foreach labels $plates {
-    lassign [dict get $labels C1] top_x top_y
-    set plate [extent xcc[lsearch $plates $labels]]
+for {set j 0} {$j < $cc_units} {incr j} {
+    set plate [extent xcc$j]
     set tab_x [expr {([lindex $plate 0] + [lindex $plate 2]) / 2.0}]
     vwire m5 $tab_x [expr {$n_floor + $tie / 2.0}] [expr {[lindex $plate 1] + 1.0}] 2.0
     foreach k {-0.8 0 0.8} {
@@ -345,7 +344,7 @@ hwire m2 $z_x $z_pad $z_y 0.36
 vwire m2 $z_pad $z_y $top_y 0.36
 stack 2 5 $z_pad $top_y
 via 5 $z_pad $top_y
-hwire m6 [expr {$z_pad - 0.82}] [lindex [extent xcc[expr {$cc_units - 1}]] 2] $top_y 2.0
+hwire m6 [expr {$z_pad - 0.82}] $cc_right $top_y 2.0
 
 # LABELS
 pin vdd m1 [expr {$well_left + 1.0}] $vdd_high
