@@ -9,9 +9,5 @@ XMU   mu   lvf  mid vss sg13_lv_nmos w=1.2u l=0.3u ; 1:5 replica of M1
 XML   mid  mid  vss vss sg13_lv_nmos w=1.4u l=0.5u ; sets the line, low enough to leave the feed room at ss_cold
 
 * BYPASS
-XMC   vss  lvf  vss vss sg13_lv_nmos w=26u l=24u   ; MOS capacitor, 7.4 pF, 119 times M1 and M1C's gates
-
-* WIRE LOADS
-Cw_mid mid vss 2f    ; wire load
-Cw_mu  mu  vss 1f    ; wire load
+XMC   vss  lvf  vss vss sg13_lv_nmos w=26u l=24u ng=4   ; MOS capacitor, 7.4 pF, 119 times M1 and M1C's gates
 .ends

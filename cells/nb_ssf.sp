@@ -36,12 +36,4 @@ XM2   line x   vss  vss sg13_lv_nmos w=0.5u l=0.13u ; short, x near 0.6 V for M1
 XRz   x    z    vss rppd w=0.5u l=58u b=0       ; 30 kohm, its pole with x's own capacitance stays above the loop
 XCc   z    vss  cap_cmim w=25.8u l=25.8u        ; 1 pF, sized on the step at ss_fastp_cold and ss_fastp_hot
 
-* WIRE LOADS
-Cw_x    x    vss 5f    ; wire load, M3 array to M1, M2 and Rz
-Cw_z    z    vss 2f    ; wire load
-Cw_d1   d1   vss 1f    ; wire load
-Cw_line line vss 10f   ; wire load, inside the core
-Cw_ibs  ibs  vdd 3f    ; wire load, gate bus over six units
-Cw_pc   pc   vdd 3f    ; wire load
-Cw_in   in   vss 2f    ; wire load
 .ends
