@@ -22,6 +22,7 @@ meas tran iout4 avg i(v.xload.vout4) from=45u to=50u
 meas tran vline avg v(line) from=45u to=50u
 meas tran ifeed avg @n.xdut.xmirror.xmf.nsg13_lv_pmos[ids] from=45u to=50u
 meas tran vline_low avg v(line) from=65u to=70u
+meas tran iout1_low avg i(v.xload.vout1) from=65u to=70u
 
 let idd = -isupply*1e6
 let i1 = iout1*1e6
@@ -39,7 +40,9 @@ echo "vline_v = $&vline"
 * LEVEL FEED AND SUPPLY
 let feed = abs(ifeed)*1e6
 let move = (vline_low - vline)*1e3
+let iout_change = (iout1_low - iout1)/iout1*100
 echo "ifeed_ua = $&feed"
 echo "line_supply_mv = $&move"
+echo "iout_supply_pct = $&iout_change"
 .endc
 .end
