@@ -209,8 +209,9 @@ proc measure::edge_start {stim index old step} {
     return $index
 }
 
-proc measure::overshoot {time stim line} {
-    check_lengths $time $stim $line
+# Sample indices where the rising and the falling edge of the stimulus start.
+proc measure::step_edges {time stim} {
+    check_lengths $time $stim
     check_increasing time $time
     set low [min $stim]
     set high [max $stim]
@@ -228,8 +229,13 @@ proc measure::overshoot {time stim line} {
     if {$down < 0} {
         error "no falling edge in stimulus after the rising edge"
     }
-    set up [edge_start $stim $up $low $step]
-    set down [edge_start $stim $down $high $step]
+    return [list [edge_start $stim $up $low $step] [edge_start $stim $down $high $step]]
+}
+
+proc measure::overshoot {time stim line} {
+    check_lengths $time $stim $line
+    lassign [step_edges $time $stim] up down
+    set step [expr {[max $stim] - [min $stim]}]
 
     set v0 [lindex $line $up]
     set v1 [lindex $line $down]
@@ -248,6 +254,16 @@ proc measure::overshoot {time stim line} {
     return [dict create \
         up [expr {$rising > 0 ? $rising : 0.0}] \
         down [expr {$falling > 0 ? $falling : 0.0}]]
+}
+
+# Least value of a signal from each edge of the stimulus to the next edge
+# or the end of the record.
+proc measure::least_per_step {time stim values} {
+    check_lengths $time $stim $values
+    lassign [step_edges $time $stim] up down
+    return [dict create \
+        up [min [lrange $values $up $down]] \
+        down [min [lrange $values $down end]]]
 }
 
 # OUTPUT RESISTANCE SPAN

@@ -19,6 +19,7 @@ echo "iref_ua = $&iref"
 tran 1n 10u 0 2n
 let stim = v(in) - v(lvf)
 let line = v(line)
-wrdata step.dat stim line
+let xline = v(xdut.xfollower.x) - v(line)
+wrdata step.dat stim line xline
 .endc
 .end

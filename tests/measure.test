@@ -149,6 +149,30 @@ test step-7 {inverted line is not following} -body {
     measure::overshoot {0 1 2 3 4 5} {0.35 0.35 0.4 0.4 0.35 0.35} {0.4 0.4 0.35 0.35 0.4 0.4}
 } -returnCodes error -match glob -result {*not following*}
 
+test step-8 {x minus line dips further on the falling edge} {
+    set result [post step [case step_up_worse.dat]]
+    lmap name {x_line_min_up_mv x_line_min_down_mv x_line_min_mv} {
+        near [figure $result $name] [dict get {x_line_min_up_mv 220.0 x_line_min_down_mv 170.0
+            x_line_min_mv 170.0} $name] 0.01
+    }
+} {ok ok ok}
+
+test step-9 {x minus line dips further on the rising edge} {
+    set result [post step [case step_down_worse.dat]]
+    lmap name {x_line_min_up_mv x_line_min_down_mv x_line_min_mv} {
+        near [figure $result $name] [dict get {x_line_min_up_mv 170.0 x_line_min_down_mv 220.0
+            x_line_min_mv 170.0} $name] 0.01
+    }
+} {ok ok ok}
+
+test step-10 {least value per step ignores what comes before the first edge} {
+    measure::least_per_step {0 1 2 3 4 5 6 7} {0 0 1 1 1 0 0 0} {-5 3 2 4 7 6 -1 8}
+} {up 2 down -1}
+
+test step-11 {record without the x column fails} {
+    failure [post step [case step_no_x.dat]]
+} failed
+
 # OUTPUT RESISTANCE SPAN
 
 test span-1 {longer run first} {

@@ -84,7 +84,19 @@ proc second_order {t zeta} {
         / sqrt(1.0 - $zeta * $zeta)}]
 }
 
-proc step_case {name zeta_up zeta_down} {
+# A dip of depth 1 that bottoms out one width after t = 0.
+proc dip {t width} {
+    if {$t <= 0} {
+        return 0.0
+    }
+    set x [expr {$t / $width}]
+    return [expr {$x * exp(1.0 - $x)}]
+}
+
+# x minus line rests at 260 mV and dips on each edge by the depths given,
+# 50 ns after the edge. A deeper and shorter dip 80 ns before the first
+# edge lies outside both steps.
+proc step_case {name zeta_up zeta_down dip_up dip_down {columns {time stim line xline}}} {
     set rise 10e-9
     set rows {}
     for {set i 0} {$i <= 340} {incr i} {
@@ -95,13 +107,16 @@ proc step_case {name zeta_up zeta_down} {
         set stim [expr {0.35 + 0.05 * $ramp}]
         set line [expr {0.35 + 0.049 * ([second_order $up $zeta_up]
             - [second_order $down $zeta_down])}]
-        lappend rows [list $t $stim $line]
+        set xline [expr {0.26 - 0.2 * [dip [expr {$t - 15e-9}] 5e-9]
+            - $dip_up * [dip $up 50e-9] - $dip_down * [dip $down 50e-9]}]
+        lappend rows [lrange [list $t $stim $line $xline] 0 [llength $columns]-1]
     }
-    write_case $name {time stim line} $rows
+    write_case $name $columns $rows
 }
 
-step_case step_up_worse.dat 0.5 0.7
-step_case step_down_worse.dat 0.7 0.5
+step_case step_up_worse.dat 0.5 0.7 0.04 0.09
+step_case step_down_worse.dat 0.7 0.5 0.09 0.04
+step_case step_no_x.dat 0.5 0.7 0.04 0.09 {time stim line}
 
 # OUTPUT RESISTANCE SPANS
 
