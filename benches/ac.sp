@@ -25,9 +25,14 @@ let gain = abs(v(line))
 let gate = abs(v(in))
 wrdata ac.dat gain gate
 
-* OUTPUT RESISTANCE
+* LINE IMPEDANCE
 alter @Vstim[acmag] = 0
 alter @Itest[acmag] = 1
+ac dec 40 1k 1g
+let zout = abs(v(line))
+wrdata zout.dat zout
+
+* OUTPUT RESISTANCE
 ac lin 1 1k 1k
 let rout_ohm = abs(v(line))
 echo "rout_ohm = $&rout_ohm"

@@ -24,6 +24,18 @@ proc measure::data_path {name arguments} {
     error "no data file given and SIGNOFF_DIR is not set"
 }
 
+# Several data files, given in order on the command line or found in
+# SIGNOFF_DIR by name.
+proc measure::data_paths {names arguments} {
+    if {[llength $arguments] == 0} {
+        return [lmap name $names {data_path $name {}}]
+    }
+    if {[llength $arguments] != [llength $names]} {
+        error "expected [llength $names] data files ([join $names {, }]), got [llength $arguments]"
+    }
+    return $arguments
+}
+
 proc measure::emit {name value} {
     if {[catch {expr {abs($value) < 1e300}} finite] || !$finite} {
         error "$name is not finite ($value)"
@@ -334,4 +346,67 @@ proc measure::t95 {time iref} {
     set i0 [lindex $iref $i]
     set i1 [lindex $iref $i+1]
     return [expr {$t0 + ($threshold - $i0) / ($i1 - $i0) * ($t1 - $t0)}]
+}
+
+# IMPEDANCE
+
+proc measure::check_positive {name values} {
+    foreach value $values {
+        if {$value <= 0} {
+            error "$name holds $value, not positive"
+        }
+    }
+}
+
+# Linear interpolation of values at x, which must lie within the scale.
+proc measure::value_at {scale values x} {
+    if {$x < [lindex $scale 0] || $x > [lindex $scale end]} {
+        error "$x lies outside [lindex $scale 0] to [lindex $scale end]"
+    }
+    set i 1
+    while {$i < [llength $scale] - 1 && [lindex $scale $i] < $x} {
+        incr i
+    }
+    set x0 [lindex $scale $i-1]
+    set x1 [lindex $scale $i]
+    set y0 [lindex $values $i-1]
+    set y1 [lindex $values $i]
+    return [expr {$y0 + ($x - $x0) / ($x1 - $x0) * ($y1 - $y0)}]
+}
+
+proc measure::impedance_at {frequency impedance target} {
+    check_lengths $frequency $impedance
+    check_increasing frequency $frequency
+    check_positive frequency $frequency
+    check_positive impedance $impedance
+    set log_f [lmap f $frequency {expr {log10($f)}}]
+    set log_z [lmap z $impedance {expr {log10($z)}}]
+    if {$target < [lindex $frequency 0] || $target > [lindex $frequency end]} {
+        error "$target Hz lies outside the sweep, [lindex $frequency 0] to [lindex $frequency end] Hz"
+    }
+    return [expr {10.0 ** [value_at $log_f $log_z [expr {log10($target)}]]}]
+}
+
+# Lowest frequency at which the impedance rises through level, interpolated
+# on log scales. Empty when the sweep starts at or above level or never
+# reaches it.
+proc measure::rise_frequency {frequency impedance level} {
+    check_lengths $frequency $impedance
+    check_increasing frequency $frequency
+    check_positive frequency $frequency
+    check_positive impedance $impedance
+    if {[lindex $impedance 0] >= $level} {
+        return ""
+    }
+    for {set i 1} {$i < [llength $impedance]} {incr i} {
+        set z1 [lindex $impedance $i]
+        if {$z1 >= $level} {
+            set z0 [lindex $impedance $i-1]
+            set log_f0 [expr {log10([lindex $frequency $i-1])}]
+            set log_f1 [expr {log10([lindex $frequency $i])}]
+            set fraction [expr {log($level / $z0) / log($z1 / $z0)}]
+            return [expr {10.0 ** ($log_f0 + $fraction * ($log_f1 - $log_f0))}]
+        }
+    }
+    return ""
 }

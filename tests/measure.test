@@ -76,31 +76,31 @@ proc scratch_directory {} {
 # FREQUENCY RESPONSE
 
 test ac-1 {first-order response gives its 8 MHz corner} {
-    near [figure [post ac [case ac_rc.dat]] bw_mhz] 8.0 0.16
+    near [figure [post ac [case ac_rc.dat] [case zout_rl.dat]] bw_mhz] 8.0 0.16
 } ok
 
 test ac-2 {monotonic response has no peaking} {
-    figure [post ac [case ac_rc.dat]] peaking_db
+    figure [post ac [case ac_rc.dat] [case zout_rl.dat]] peaking_db
 } 0
 
 test ac-3 {shelf is the gate droop at the last point below the corner} {
     set f [expr {10.0 ** 6.9}]
-    near [figure [post ac [case ac_rc.dat]] shelf_db] \
+    near [figure [post ac [case ac_rc.dat] [case zout_rl.dat]] shelf_db] \
         [expr {10.0 * log10(1.0 + ($f / 20e6) ** 2)}] 0.001
 } ok
 
 test ac-4 {second order with Q = 1 peaks by 1.25 dB} {
-    near [figure [post ac [case ac_q1.dat]] peaking_db] \
+    near [figure [post ac [case ac_q1.dat] [case zout_rl.dat]] peaking_db] \
         [expr {-10.0 * log10(0.75)}] 0.05
 } ok
 
 test ac-5 {second order with Q = 1 has its corner at 1.272 fn} {
-    near [figure [post ac [case ac_q1.dat]] bw_mhz] \
+    near [figure [post ac [case ac_q1.dat] [case zout_rl.dat]] bw_mhz] \
         [expr {5.0 * sqrt((1.0 + sqrt(5.0)) / 2.0)}] 0.1
 } ok
 
 test ac-6 {flat response has no bandwidth and prints nothing} {
-    failure [post ac [case ac_flat.dat]]
+    failure [post ac [case ac_flat.dat] [case zout_rl.dat]]
 } failed
 
 test ac-7 {peaking is taken against the lowest frequency} {
@@ -110,6 +110,54 @@ test ac-7 {peaking is taken against the lowest frequency} {
 test ac-8 {zero gain has no dB value} -body {
     measure::bandwidth {1e3 1e4 1e5} {1.0 0.0 0.0}
 } -returnCodes error -match glob -result {*no dB value*}
+
+# LINE IMPEDANCE
+
+proc rl_impedance {f} {
+    set reactance [expr {sqrt(500.0 ** 2 - 74.0 ** 2) / 150e3}]
+    return [expr {hypot(74.0, $reactance * $f)}]
+}
+
+test zout-1 {series RL gives its impedance at 1 MHz} {
+    near [figure [post ac [case ac_rc.dat] [case zout_rl.dat]] z_1mhz_ohm] [rl_impedance 1e6] 0.01
+} ok
+
+test zout-2 {series RL passes 500 ohm at 150 kHz} {
+    near [figure [post ac [case ac_rc.dat] [case zout_rl.dat]] z_500_khz] 150.0 0.3
+} ok
+
+test zout-3 {impedance that stays below 500 ohm prints no crossing} {
+    set result [post ac [case ac_rc.dat] [case zout_flat.dat]]
+    list [dict get $result status] [dict exists $result figures z_500_khz] \
+        [near [figure $result z_1mhz_ohm] 74.0 1e-6] \
+        [string match {z_500_khz not printed*stays below*} [lindex [dict get $result text] 0]]
+} {0 0 ok 1}
+
+test zout-4 {impedance above 500 ohm from the first point prints no crossing} {
+    set result [post ac [case ac_rc.dat] [case zout_high.dat]]
+    list [dict get $result status] [dict exists $result figures z_500_khz] \
+        [string match {z_500_khz not printed*already above*} [lindex [dict get $result text] 0]]
+} {0 0 1}
+
+test zout-5 {sweep that stops short of 1 MHz fails} {
+    failure [post ac [case ac_rc.dat] [case zout_narrow.dat]]
+} failed
+
+test zout-6 {crossing is interpolated on log scales and the first one is taken} {
+    near [measure::rise_frequency {1.0 10.0 100.0 1000.0} {100.0 1000.0 100.0 1000.0} 500.0] 5.0 1e-9
+} ok
+
+test zout-7 {impedance at a frequency between points follows a power law} {
+    near [measure::impedance_at {1e5 1e6 1e7} {10.0 1000.0 1e5} 3.16227766e5] 100.0 1e-3
+} ok
+
+test zout-8 {zero impedance is refused} -body {
+    measure::impedance_at {1e5 1e6 1e7} {10.0 0.0 1e5} 1e6
+} -returnCodes error -match glob -result {*not positive*}
+
+test zout-9 {one data file where two are needed} {
+    failure [post ac [case ac_rc.dat]]
+} failed
 
 # STEP RESPONSE
 
@@ -245,31 +293,36 @@ test startup-4 {settled from the first sample} {
 # BAD INPUT
 
 test input-1 {missing file fails in every post script} {
-    lmap name {ac step span startup} {failure [post $name [case missing.dat]]}
-} {failed failed failed failed}
+    lmap name {step span startup} {failure [post $name [case missing.dat]]}
+} {failed failed failed}
+
+test input-12 {missing file fails the ac post, either one} {
+    list [failure [post ac [case missing.dat] [case zout_rl.dat]]] \
+        [failure [post ac [case ac_rc.dat] [case missing.dat]]]
+} {failed failed}
 
 test input-2 {missing column} {
-    failure [post ac [case ac_missing_column.dat]]
+    failure [post ac [case ac_missing_column.dat] [case zout_rl.dat]]
 } failed
 
 test input-3 {non-numeric field} {
-    failure [post ac [case ac_garbled.dat]]
+    failure [post ac [case ac_garbled.dat] [case zout_rl.dat]]
 } failed
 
 test input-4 {infinite field} {
-    failure [post ac [case ac_infinite.dat]]
+    failure [post ac [case ac_infinite.dat] [case zout_rl.dat]]
 } failed
 
 test input-5 {empty file} {
-    failure [post ac [case empty.dat]]
+    failure [post ac [case empty.dat] [case zout_rl.dat]]
 } failed
 
 test input-6 {scale out of order} {
-    failure [post ac [case ac_unsorted.dat]]
+    failure [post ac [case ac_unsorted.dat] [case zout_rl.dat]]
 } failed
 
 test input-7 {too few points} {
-    failure [post ac [case ac_short.dat]]
+    failure [post ac [case ac_short.dat] [case zout_rl.dat]]
 } failed
 
 test input-8 {no path and no SIGNOFF_DIR} -setup {

@@ -69,6 +69,33 @@ foreach {name field} {ac_garbled.dat 9.99999x000e-01 ac_infinite.dat inf} {
     close $channel
 }
 
+# LINE IMPEDANCE
+
+# A resistor in series with an inductor that reaches 500 ohm at 150 kHz.
+proc zout_case {name resistance crossing start stop} {
+    set reactance [expr {sqrt(500.0 ** 2 - $resistance ** 2) / $crossing}]
+    set rows {}
+    foreach f [log_sweep $start $stop 40] {
+        lappend rows [list $f [expr {hypot($resistance, $reactance * $f)}]]
+    }
+    write_case $name {frequency zout} $rows
+}
+
+zout_case zout_rl.dat 74.0 150e3 1e3 1e9
+zout_case zout_narrow.dat 74.0 150e3 1e3 1e5
+
+set rows {}
+foreach f [log_sweep 1e3 1e9 40] {
+    lappend rows [list $f 74.0]
+}
+write_case zout_flat.dat {frequency zout} $rows
+
+set rows {}
+foreach f [log_sweep 1e3 1e9 40] {
+    lappend rows [list $f [expr {2000.0 + 1e-3 * $f}]]
+}
+write_case zout_high.dat {frequency zout} $rows
+
 # STEPS
 
 # Second-order responses with the rising and falling edges damped
