@@ -410,3 +410,97 @@ proc measure::rise_frequency {frequency impedance level} {
     }
     return ""
 }
+
+# LOAD STEPS
+
+# Sample indices where the load current starts to step into the line and,
+# later, out of it. The current reads positive into the line.
+proc measure::kick_edges {time current} {
+    check_lengths $time $current
+    check_increasing time $time
+    set rest [lindex $current 0]
+    set high [max $current]
+    set low [min $current]
+    if {$high <= $rest || $low >= $rest} {
+        error "load current does not step both into and out of the line from its first value"
+    }
+
+    set into [crossing $current [expr {($rest + $high) / 2.0}] up]
+    if {$into < 0} {
+        error "no step into the line"
+    }
+    set out [crossing $current [expr {($high + $low) / 2.0}] down $into]
+    if {$out < 0} {
+        error "no step out of the line after the step into it"
+    }
+    return [list [edge_start $current $into $rest [expr {$high - $rest}]] \
+        [edge_start $current $out $high [expr {$high - $low}]]]
+}
+
+# Time-weighted mean from the first sample at or after start to the end.
+proc measure::mean_from {time values start} {
+    set sum 0.0
+    set first ""
+    for {set i 1} {$i < [llength $time]} {incr i} {
+        set t0 [lindex $time $i-1]
+        if {$t0 < $start} {
+            continue
+        }
+        if {$first eq ""} {
+            set first $t0
+        }
+        set t1 [lindex $time $i]
+        set sum [expr {$sum + 0.5 * ([lindex $values $i-1] + [lindex $values $i]) * ($t1 - $t0)}]
+    }
+    if {$first eq "" || [lindex $time end] <= $first} {
+        error "fewer than two samples after $start"
+    }
+    return [expr {$sum / ([lindex $time end] - $first)}]
+}
+
+# Recovery of the line from the load step that starts at sample first, in
+# the window that ends at sample last. Peak is the largest deviation from
+# the value at the edge. Settle is the time from the edge after which the
+# line stays within band of its final value, the mean over the window's
+# last tenth.
+proc measure::recovery {time line first last {band 0.5e-3}} {
+    check_lengths $time $line
+    if {$first < 0 || $last >= [llength $time] || $last - $first < 10} {
+        error "window from sample $first to $last holds too few samples"
+    }
+    set time [lrange $time $first $last]
+    set line [lrange $line $first $last]
+    set edge [lindex $time 0]
+    set length [expr {[lindex $time end] - $edge}]
+    set before [lindex $line 0]
+    set final [mean_from $time $line [expr {$edge + 0.9 * $length}]]
+
+    set peak 0.0
+    set outside -1
+    for {set i 0} {$i < [llength $line]} {incr i} {
+        set value [lindex $line $i]
+        set peak [expr {max($peak, abs($value - $before))}]
+        if {abs($value - $final) > $band} {
+            set outside $i
+        }
+    }
+
+    if {$outside < 0} {
+        set settle 0.0
+    } elseif {$outside == [llength $line] - 1} {
+        error "line is not within [format %.3g [expr {$band * 1e3}]] mV of its final value at the end of the window, never settles"
+    } else {
+        set t0 [lindex $time $outside]
+        set t1 [lindex $time $outside+1]
+        set d0 [expr {abs([lindex $line $outside] - $final)}]
+        set d1 [expr {abs([lindex $line $outside+1] - $final)}]
+        set settle [expr {$t0 + ($d0 - $band) / ($d0 - $d1) * ($t1 - $t0) - $edge}]
+    }
+
+    # Refuse a settling time past half the window: the final value, read
+    # from the last tenth, is then not yet the settled one.
+    if {$settle > 0.5 * $length} {
+        error "line settles [format %.4g [expr {$settle * 1e9}]] ns after the edge, past half of the [format %.4g [expr {$length * 1e9}]] ns window"
+    }
+    return [dict create peak $peak settle $settle before $before final $final]
+}

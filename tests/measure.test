@@ -221,6 +221,89 @@ test step-11 {record without the x column fails} {
     failure [post step [case step_no_x.dat]]
 } failed
 
+# LOAD STEPS
+
+# Settling of an exponential recovery that starts at the end of a 1 ns edge.
+proc settle_ns {amplitude tau} {
+    return [expr {1.0 + $tau * 1e9 * log(abs($amplitude) / 0.5e-3)}]
+}
+
+proc kick_figures {result} {
+    lmap name {kick_in_peak_mv kick_in_settle_ns kick_in_shift_mv kick_out_peak_mv
+            kick_out_settle_ns kick_out_shift_mv kick_peak_mv kick_settle_ns} {
+        figure $result $name
+    }
+}
+
+proc compare {values expected tolerance} {
+    lmap value $values target $expected {near $value $target $tolerance}
+}
+
+test kick-1 {step into the line worse on both figures} {
+    compare [kick_figures [post kick [case kick_in_worse.dat]]] \
+        [list 20.15 [settle_ns 20e-3 80e-9] 0.15 10.35 [settle_ns 10e-3 40e-9] -0.2 \
+            20.15 [settle_ns 20e-3 80e-9]] 0.01
+} {ok ok ok ok ok ok ok ok}
+
+test kick-2 {step out of the line worse on both figures} {
+    compare [kick_figures [post kick [case kick_out_worse.dat]]] \
+        [list 10.15 [settle_ns 10e-3 40e-9] 0.15 20.35 [settle_ns 20e-3 80e-9] -0.2 \
+            20.35 [settle_ns 20e-3 80e-9]] 0.01
+} {ok ok ok ok ok ok ok ok}
+
+test kick-3 {larger peak into the line, slower settling out of it} {
+    compare [kick_figures [post kick [case kick_mixed.dat]]] \
+        [list 20.15 [settle_ns 20e-3 30e-9] 0.15 8.35 [settle_ns 8e-3 100e-9] -0.2 \
+            20.15 [settle_ns 8e-3 100e-9]] 0.01
+} {ok ok ok ok ok ok ok ok}
+
+test kick-4 {line still recovering late in the window fails} {
+    failure [post kick [case kick_unsettled.dat]]
+} failed
+
+test kick-5 {load current that never steps out of the line fails} {
+    failure [post kick [case kick_one_way.dat]]
+} failed
+
+test kick-6 {load current of the wrong sign fails} {
+    failure [post kick [case kick_reversed.dat]]
+} failed
+
+test kick-7 {record without the line fails} {
+    failure [post kick [case kick_missing_column.dat]]
+} failed
+
+test kick-8 {garbled record fails} {
+    failure [post kick [case kick_garbled.dat]]
+} failed
+
+# Fourteen samples 1 ns apart: the line leaves the band, comes back, leaves
+# again and is within it from sample 6 on.
+test kick-9 {settling is the last entry into the band} {
+    set time {}
+    for {set i 0} {$i < 14} {incr i} {
+        lappend time [expr {$i * 1e-9}]
+    }
+    set line {0.0 2e-3 0.2e-3 1.5e-3 0.1e-3 1.0e-3 0.0 0.0 0.0 0.0 0.0 0.0 0.0 0.0}
+    set result [measure::recovery $time $line 0 13]
+    list [near [dict get $result peak] 2e-3 1e-12] [near [dict get $result settle] 5.5e-9 1e-15]
+} {ok ok}
+
+test kick-10 {line that drifts to the end never settles} -body {
+    set time {}
+    set line {}
+    for {set i 0} {$i <= 20} {incr i} {
+        lappend time [expr {$i * 1e-9}]
+        lappend line [expr {$i * 1e-3}]
+    }
+    measure::recovery $time $line 0 20
+} -returnCodes error -match glob -result {*never settles*}
+
+test kick-11 {line that stays within the band settles at once} {
+    dict get [measure::recovery {0 1 2 3 4 5 6 7 8 9 10 11} \
+        {0.0 0.3e-3 0.1e-3 0.0 0.0 0.0 0.0 0.0 0.0 0.0 0.0 0.0} 0 11] settle
+} 0.0
+
 # OUTPUT RESISTANCE SPAN
 
 test span-1 {longer run first} {
@@ -293,8 +376,8 @@ test startup-4 {settled from the first sample} {
 # BAD INPUT
 
 test input-1 {missing file fails in every post script} {
-    lmap name {step span startup} {failure [post $name [case missing.dat]]}
-} {failed failed failed}
+    lmap name {step span startup kick} {failure [post $name [case missing.dat]]}
+} {failed failed failed failed}
 
 test input-12 {missing file fails the ac post, either one} {
     list [failure [post ac [case missing.dat] [case zout_rl.dat]]] \
