@@ -15,14 +15,23 @@ corners   := tt ss_cold ss_hot ff_cold ff_hot
 SIGNOFF_CORNER := $(or $(corner_$(CORNER)),$(filter $(CORNER),$(corners)))
 AT := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
 
+SHELL := bash
+
 .PHONY: all sim mc test signoff layout drc lvs pex model datasheet clean
 
 all: test signoff
 
+# The exit status says whether every bench ran and printed its figures. A
+# missed row is printed by signoff sim and does not fail the target.
 sim:
 	@test -n "$(SIGNOFF_CORNER)" || { echo "error: unknown corner '$(CORNER)'; use tt, ss, ff or one of: $(corners)" >&2; exit 2; }
-	@signoff sim $(CONFIG) $(BENCHES) --corner $(SIGNOFF_CORNER) --samples 0 $(AT) --out $(OUT); \
-	status=$$?; tclsh scripts/figures.tcl $(OUT) $(CONFIG) && exit $$status
+	@rm -rf $(OUT) $(OUT).log && mkdir -p $(dir $(OUT))
+	@set -o pipefail; \
+	signoff sim $(CONFIG) $(BENCHES) --corner $(SIGNOFF_CORNER) --samples 0 $(AT) --out $(OUT) 2>&1 | tee $(OUT).log; \
+	status=$$?; failed=0; \
+	tclsh scripts/figures.tcl $(OUT) $(CONFIG) || failed=1; \
+	tclsh scripts/check_runs.tcl $(OUT) $(OUT).log $$status $(CONFIG) $(BENCHES) || failed=1; \
+	exit $$failed
 
 mc:
 	@signoff sim $(CONFIG) mismatch --corner tt --out build/mc; \
