@@ -71,38 +71,58 @@ Mismatch rows are the 3-sigma spread of 50 fixed-seed samples at tt. The stretch
 
 The project needs these tools, which no package registry serves: `signoff` (the project's sign-off command), ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs Tcl, make, git and patch from Debian where they are missing, and stops with a clear error if one of the three is absent.
 
-On a fresh machine two commands do all the set-up and checking:
+On a fresh machine two commands set up and check the work:
 
 ```
-bash .ci/run     # main job: tests, then signoff run on every configuration in signoff/
-make test        # the tests of our measurement scripts
+make sim CORNER=tt   # main job: every bench at typical, the row verdicts and every figure
+make test            # the tests of our scripts (bash .ci/run runs them too)
 ```
 
-`signoff` is the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason, and CI prints that list.
+`bash .ci/run` runs `make test` and then `signoff run` on every configuration in `signoff/`. `signoff` is the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason, and CI prints that list.
 
 While designing:
 
 | Command | What it does |
 |---|---|
-| `make sim CORNER=tt` | every bench at that corner, each figure tagged schematic, extracted or model (`CORNER` is tt, ss, ff or a corner name; `TEMP=` and `VDD=` move it) |
-| `make mc` | the mismatch bench over 50 fixed-seed samples at tt |
+| `make sim CORNER=tt` | every bench at that corner, with the row verdicts as `signoff sim` prints them and each figure tagged schematic, extracted or model (`CORNER` is tt, ss, ff or a corner name; `TEMP=` and `VDD=` move it) |
+| `make mc` | the mismatch bench over the rows' 50 fixed-seed samples at tt, then `ac`, `step`, `kick` and `op` over 20 fixed-seed samples at ss_cold and ss_hot, with mean, sigma and mean plus and minus 3 sigma of the line figures |
 | `make signoff` | `signoff run` on the main configuration |
 | `make layout`, `drc`, `lvs`, `pex`, `model`, `datasheet` | not built yet; each fails with a message |
+
+`make sim` is a design command, not the sign-off. Its exit status says whether every bench ran and printed its figures. It fails when ngspice reports an error, when a post script fails or prints no figure, when a bench prints no figure, or when `signoff sim` itself stops. A missed row does not fail it. `scripts/check_runs.tcl` makes this check from the run folders and the lines that `signoff sim` prints for each run, since a run folder keeps no status of its own and the log of a failed ngspice run can still hold figures. `make mc` fails in the same cases.
+
+### Rows and corners
+
+`signoff sim` judges every row at whatever corner it is given. The rows bind as follows.
+
+| Rows | Bind at |
+|---|---|
+| `supply_current`, `main_typical`, `mismatch_12`, `mismatch_23`, `mismatch_34` | tt only |
+| `supply_current_stretch`, `output_resistance_stretch` | tt only, and gate nothing |
+| every other row | every corner |
+
+A tt-only row that misses at another corner is therefore not a failure of `make sim`. `make sim CORNER=ss`, for example, shows `main_typical` missed, because the outputs give 0.59 uA at ss_cold by design, and still exits 0.
+
+### Mismatch of the line figures
+
+`make mc` runs the line benches with seeds 1 to 20 at ss_cold and ss_hot and prints, per corner, the mean, the sample standard deviation and mean plus and minus 3 sigma of `ac.rout_ohm`, `step.overshoot_pct`, `ac.z_1mhz_ohm`, `kick.kick_settle_ns` and `op.vline_v` (`scripts/mc_summary.tcl`). The whole target took 7 min on this 8-core machine while other simulations shared it.
 
 ## Benches
 
 | Bench | Prints |
 |---|---|
-| `op` | supply current, the four output currents, line voltage, feed current, line move for 50 mV less supply |
-| `ac` | output resistance at 1 kHz, bandwidth, peaking, input shelf |
-| `step` | overshoot of 50 mV steps up and down, the worse of the two |
+| `op` | supply current, the four output currents, line voltage, feed current, line move and output 1's change in percent for 50 mV less supply |
+| `ac` | output resistance at 1 kHz, bandwidth, peaking, input shelf, line impedance at 1 MHz, lowest frequency at which the impedance passes 500 ohm |
+| `step` | overshoot of 50 mV steps up and down, the worse of the two, and the least x minus line during each step and overall |
 | `span` | span of line voltage with output resistance at 500 ohm or less |
 | `startup` | t95 from the start of a 10 us supply ramp, start-up residual current |
 | `mismatch` | signed difference of neighbouring outputs |
-| `kick` | line peak and shift for 2 uA load steps into and out of the line |
+| `kick` | peak, settling time and shift of the line for a 2 uA load step into the line and then out of it, each step and the worse of the two |
 | `margin` | V_DS - V_DSAT of every stack device |
 
-Every bench that starts from an operating point also prints the reference copy (`iref_ua`), so a reference left at zero current shows. The post-processing scripts (`benches/post_*.tcl`, `benches/measure.tcl`) have their tests in `tests/`.
+The line exists so that kickback from the peripherals' switched-capacitor loads settles fast, so `ac` and `kick` judge it at those frequencies and time scales as well as at 1 kHz. `ac` writes the impedance from 1 kHz to 1 GHz at 40 points a decade to `zout.dat`. `z_500_khz` is interpolated on log scales, and when the impedance does not pass 500 ohm within the sweep the post script says so and prints no value. In `kick` the load current steps from 0 to 2 uA into the line at 40 us and to 2 uA out of it at 45 us, with 1 ns edges and a 1 ns step limit. The peak is the largest deviation from the line's value at the edge. The settling time runs from the edge until the line stays within 0.5 mV of its final value, the mean over the last tenth of the step's 5 us window. A line that has not settled by half the window fails the post script rather than give a number. The step out of the line swings the load by 4 uA, from 2 uA in to 2 uA out.
+
+`step`, `ac` and `kick` read only nets, such as `v(xdut.xfollower.x)`, and the currents of the bench's own sources, because the core's devices are renumbered once it is extracted. Every bench that starts from an operating point also prints the reference copy (`iref_ua`), so a reference left at zero current shows. The post-processing scripts (`benches/post_*.tcl`, `benches/measure.tcl`) and the scripts that `make sim` and `make mc` use have their tests in `tests/`, with their inputs in `tests/cases/`.
 
 ## CI
 
