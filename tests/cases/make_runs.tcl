@@ -1,6 +1,3 @@
-# Run folders and signoff sim logs in the form signoff sim leaves them,
-# written at test time into a scratch folder.
-
 proc write_text {path text} {
     file mkdir [file dirname $path]
     set channel [open $path w]
