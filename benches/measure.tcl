@@ -24,6 +24,18 @@ proc measure::data_path {name arguments} {
     error "no data file given and SIGNOFF_DIR is not set"
 }
 
+# Several data files, given in order on the command line or found in
+# SIGNOFF_DIR by name.
+proc measure::data_paths {names arguments} {
+    if {[llength $arguments] == 0} {
+        return [lmap name $names {data_path $name {}}]
+    }
+    if {[llength $arguments] != [llength $names]} {
+        error "expected [llength $names] data files ([join $names {, }]), got [llength $arguments]"
+    }
+    return $arguments
+}
+
 proc measure::emit {name value} {
     if {[catch {expr {abs($value) < 1e300}} finite] || !$finite} {
         error "$name is not finite ($value)"
@@ -209,8 +221,9 @@ proc measure::edge_start {stim index old step} {
     return $index
 }
 
-proc measure::overshoot {time stim line} {
-    check_lengths $time $stim $line
+# Sample indices where the rising and the falling edge of the stimulus start.
+proc measure::step_edges {time stim} {
+    check_lengths $time $stim
     check_increasing time $time
     set low [min $stim]
     set high [max $stim]
@@ -228,8 +241,13 @@ proc measure::overshoot {time stim line} {
     if {$down < 0} {
         error "no falling edge in stimulus after the rising edge"
     }
-    set up [edge_start $stim $up $low $step]
-    set down [edge_start $stim $down $high $step]
+    return [list [edge_start $stim $up $low $step] [edge_start $stim $down $high $step]]
+}
+
+proc measure::overshoot {time stim line} {
+    check_lengths $time $stim $line
+    lassign [step_edges $time $stim] up down
+    set step [expr {[max $stim] - [min $stim]}]
 
     set v0 [lindex $line $up]
     set v1 [lindex $line $down]
@@ -248,6 +266,16 @@ proc measure::overshoot {time stim line} {
     return [dict create \
         up [expr {$rising > 0 ? $rising : 0.0}] \
         down [expr {$falling > 0 ? $falling : 0.0}]]
+}
+
+# Least value of a signal from each edge of the stimulus to the next edge
+# or the end of the record.
+proc measure::least_per_step {time stim values} {
+    check_lengths $time $stim $values
+    lassign [step_edges $time $stim] up down
+    return [dict create \
+        up [min [lrange $values $up $down]] \
+        down [min [lrange $values $down end]]]
 }
 
 # OUTPUT RESISTANCE SPAN
@@ -318,4 +346,161 @@ proc measure::t95 {time iref} {
     set i0 [lindex $iref $i]
     set i1 [lindex $iref $i+1]
     return [expr {$t0 + ($threshold - $i0) / ($i1 - $i0) * ($t1 - $t0)}]
+}
+
+# IMPEDANCE
+
+proc measure::check_positive {name values} {
+    foreach value $values {
+        if {$value <= 0} {
+            error "$name holds $value, not positive"
+        }
+    }
+}
+
+# Linear interpolation of values at x, which must lie within the scale.
+proc measure::value_at {scale values x} {
+    if {$x < [lindex $scale 0] || $x > [lindex $scale end]} {
+        error "$x lies outside [lindex $scale 0] to [lindex $scale end]"
+    }
+    set i 1
+    while {$i < [llength $scale] - 1 && [lindex $scale $i] < $x} {
+        incr i
+    }
+    set x0 [lindex $scale $i-1]
+    set x1 [lindex $scale $i]
+    set y0 [lindex $values $i-1]
+    set y1 [lindex $values $i]
+    return [expr {$y0 + ($x - $x0) / ($x1 - $x0) * ($y1 - $y0)}]
+}
+
+proc measure::impedance_at {frequency impedance target} {
+    check_lengths $frequency $impedance
+    check_increasing frequency $frequency
+    check_positive frequency $frequency
+    check_positive impedance $impedance
+    set log_f [lmap f $frequency {expr {log10($f)}}]
+    set log_z [lmap z $impedance {expr {log10($z)}}]
+    if {$target < [lindex $frequency 0] || $target > [lindex $frequency end]} {
+        error "$target Hz lies outside the sweep, [lindex $frequency 0] to [lindex $frequency end] Hz"
+    }
+    return [expr {10.0 ** [value_at $log_f $log_z [expr {log10($target)}]]}]
+}
+
+# Lowest frequency at which the impedance rises through level, interpolated
+# on log scales. Empty when the sweep starts at or above level or never
+# reaches it.
+proc measure::rise_frequency {frequency impedance level} {
+    check_lengths $frequency $impedance
+    check_increasing frequency $frequency
+    check_positive frequency $frequency
+    check_positive impedance $impedance
+    if {[lindex $impedance 0] >= $level} {
+        return ""
+    }
+    for {set i 1} {$i < [llength $impedance]} {incr i} {
+        set z1 [lindex $impedance $i]
+        if {$z1 >= $level} {
+            set z0 [lindex $impedance $i-1]
+            set log_f0 [expr {log10([lindex $frequency $i-1])}]
+            set log_f1 [expr {log10([lindex $frequency $i])}]
+            set fraction [expr {log($level / $z0) / log($z1 / $z0)}]
+            return [expr {10.0 ** ($log_f0 + $fraction * ($log_f1 - $log_f0))}]
+        }
+    }
+    return ""
+}
+
+# LOAD STEPS
+
+# Sample indices where the load current starts to step into the line and,
+# later, out of it. The current reads positive into the line.
+proc measure::kick_edges {time current} {
+    check_lengths $time $current
+    check_increasing time $time
+    set rest [lindex $current 0]
+    set high [max $current]
+    set low [min $current]
+    if {$high <= $rest || $low >= $rest} {
+        error "load current does not step both into and out of the line from its first value"
+    }
+
+    set into [crossing $current [expr {($rest + $high) / 2.0}] up]
+    if {$into < 0} {
+        error "no step into the line"
+    }
+    set out [crossing $current [expr {($high + $low) / 2.0}] down $into]
+    if {$out < 0} {
+        error "no step out of the line after the step into it"
+    }
+    return [list [edge_start $current $into $rest [expr {$high - $rest}]] \
+        [edge_start $current $out $high [expr {$high - $low}]]]
+}
+
+# Time-weighted mean from the first sample at or after start to the end.
+proc measure::mean_from {time values start} {
+    set sum 0.0
+    set first ""
+    for {set i 1} {$i < [llength $time]} {incr i} {
+        set t0 [lindex $time $i-1]
+        if {$t0 < $start} {
+            continue
+        }
+        if {$first eq ""} {
+            set first $t0
+        }
+        set t1 [lindex $time $i]
+        set sum [expr {$sum + 0.5 * ([lindex $values $i-1] + [lindex $values $i]) * ($t1 - $t0)}]
+    }
+    if {$first eq "" || [lindex $time end] <= $first} {
+        error "fewer than two samples after $start"
+    }
+    return [expr {$sum / ([lindex $time end] - $first)}]
+}
+
+# Recovery of the line from the load step that starts at sample first, in
+# the window that ends at sample last. Peak is the largest deviation from
+# the value at the edge. Settle is the time from the edge after which the
+# line stays within band of its final value, the mean over the window's
+# last tenth.
+proc measure::recovery {time line first last {band 0.5e-3}} {
+    check_lengths $time $line
+    if {$first < 0 || $last >= [llength $time] || $last - $first < 10} {
+        error "window from sample $first to $last holds too few samples"
+    }
+    set time [lrange $time $first $last]
+    set line [lrange $line $first $last]
+    set edge [lindex $time 0]
+    set length [expr {[lindex $time end] - $edge}]
+    set before [lindex $line 0]
+    set final [mean_from $time $line [expr {$edge + 0.9 * $length}]]
+
+    set peak 0.0
+    set outside -1
+    for {set i 0} {$i < [llength $line]} {incr i} {
+        set value [lindex $line $i]
+        set peak [expr {max($peak, abs($value - $before))}]
+        if {abs($value - $final) > $band} {
+            set outside $i
+        }
+    }
+
+    if {$outside < 0} {
+        set settle 0.0
+    } elseif {$outside == [llength $line] - 1} {
+        error "line is not within [format %.3g [expr {$band * 1e3}]] mV of its final value at the end of the window, never settles"
+    } else {
+        set t0 [lindex $time $outside]
+        set t1 [lindex $time $outside+1]
+        set d0 [expr {abs([lindex $line $outside] - $final)}]
+        set d1 [expr {abs([lindex $line $outside+1] - $final)}]
+        set settle [expr {$t0 + ($d0 - $band) / ($d0 - $d1) * ($t1 - $t0) - $edge}]
+    }
+
+    # Refuse a settling time past half the window: the final value, read
+    # from the last tenth, is then not yet the settled one.
+    if {$settle > 0.5 * $length} {
+        error "line settles [format %.4g [expr {$settle * 1e9}]] ns after the edge, past half of the [format %.4g [expr {$length * 1e9}]] ns window"
+    }
+    return [dict create peak $peak settle $settle before $before final $final]
 }

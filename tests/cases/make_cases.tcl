@@ -69,6 +69,33 @@ foreach {name field} {ac_garbled.dat 9.99999x000e-01 ac_infinite.dat inf} {
     close $channel
 }
 
+# LINE IMPEDANCE
+
+# A resistor in series with an inductor that reaches 500 ohm at 150 kHz.
+proc zout_case {name resistance crossing start stop} {
+    set reactance [expr {sqrt(500.0 ** 2 - $resistance ** 2) / $crossing}]
+    set rows {}
+    foreach f [log_sweep $start $stop 40] {
+        lappend rows [list $f [expr {hypot($resistance, $reactance * $f)}]]
+    }
+    write_case $name {frequency zout} $rows
+}
+
+zout_case zout_rl.dat 74.0 150e3 1e3 1e9
+zout_case zout_narrow.dat 74.0 150e3 1e3 1e5
+
+set rows {}
+foreach f [log_sweep 1e3 1e9 40] {
+    lappend rows [list $f 74.0]
+}
+write_case zout_flat.dat {frequency zout} $rows
+
+set rows {}
+foreach f [log_sweep 1e3 1e9 40] {
+    lappend rows [list $f [expr {2000.0 + 1e-3 * $f}]]
+}
+write_case zout_high.dat {frequency zout} $rows
+
 # STEPS
 
 # Second-order responses with the rising and falling edges damped
@@ -84,7 +111,19 @@ proc second_order {t zeta} {
         / sqrt(1.0 - $zeta * $zeta)}]
 }
 
-proc step_case {name zeta_up zeta_down} {
+# A dip of depth 1 that bottoms out one width after t = 0.
+proc dip {t width} {
+    if {$t <= 0} {
+        return 0.0
+    }
+    set x [expr {$t / $width}]
+    return [expr {$x * exp(1.0 - $x)}]
+}
+
+# x minus line rests at 260 mV and dips on each edge by the depths given,
+# 50 ns after the edge. A deeper and shorter dip 80 ns before the first
+# edge lies outside both steps.
+proc step_case {name zeta_up zeta_down dip_up dip_down {columns {time stim line xline}}} {
     set rise 10e-9
     set rows {}
     for {set i 0} {$i <= 340} {incr i} {
@@ -95,13 +134,97 @@ proc step_case {name zeta_up zeta_down} {
         set stim [expr {0.35 + 0.05 * $ramp}]
         set line [expr {0.35 + 0.049 * ([second_order $up $zeta_up]
             - [second_order $down $zeta_down])}]
-        lappend rows [list $t $stim $line]
+        set xline [expr {0.26 - 0.2 * [dip [expr {$t - 15e-9}] 5e-9]
+            - $dip_up * [dip $up 50e-9] - $dip_down * [dip $down 50e-9]}]
+        lappend rows [lrange [list $t $stim $line $xline] 0 [llength $columns]-1]
     }
-    write_case $name {time stim line} $rows
+    write_case $name $columns $rows
 }
 
-step_case step_up_worse.dat 0.5 0.7
-step_case step_down_worse.dat 0.7 0.5
+step_case step_up_worse.dat 0.5 0.7 0.04 0.09
+step_case step_down_worse.dat 0.7 0.5 0.09 0.04
+step_case step_no_x.dat 0.5 0.7 0.04 0.09 {time stim line}
+
+# LOAD STEPS
+
+# The load current steps 2 uA into the line at 40 us and out of it at 45 us,
+# with 1 ns edges. From the end of each edge the line recovers exponentially
+# to a shift from rest, each step given as {shift amplitude tau}. Samples are
+# 1 ns apart for 400 ns after each edge and 50 ns apart elsewhere.
+proc kick_line {t rest in_step out_step} {
+    lassign $in_step in_shift in_amplitude in_tau
+    lassign $out_step out_shift out_amplitude out_tau
+    set before_out [expr {$rest + $in_shift + $in_amplitude * exp(-4e-6 / $in_tau)}]
+    if {$t <= 40e-6} {
+        return $rest
+    } elseif {$t < 40.001e-6} {
+        set fraction [expr {($t - 40e-6) / 1e-9}]
+        return [expr {$rest + $fraction * ($in_shift + $in_amplitude)}]
+    } elseif {$t <= 45e-6} {
+        return [expr {$rest + $in_shift + $in_amplitude * exp(-($t - 40.001e-6) / $in_tau)}]
+    } elseif {$t < 45.001e-6} {
+        set fraction [expr {($t - 45e-6) / 1e-9}]
+        set after [expr {$rest + $out_shift + $out_amplitude}]
+        return [expr {$before_out + $fraction * ($after - $before_out)}]
+    }
+    return [expr {$rest + $out_shift + $out_amplitude * exp(-($t - 45.001e-6) / $out_tau)}]
+}
+
+proc kick_times {} {
+    set times {}
+    for {set i 0} {$i < 20} {incr i} {
+        lappend times [expr {39e-6 + $i * 50e-9}]
+    }
+    foreach edge {40e-6 45e-6} {
+        for {set i 0} {$i < 400} {incr i} {
+            lappend times [expr {$edge + $i * 1e-9}]
+        }
+        for {set i 8} {$i < 100} {incr i} {
+            lappend times [expr {$edge + $i * 50e-9}]
+        }
+    }
+    lappend times 50e-6
+    return $times
+}
+
+proc kick_case {name in_step out_step {columns {time ikick line}} {levels {0.0 2e-6 -2e-6}}} {
+    lassign $levels rest into out
+    set rows {}
+    foreach t [kick_times] {
+        if {$t <= 40e-6} {
+            set current $rest
+        } elseif {$t < 40.001e-6} {
+            set current [expr {$rest + ($into - $rest) * ($t - 40e-6) / 1e-9}]
+        } elseif {$t <= 45e-6} {
+            set current $into
+        } elseif {$t < 45.001e-6} {
+            set current [expr {$into + ($out - $into) * ($t - 45e-6) / 1e-9}]
+        } else {
+            set current $out
+        }
+        set row [list $t $current [kick_line $t 0.343 $in_step $out_step]]
+        lappend rows [lrange $row 0 [llength $columns]-1]
+    }
+    write_case $name $columns $rows
+}
+
+kick_case kick_in_worse.dat {0.15e-3 20e-3 80e-9} {-0.2e-3 -10e-3 40e-9}
+kick_case kick_out_worse.dat {0.15e-3 10e-3 40e-9} {-0.2e-3 -20e-3 80e-9}
+kick_case kick_mixed.dat {0.15e-3 20e-3 30e-9} {-0.2e-3 -8e-3 100e-9}
+kick_case kick_unsettled.dat {0.15e-3 20e-3 80e-9} {-0.2e-3 -20e-3 3e-6}
+kick_case kick_one_way.dat {0.15e-3 20e-3 80e-9} {0.15e-3 0.0 80e-9} \
+    {time ikick line} {0.0 2e-6 2e-6}
+kick_case kick_reversed.dat {-0.15e-3 -20e-3 80e-9} {0.2e-3 20e-3 80e-9} \
+    {time ikick line} {0.0 -2e-6 2e-6}
+kick_case kick_missing_column.dat {0.15e-3 20e-3 80e-9} {-0.2e-3 -10e-3 40e-9} {time ikick}
+
+set channel [open [file join $directory kick_garbled.dat] w]
+puts $channel "# generated by tests/cases/make_cases.tcl"
+puts $channel " time              ikick             line"
+puts $channel " 3.9000000000e-05  0.0000000000e+00  3.4300000000e-01"
+puts $channel " 3.9050000000e-05  0.0000000000e+00  3.43000x0000e-01"
+puts $channel " 3.9100000000e-05  0.0000000000e+00  3.4300000000e-01"
+close $channel
 
 # OUTPUT RESISTANCE SPANS
 
