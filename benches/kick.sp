@@ -8,15 +8,15 @@ Xdut vdd 0 line out1 out2 out3 out4 nipper_bias
 Xload line out1 out2 out3 out4 0 periphery
 
 * LOAD STEPS
-* 2 uA into the line at 40 us, then 2 uA out of it at 45 us, 1 ns edges.
-* Out of the line the follower can source at most M3's 5 uA.
-Ikick 0 kick PWL(0 0 40u 0 40.001u 2u 45u 2u 45.001u -2u)
+* 2 uA into the line at 40 us, back to rest at 45 us, then 2 uA out of it at
+* 47 us, 1 ns edges. Each step starts from rest.
+Ikick 0 kick PWL(0 0 40u 0 40.001u 2u 45u 2u 45.001u 0 47u 0 47.001u -2u)
 Vkick kick line 0    ; ammeter, positive into the line
 
 .option method=gear reltol=1e-4
 .control
 * The 1 ns step limit holds the settling time to a nanosecond or two.
-tran 1n 50u 39u 1n
+tran 1n 52u 39u 1n
 meas tran iref avg i(v.xload.vout1) from=39u to=40u
 let iref_ua = iref*1e6
 echo "iref_ua = $&iref_ua"

@@ -429,12 +429,17 @@ proc measure::kick_edges {time current} {
     if {$into < 0} {
         error "no step into the line"
     }
-    set out [crossing $current [expr {($high + $low) / 2.0}] down $into]
+    set back [crossing $current [expr {($rest + $high) / 2.0}] down $into]
+    if {$back < 0 || [lindex $current $back] <= ($rest + $low) / 2.0} {
+        error "load current does not return to rest after the step into the line"
+    }
+    set out [crossing $current [expr {($rest + $low) / 2.0}] down $back]
     if {$out < 0} {
-        error "no step out of the line after the step into it"
+        error "no step out of the line after the return to rest"
     }
     return [list [edge_start $current $into $rest [expr {$high - $rest}]] \
-        [edge_start $current $out $high [expr {$high - $low}]]]
+        [edge_start $current $back $high [expr {$high - $rest}]] \
+        [edge_start $current $out $rest [expr {$rest - $low}]]]
 }
 
 # Time-weighted mean from the first sample at or after start to the end.

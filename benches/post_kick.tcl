@@ -5,16 +5,15 @@ measure::main {
     set table [measure::read_table $path {time ikick line}]
     set time [dict get $table time]
     set line [dict get $table line]
-    lassign [measure::kick_edges $time [dict get $table ikick]] into out
-    set rest [lindex $line $into]
+    lassign [measure::kick_edges $time [dict get $table ikick]] into back out
 
-    set in_step [measure::recovery $time $line $into $out]
+    set in_step [measure::recovery $time $line $into $back]
     set out_step [measure::recovery $time $line $out [expr {[llength $time] - 1}]]
 
-    foreach {prefix step} [list kick_in $in_step kick_out $out_step] {
+    foreach {prefix step edge} [list kick_in $in_step $into kick_out $out_step $out] {
         measure::emit ${prefix}_peak_mv [expr {[dict get $step peak] * 1e3}]
         measure::emit ${prefix}_settle_ns [expr {[dict get $step settle] * 1e9}]
-        measure::emit ${prefix}_shift_mv [expr {([dict get $step final] - $rest) * 1e3}]
+        measure::emit ${prefix}_shift_mv [expr {([dict get $step final] - [lindex $line $edge]) * 1e3}]
     }
     measure::emit kick_peak_mv [expr {max([dict get $in_step peak], [dict get $out_step peak]) * 1e3}]
     measure::emit kick_settle_ns [expr {max([dict get $in_step settle], [dict get $out_step settle]) * 1e9}]

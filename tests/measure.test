@@ -241,19 +241,19 @@ proc compare {values expected tolerance} {
 
 test kick-1 {step into the line worse on both figures} {
     compare [kick_figures [post kick [case kick_in_worse.dat]]] \
-        [list 20.15 [settle_ns 20e-3 80e-9] 0.15 10.35 [settle_ns 10e-3 40e-9] -0.2 \
+        [list 20.15 [settle_ns 20e-3 80e-9] 0.15 10.2 [settle_ns 10e-3 40e-9] -0.2 \
             20.15 [settle_ns 20e-3 80e-9]] 0.01
 } {ok ok ok ok ok ok ok ok}
 
 test kick-2 {step out of the line worse on both figures} {
     compare [kick_figures [post kick [case kick_out_worse.dat]]] \
-        [list 10.15 [settle_ns 10e-3 40e-9] 0.15 20.35 [settle_ns 20e-3 80e-9] -0.2 \
-            20.35 [settle_ns 20e-3 80e-9]] 0.01
+        [list 10.15 [settle_ns 10e-3 40e-9] 0.15 20.2 [settle_ns 20e-3 80e-9] -0.2 \
+            20.2 [settle_ns 20e-3 80e-9]] 0.01
 } {ok ok ok ok ok ok ok ok}
 
 test kick-3 {larger peak into the line, slower settling out of it} {
     compare [kick_figures [post kick [case kick_mixed.dat]]] \
-        [list 20.15 [settle_ns 20e-3 30e-9] 0.15 8.35 [settle_ns 8e-3 100e-9] -0.2 \
+        [list 20.15 [settle_ns 20e-3 30e-9] 0.15 8.2 [settle_ns 8e-3 100e-9] -0.2 \
             20.15 [settle_ns 8e-3 100e-9]] 0.01
 } {ok ok ok ok ok ok ok ok}
 
@@ -276,6 +276,14 @@ test kick-7 {record without the line fails} {
 test kick-8 {garbled record fails} {
     failure [post kick [case kick_garbled.dat]]
 } failed
+
+test kick-12 {load current that swings from into to out without rest fails} -body {
+    measure::kick_edges {0 1 2 3 4 5 6 7} {0.0 0.0 2e-6 2e-6 -2e-6 -2e-6 -2e-6 -2e-6}
+} -returnCodes error -match glob -result {*does not return to rest*}
+
+test kick-13 {edges found at the step into, the return and the step out} {
+    measure::kick_edges {0 1 2 3 4 5 6 7 8 9} {0.0 0.0 2e-6 2e-6 0.0 0.0 -2e-6 -2e-6 -2e-6 -2e-6}
+} {1 3 5}
 
 # Fourteen samples 1 ns apart: the line leaves the band, comes back, leaves
 # again and is within it from sample 6 on.

@@ -147,15 +147,15 @@ step_case step_no_x.dat 0.5 0.7 0.04 0.09 {time stim line}
 
 # LOAD STEPS
 
-# The load current steps 2 uA into the line at 40 us and out of it at 45 us,
-# with 1 ns edges. From the end of each edge the line recovers exponentially
-# to a shift from rest, each step given as {shift amplitude tau}. Samples are
-# 1 ns apart for 400 ns after each edge and 50 ns apart elsewhere.
+# The load current steps 2 uA into the line at 40 us, back to rest at 45 us
+# and out of the line at 47 us, with 1 ns edges. From the end of each step's
+# edge the line recovers exponentially to a shift from rest, each step given
+# as {shift amplitude tau}, and it returns to rest with the return edge.
+# Samples are 1 ns apart for 400 ns after each edge and 50 ns apart elsewhere.
 proc kick_line {t rest in_step out_step} {
     lassign $in_step in_shift in_amplitude in_tau
     lassign $out_step out_shift out_amplitude out_tau
-    set before_out [expr {$rest + $in_shift + $in_amplitude * exp(-4e-6 / $in_tau)}]
-    if {$t <= 40e-6} {
+    if {$t <= 40e-6 || ($t >= 45.001e-6 && $t <= 47e-6)} {
         return $rest
     } elseif {$t < 40.001e-6} {
         set fraction [expr {($t - 40e-6) / 1e-9}]
@@ -163,11 +163,14 @@ proc kick_line {t rest in_step out_step} {
     } elseif {$t <= 45e-6} {
         return [expr {$rest + $in_shift + $in_amplitude * exp(-($t - 40.001e-6) / $in_tau)}]
     } elseif {$t < 45.001e-6} {
+        set before [expr {$rest + $in_shift + $in_amplitude * exp(-4.999e-6 / $in_tau)}]
         set fraction [expr {($t - 45e-6) / 1e-9}]
-        set after [expr {$rest + $out_shift + $out_amplitude}]
-        return [expr {$before_out + $fraction * ($after - $before_out)}]
+        return [expr {$before + $fraction * ($rest - $before)}]
+    } elseif {$t < 47.001e-6} {
+        set fraction [expr {($t - 47e-6) / 1e-9}]
+        return [expr {$rest + $fraction * ($out_shift + $out_amplitude)}]
     }
-    return [expr {$rest + $out_shift + $out_amplitude * exp(-($t - 45.001e-6) / $out_tau)}]
+    return [expr {$rest + $out_shift + $out_amplitude * exp(-($t - 47.001e-6) / $out_tau)}]
 }
 
 proc kick_times {} {
@@ -175,15 +178,15 @@ proc kick_times {} {
     for {set i 0} {$i < 20} {incr i} {
         lappend times [expr {39e-6 + $i * 50e-9}]
     }
-    foreach edge {40e-6 45e-6} {
+    foreach {edge count} {40e-6 100 45e-6 40 47e-6 100} {
         for {set i 0} {$i < 400} {incr i} {
             lappend times [expr {$edge + $i * 1e-9}]
         }
-        for {set i 8} {$i < 100} {incr i} {
+        for {set i 8} {$i < $count} {incr i} {
             lappend times [expr {$edge + $i * 50e-9}]
         }
     }
-    lappend times 50e-6
+    lappend times 52e-6
     return $times
 }
 
@@ -198,7 +201,11 @@ proc kick_case {name in_step out_step {columns {time ikick line}} {levels {0.0 2
         } elseif {$t <= 45e-6} {
             set current $into
         } elseif {$t < 45.001e-6} {
-            set current [expr {$into + ($out - $into) * ($t - 45e-6) / 1e-9}]
+            set current [expr {$into + ($rest - $into) * ($t - 45e-6) / 1e-9}]
+        } elseif {$t <= 47e-6} {
+            set current $rest
+        } elseif {$t < 47.001e-6} {
+            set current [expr {$rest + ($out - $rest) * ($t - 47e-6) / 1e-9}]
         } else {
             set current $out
         }
