@@ -7,7 +7,7 @@ Xdut lvf 0 nb_level
 * A PMOS copy of the mirror's diode, as the mirror's feed device drives lvf.
 Ifeed md  0   1u                               ; the reference's mirror sink
 XMD   md  md  vdd vdd sg13_lv_pmos w=2u l=4u   ; the mirror's diode
-XMF   lvf md  vdd vdd sg13_lv_pmos w=2u l=4u   ; the mirror's level feed
+XMF   lvf md  vdd vdd sg13_lv_pmos w=4u l=8u   ; the mirror's level feed
 
 .option method=gear reltol=1e-4
 .control

@@ -16,7 +16,7 @@ XMPC  pc   pc  pcs vdd sg13_lv_pmos w=4u l=1u   ; replica of the follower's casc
 XMPX  pcs  pc  vdd vdd sg13_lv_pmos w=1u l=4u   ; sets the room below them
 Ifeed md   0   1u                              ; the reference's mirror sink
 XMD   md   md  vdd vdd sg13_lv_pmos w=2u l=4u   ; the mirror's diode
-XMF   in   md  vdd vdd sg13_lv_pmos w=2u l=4u   ; the mirror's level feed
+XMF   in   md  vdd vdd sg13_lv_pmos w=4u l=8u   ; the mirror's level feed
 Xlevel in  0   nb_level
 
 * TEST CURRENT

@@ -28,12 +28,12 @@ XM1   d1   in  line vss sg13_lv_nmos w=6u l=0.3u   ; short, its halo threshold s
 XM1C  x    in  d1   vss sg13_lv_nmos w=20u l=1u ng=2 ; weakly inverted at 5 uA, two fingers share one drain on x
 
 * FEEDBACK
-XM2   line x   vss  vss sg13_lv_nmos w=0.5u l=0.13u ; short, x near 0.6 V for M1's headroom and vdd - x for M3's
+XM2   line x   vss  vss sg13_lv_nmos w=0.7u l=0.13u ; short, x near 0.6 V for M1's headroom and vdd - x for M3's
 
 * COMPENSATION
 * The lead network raises the loop's slow pole by about 1 + g_m2 Rz at the
 * same damping, so the line stays low-ohmic up to the kickback's frequencies.
-XRz   x    z    vss rppd w=0.5u l=58u b=0       ; 30 kohm, its pole with x's own capacitance stays above the loop
-XCc   z    vss  cap_cmim w=25.8u l=25.8u        ; 1 pF, sized on the step at ss_fastp_cold and ss_fastp_hot
+XRz   x    z    vss rppd w=0.5u l=50u b=0       ; 26 kohm, its pole with x's own capacitance stays above the loop
+XCc   z    vss  cap_cmim w=26.8u l=26.8u        ; 1.08 pF, sized on the step at ss_fastp_cold and ss_fastp_hot
 
 .ends

@@ -2,12 +2,12 @@ source [file join [file dirname [info script]] draw.tcl]
 
 # SIZES
 set mirror_w 4;    set mirror_l 1     ;# XMB and XM3a..e, two fingers each
-set cascode_w 4;   set cascode_l 1    ;# XM3Ca..e, two fingers each
+set cascode_w 2;   set cascode_l 1    ;# XM3Ca..e, two fingers each
 set m1_w 6;        set m1_l 0.3       ;# XM1
 set m1c_w 20;      set m1c_l 1        ;# XM1C, two fingers
-set m2_w 0.3;      set m2_l 0.13      ;# XM2
-set rz_w 0.5;      set rz_l 77        ;# XRz, whole body length, in straight segments
-set cc_w 25.8;     set cc_l 25.8      ;# XCc, each unit
+set m2_w 0.7;      set m2_l 0.13      ;# XM2
+set rz_w 0.5;      set rz_l 50        ;# XRz, whole body length, in straight segments
+set cc_w 26.8;     set cc_l 26.8      ;# XCc, each unit
 set cc_units 1                        ;# XCc, units in parallel
 
 load nb_ssf
