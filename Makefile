@@ -22,7 +22,7 @@ MC_SAMPLES := 20
 corner_tt := tt
 corner_ss := ss_cold
 corner_ff := ff_cold
-corners   := tt ss_cold ss_hot ff_cold ff_hot
+corners   := tt ss_cold ss_hot ff_cold ff_hot ss_fastp_cold ss_fastp_hot ff_hot_lowv ff_slowp_cold
 SIGNOFF_CORNER := $(or $(corner_$(CORNER)),$(filter $(CORNER),$(corners)))
 AT := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
 
@@ -34,7 +34,7 @@ all: test signoff
 
 # The exit status says whether every bench ran and printed its figures. A
 # missed row is printed by signoff sim and does not fail the target.
-sim:
+sim: layout
 	@test -n "$(SIGNOFF_CORNER)" || { echo "error: unknown corner '$(CORNER)'; use tt, ss, ff or one of: $(corners)" >&2; exit 2; }
 	@rm -rf $(OUT) $(OUT).log && mkdir -p $(dir $(OUT))
 	@set -o pipefail; \
@@ -46,7 +46,7 @@ sim:
 
 # Output mismatch at tt over the rows' own samples, then the line figures.
 # Like sim, the exit status says whether every run ran and printed.
-mc:
+mc: layout
 	@rm -rf build/mc build/mc.log build/mc_line build/mc_line.log && mkdir -p build
 	@set -o pipefail; failed=0; \
 	signoff sim $(CONFIG) mismatch --corner tt --out build/mc 2>&1 | tee build/mc.log; \
