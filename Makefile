@@ -4,7 +4,7 @@ CONFIG  := signoff/nipper_bias.toml
 CORNER  ?= tt
 TEMP    ?=
 VDD     ?=
-BENCHES := op ac step span startup kick margin
+BENCHES := op ac step span startup kick
 OUT     := build/sim
 KLAYOUT ?= klayout
 
@@ -36,12 +36,17 @@ all: test signoff
 # missed row is printed by signoff sim and does not fail the target.
 sim: layout
 	@test -n "$(SIGNOFF_CORNER)" || { echo "error: unknown corner '$(CORNER)'; use tt, ss, ff or one of: $(corners)" >&2; exit 2; }
-	@rm -rf $(OUT) $(OUT).log && mkdir -p $(dir $(OUT))
-	@set -o pipefail; \
+	@rm -rf $(OUT) $(OUT).log $(OUT)_margin $(OUT)_margin.log && mkdir -p $(dir $(OUT))
+	@set -o pipefail; failed=0; \
 	signoff sim $(CONFIG) $(BENCHES) --corner $(SIGNOFF_CORNER) --samples 0 $(AT) --out $(OUT) 2>&1 | tee $(OUT).log; \
-	status=$$?; failed=0; \
+	status=$$?; \
 	tclsh scripts/figures.tcl $(OUT) $(CONFIG) || failed=1; \
 	tclsh scripts/check_runs.tcl $(OUT) $(OUT).log $$status $(CONFIG) $(BENCHES) || failed=1; \
+	signoff sim $(CONFIG) margin --schematic --corner $(SIGNOFF_CORNER) --samples 0 $(AT) --out $(OUT)_margin 2>&1 \
+	    | tee $(OUT)_margin.log; \
+	status=$$?; \
+	tclsh scripts/figures.tcl $(OUT)_margin $(CONFIG) schematic || failed=1; \
+	tclsh scripts/check_runs.tcl $(OUT)_margin $(OUT)_margin.log $$status $(CONFIG) margin || failed=1; \
 	exit $$failed
 
 # Output mismatch at tt over the rows' own samples, then the line figures.

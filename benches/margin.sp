@@ -15,11 +15,11 @@ echo "iref_ua = $&iref"
 
 * V_DS - V_DSAT IN MV
 * The kit's PSP model reports both as magnitudes, PMOS included.
-foreach dev mp1 mp2
+foreach dev mp1 mp2 mpn mpc mpx
   let m = (abs(@n.xdut.xreference.x{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xreference.x{$dev}.nsg13_lv_pmos[vdss]))*1e3
   echo "margin_{$dev}_mv = $&m"
 end
-foreach dev mn1 mn2a msm mss msc
+foreach dev mn1 mn2a mcp msm mcm mss mcs msc mnr mnrc
   let m = (abs(@n.xdut.xreference.x{$dev}.nsg13_lv_nmos[vds]) - abs(@n.xdut.xreference.x{$dev}.nsg13_lv_nmos[vdss]))*1e3
   echo "margin_{$dev}_mv = $&m"
 end

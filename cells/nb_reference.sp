@@ -9,7 +9,7 @@ XMP2  pg   pg  vdd vdd sg13_lv_pmos w=16u l=16u   ; diode, wide so pg leaves MN2
 * MN2 sits under a cascode eight times MNC's width. Its V_GS is lower by about
 * n U_T ln 8, close to the resistor's drop, so MN2's V_DS comes near MN1's and
 * no longer follows the supply through pg.
-XMN1  ng   ng  vss vss sg13_lv_nmos w=10u l=4u    ; unit, weakly inverted at 1 uA
+XMN1  ng   ng  vss vss sg13_lv_nmos w=10u l=4u    ; unit, weakly inverted at 1 uA, long for little DIBL
 XMN2a d2   ng  rs  vss sg13_lv_nmos w=10u l=4u    ; eight units of MN1
 XMN2b d2   ng  rs  vss sg13_lv_nmos w=10u l=4u
 XMN2c d2   ng  rs  vss sg13_lv_nmos w=10u l=4u
@@ -18,7 +18,7 @@ XMN2e d2   ng  rs  vss sg13_lv_nmos w=10u l=4u
 XMN2f d2   ng  rs  vss sg13_lv_nmos w=10u l=4u
 XMN2g d2   ng  rs  vss sg13_lv_nmos w=10u l=4u
 XMN2h d2   ng  rs  vss sg13_lv_nmos w=10u l=4u
-XMCP  pg   nc  d2  vss sg13_lv_nmos w=32u l=2u   ; MN2 cascode, eight MNC units in width
+XMCP  pg   nc  d2  vss sg13_lv_nmos w=64u l=4u   ; MN2 cascode, eight MNC units in width
 XR    rs   vss vss rppd w=0.5u l=135u b=0         ; sets 1 uA at tt
 
 * CASCODE BIAS FOR THE SINKS
@@ -26,21 +26,22 @@ XR    rs   vss vss rppd w=0.5u l=135u b=0         ; sets 1 uA at tt
 * sits at MN1's V_GS, which is MN1's own V_DS.
 XMPN  nc   pg  vdd vdd sg13_lv_pmos w=16u l=16u   ; copy of MP2, 1 uA
 XMNR  nr   nr  vss vss sg13_lv_nmos w=10u l=4u    ; replica of MN1
-XMNRC nc   nc  nr  vss sg13_lv_nmos w=4u l=2u    ; replica of MNC
+XMNRC nc   nc  nr  vss sg13_lv_nmos w=8u l=4u    ; replica of MNC
 
 * SINKS
 XMSM  sm   ng  vss vss sg13_lv_nmos w=10u l=4u    ; copy of MN1 for the peripheral mirror
-XMCM  ibm  nc  sm  vss sg13_lv_nmos w=4u l=2u    ; MNC, holds MSM at MN1's V_DS
+XMCM  ibm  nc  sm  vss sg13_lv_nmos w=8u l=4u    ; MNC, long for gain, holds MSM at MN1's V_DS
 XMSS  ss   ng  vss vss sg13_lv_nmos w=10u l=4u    ; copy of MN1 for the follower
-XMCS  ibs  nc  ss  vss sg13_lv_nmos w=4u l=2u    ; MNC
+XMCS  ibs  nc  ss  vss sg13_lv_nmos w=8u l=4u    ; MNC
 
 * CASCODE BIAS FOR THE PMOS MIRRORS
-* A replica of the 4 um / 1 um cascodes sits on a narrow PMOS whose V_SD, about
-* 0.2 V, is the room left below each cascode. pc then tracks the cascodes'
-* threshold over the corners. Its sink stays plain, because pc is only a bias
-* voltage and a cascode there would starve at ss_cold.
+* A 4 um / 1 um cascode replica sits on a narrow PMOS whose V_SD, about 0.2 V,
+* is the room left below each cascode, so pc tracks the cascodes' threshold
+* over the corners. The follower's cascodes are narrower than the replica and
+* take a little of their units' room. The sink stays plain, because pc is only
+* a bias voltage and a cascode there would starve at ss_cold.
 XMSC  pc   ng  vss vss sg13_lv_nmos w=10u l=4u    ; copy of MN1, 1 uA
-XMPC  pc   pc  pcs vdd sg13_lv_pmos w=4u l=1u    ; replica of the follower's cascodes
+XMPC  pc   pc  pcs vdd sg13_lv_pmos w=4u l=1u    ; cascode replica
 XMPX  pcs  pc  vdd vdd sg13_lv_pmos w=1u l=4u    ; sets the room below the cascodes
 
 * WIRE LOADS

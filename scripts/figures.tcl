@@ -1,9 +1,10 @@
 # Print every figure of a signoff sim run, tagged with the view it came from.
-# usage: tclsh scripts/figures.tcl OUT CONFIG
+# usage: tclsh scripts/figures.tcl OUT CONFIG ?VIEW?
 
-lassign $argv out config
-if {$out eq "" || $config eq ""} {
-    puts stderr "usage: tclsh scripts/figures.tcl OUT CONFIG"
+lassign $argv out config forced_view
+if {$out eq "" || $config eq "" || [llength $argv] > 3
+        || $forced_view ni {"" schematic extracted model}} {
+    puts stderr "usage: tclsh scripts/figures.tcl OUT CONFIG ?schematic|extracted|model?"
     exit 2
 }
 
@@ -13,6 +14,9 @@ set handle [open $config]
 set text [read $handle]
 close $handle
 set core_view [expr {[regexp -line {^\s*parasitics\s*=} $text] ? "extracted" : "schematic"}]
+if {$forced_view ne ""} {
+    set core_view $forced_view
+}
 
 set runs [lsort [glob -nocomplain -type d [file join $out spec * *]]]
 if {[llength $runs] == 0} {
