@@ -19,6 +19,12 @@ XM3Cd x    pc  m3d vdd sg13_lv_pmos w=2u l=1u ng=2 ; cascode
 XM3e  m3e  ibs vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ; unit of MB
 XM3Ce x    pc  m3e vdd sg13_lv_pmos w=2u l=1u ng=2 ; cascode
 
+* LINE BIAS
+* One more unit of MB into the line, so M2 idles at 6 uA and a 2 uA step out
+* of the line leaves it enough current at ss_cold.
+XM4   m4   ibs vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ; unit of MB
+XM4C  line pc  m4  vdd sg13_lv_pmos w=2u l=1u ng=2 ; cascode, as the M3 units'
+
 * FOLLOWER
 * M1 is a self-cascode. A plain M1 gives r_o1 near 160 kohm at this current and
 * a loop gain near 10, far short of 500 ohm. The wide upper half runs at a lower
@@ -33,7 +39,7 @@ XM2   line x   vss  vss sg13_lv_nmos w=0.7u l=0.13u ; short, x near 0.6 V for M1
 * COMPENSATION
 * The lead network raises the loop's slow pole by about 1 + g_m2 Rz at the
 * same damping, so the line stays low-ohmic up to the kickback's frequencies.
-XRz   x    z    vss rppd w=0.5u l=50u b=0       ; 26 kohm, its pole with x's own capacitance stays above the loop
-XCc   z    vss  cap_cmim w=26.8u l=26.8u        ; 1.08 pF, sized on the step at ss_fastp_cold and ss_fastp_hot
+XRz   x    z    vss rppd w=0.5u l=47u b=0       ; 24 kohm, its pole with x's own capacitance stays above the loop
+XCc   z    vss  cap_cmim w=27.7u l=27.7u        ; 1.15 pF, sized on the step at ss_fastp_cold and ss_fastp_hot
 
 .ends

@@ -1,13 +1,13 @@
 source [file join [file dirname [info script]] draw.tcl]
 
 # SIZES
-set mirror_w 4;    set mirror_l 1     ;# XMB and XM3a..e, two fingers each
-set cascode_w 2;   set cascode_l 1    ;# XM3Ca..e, two fingers each
+set mirror_w 4;    set mirror_l 1     ;# XMB, XM3a..e and XM4, two fingers each
+set cascode_w 2;   set cascode_l 1    ;# XM3Ca..e and XM4C, two fingers each
 set m1_w 6;        set m1_l 0.3       ;# XM1
 set m1c_w 20;      set m1c_l 1        ;# XM1C, two fingers
 set m2_w 0.7;      set m2_l 0.13      ;# XM2
-set rz_w 0.5;      set rz_l 50        ;# XRz, whole body length, in straight segments
-set cc_w 26.8;     set cc_l 26.8      ;# XCc, each unit
+set rz_w 0.5;      set rz_l 47        ;# XRz, whole body length, in straight segments
+set cc_w 27.7;     set cc_l 27.7      ;# XCc, each unit
 set cc_units 1                        ;# XCc, units in parallel
 
 load nb_ssf
@@ -18,9 +18,11 @@ set track 0.6                         ;# pitch of Metal3 tracks
 # MIRROR ROW ORDER
 # Fingers from left to right, in pairs that share a source. Each unit has one
 # finger in each half, so every unit's centroid is the row's centre. The end
-# dummies share a source with their neighbours and are tied to vdd.
-set fingers {dummy a b c d e mb mb e d c b a dummy}
-set units {a b c d e}
+# dummies share a source with their neighbours and are tied to vdd. Units a to
+# e feed x, and f is the line's bias.
+set fingers {dummy f a b c d e mb mb e d c b a f dummy}
+set units {a b c d e f}
+set line_units {f}
 
 # PMOS CELLS
 set mirror [list w [expr {$mirror_w / 2.0}] l $mirror_l nf 2 topc 1 botc 0 viagate 0]
@@ -182,22 +184,24 @@ foreach owner $units {
 # over the lower well tie on Metal3.
 set pc {}
 set x_columns {}
+set line_columns {}
 foreach entry $cascode_cells {
     set labels [lindex $entry 3]
+    set bus [expr {[lindex $entry 1] in $line_units ? "line_columns" : "x_columns"}]
     switch [lindex $entry 0] {
         pair {
             set columns [columns $labels 2]
             lappend pc [expr {([lindex $columns 0] + [lindex $columns 1]) / 2.0}] \
                 [expr {([lindex $columns 1] + [lindex $columns 2]) / 2.0}]
-            lappend x_columns [list [lindex $columns 1] [middle $labels]]
+            lappend $bus [list [lindex $columns 1] [middle $labels]]
         }
         left {
             lappend pc [lindex [dict get $labels G] 0]
-            lappend x_columns [list [lindex [columns $labels 1] 1] [middle $labels]]
+            lappend $bus [list [lindex [columns $labels 1] 1] [middle $labels]]
         }
         right {
             lappend pc [lindex [dict get $labels G] 0]
-            lappend x_columns [list [lindex [columns $labels 1] 0] [middle $labels]]
+            lappend $bus [list [lindex [columns $labels 1] 0] [middle $labels]]
         }
     }
 }
@@ -261,6 +265,20 @@ hwire m3 [lindex $m2_columns 1] $n_right $line_track 0.3
 hwire m3 [lindex $m1_columns 1] $n_right $d1_track 0.3
 
 vwire m2 $x_riser $x_track $vdd_low 0.2
+
+# LINE BIAS
+# The bias unit's cascode drains go up to a Metal4 bar over the cascode row
+# and down onto the line track at its right end.
+set line_drop [expr {$n_right - 0.3}]
+foreach column $line_columns {
+    lassign $column x y
+    stack 2 4 $x $y
+}
+set bar_y [lindex $line_columns 0 1]
+set bar_xs [concat [lmap column $line_columns {lindex $column 0}] $line_drop]
+hwire m4 [expr {[tcl::mathfunc::min {*}$bar_xs] - 0.15}] [expr {[tcl::mathfunc::max {*}$bar_xs] + 0.15}] $bar_y 0.3
+vwire m4 $line_drop $bar_y $line_track 0.3
+via 3 $line_drop $line_track
 
 # M2's drain and source contacts are smaller than Metal1's minimum area
 foreach x $m2_columns {
