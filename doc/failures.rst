@@ -86,3 +86,110 @@ The margin bench's loop over device names first wrote ``x$dev`` inside the
 ``@n...`` vector name, and ngspice found no such device, because it does not
 substitute a variable in the middle of a word. Fix: ``x{$dev}``, in the echo
 label too.
+
+Outputs following the supply
+----------------------------
+
+In the first circuit the sinks copied MN1 at about 0.6 V of V_DS against its
+own 0.21 V, and MN2's drain followed pg. The outputs moved 3.7 % at tt and
+5.1 % at ss_cold for 50 mV less supply (``op``, ``iout_supply_pct``).
+
+Fix, in three steps, each run with ``signoff sim`` at the corners named:
+
+- The sinks and MN2 got NMOS cascodes biased from a replica of MN1 under a
+  replica of the cascode, and rppd went from 200 um to 135 um to put MN1
+  back at 1 uA. The outputs then moved -0.35 % at tt.
+- Cascodes of 1 um length gave only about 30 of gain, and the sink sources
+  still moved 1.4 mV for 50 mV of supply. Longer pair and sink devices
+  (10 um / 4 um) and a 16 um / 16 um PMOS mirror brought the worst corner to
+  -0.264 % (ff_hot_lowv) and -0.251 % (ss_cold).
+- Cascodes of 4 um length (MCM, MCS, MCP and their replica) gave -0.23 % at
+  ff_hot_lowv and -0.22 % at ss_cold, inside the 0.25 % target at every
+  corner and crossing.
+
+Line against the supply
+-----------------------
+
+The line moves for 50 mV less supply by the change in the level feed's
+current against the follower's. The target is 0.5 mV at every corner and
+crossing. Three attempts were recorded, each with the same ``op``
+measurement (50 mV supply step after start-up):
+
+1. Cascoded sinks and pair, the feed MF at 2 um / 4 um, the line diode ML at
+   0.8 um. The line moved -1.22 mV at ss_cold, -0.62 mV at ss_hot, -2.70 mV
+   at ss_fastp_cold and -1.36 mV at ss_fastp_hot (schematic).
+2. MF at 4 um / 8 um, so lvf moves its current less, and ML at 1.4 um, which
+   lowers lvf and leaves MF more V_SD. The worst corner became -0.94 mV at
+   ss_fastp_cold (-0.46 mV at ss_cold, schematic). ML at 2.0 um gave
+   -0.57 mV but left M2 only 5 mV beyond saturation at ff_hot, so it was not
+   kept.
+3. ML at 1.7 um with M2 at 0.7 um, and the longer sink cascodes. The worst
+   corner is -0.70 mV at ss_fastp_cold on the extracted core; every other
+   corner and crossing reads -0.37 mV or less.
+
+At ss_fastp_cold the 50 mV drop takes the supply to 1.03 V, below the
+specification's 1.08 V, and MF, a plain PMOS for the reason given in the
+design review (DR4), nears the edge of saturation there. The row stays
+pending with its best figure.
+
+Load step swinging through zero
+-------------------------------
+
+The first ``kick`` bench stepped the load from 2 uA into the line straight to
+2 uA out of it, a 4 uA step, and read 20 mV and 420 ns at tt on the first
+circuit. The step out of the line is meant to start from rest like the step
+into it. Fix: the load returns to rest for 2 us between the two steps, and
+the post script finds the return as a third edge and refuses a record
+without it.
+
+Lead network against the parasitic pole on x
+--------------------------------------------
+
+With Rz at 40 kohm and above, overshoot rose with Rz at fixed Cc (8.7 %,
+16 % and 22 % at 40, 60 and 80 kohm with 1 pF at tt, schematic), because the
+pole of Rz with x's own capacitance moved into the loop. Two changes gave
+room: the M3 cascodes and M1C are drawn in two fingers that share their
+drain on x, and the schematic says so with ``ng=2``, which roughly halves
+their drain junctions. Rz was then chosen on the step and kick benches at
+24 kohm with 1.15 pF.
+
+Step out of the line at ss_cold
+-------------------------------
+
+With the follower's current at 3.5 uA at ss_cold (the reference gives
+0.7 uA there), a 2 uA step out of the line cuts M2's current by 60 %, and
+the line took 190 to 200 ns to settle on the extracted core, with 215 ns at
+3 sigma over 20 mismatch samples. Fix: one more unit of MB sources about
+1 uA into the line, so M2 idles higher, and Rz and Cc were re-chosen at
+24 kohm and 1.15 pF for overshoot margin. The settling fell to 172 ns at
+ss_cold and 194 ns at 3 sigma, for 1 uA more supply current.
+
+Follower cascodes short of room hot
+-----------------------------------
+
+At ss_fastp_hot (1.37 uA reference) the M3 cascodes kept 5 mV beyond
+saturation, and a falling input step overshot 11 %, since x rises towards
+vdd as M1 turns off. Fix: the cascodes went from 4 um to 2 um wide, which
+shifts room from the M3 units to the cascodes, and M2 went from 0.3 um to
+0.7 um, which lowers x. ML went from 0.8 um to 1.7 um so M1C keeps its room.
+
+Wider mirror cascode, less room
+-------------------------------
+
+A 24 um mirror cascode MDC, meant to give MD more V_SD at ss_cold, gave it
+less (15 mV instead of 43 mV): its V_SG rose with width past about 12 um.
+MDC stays at 12 um / 1 um.
+
+Instance names differing in case
+--------------------------------
+
+A cascode named ``XMN2C`` beside ``XMN2c`` stopped ngspice with "device
+already exists", since instance names are not case sensitive. Fix: the
+cascodes are named ``XMCP``, ``XMCM`` and ``XMCS``.
+
+Finger count missing from the schematic
+---------------------------------------
+
+Drawing MB, the M3 units and their cascodes in two fingers each raised the
+extracted line resistance from 77 to 96 ohm at tt against a one-finger
+schematic. Fix: the schematic gives ``ng`` as drawn, and both views agree.
