@@ -1,5 +1,5 @@
 * Peripheral current mirror
-.subckt nb_mirror vdd ibm pc out1 out2 out3 out4 lvf
+.subckt nb_mirror vdd ibm ibs pc out1 out2 out3 out4 lvf
 
 * REFERENCE DIODE
 * MD's gate is taken below its cascode (wide-swing diode), so MD sits at the
@@ -18,8 +18,10 @@ XMU4  mu4   ibm vdd vdd sg13_lv_pmos w=2u l=4u    ; 8 um2 unit
 XMUC4 out4  pc  mu4 vdd sg13_lv_pmos w=12u l=1u   ; same as MDC
 
 * LEVEL FEED
-* Plain copy with no cascode, so lvf can sit within 0.25 V of vdd at ss_cold.
-XMF   lvf   ibm vdd vdd sg13_lv_pmos w=4u l=8u    ; MD's W/L at twice the length, so lvf moves its current less
+* Plain copy of the follower's diode MB with no cascode. MB runs at about
+* 0.1 V overdrive, so the feed keeps saturated with lvf within 0.25 V of vdd
+* at ss_cold, and the level generator's current tracks the follower's.
+XMF   lvf   ibs vdd vdd sg13_lv_pmos w=16u l=4u   ; MB's W/L at four times its length, so lvf moves its current less
 
 * WIRE LOADS
 Cw_ibm  ibm  vdd 6f    ; wire load, gate bus over six units

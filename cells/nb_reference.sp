@@ -6,9 +6,9 @@ XMP1  ng   pg  vdd vdd sg13_lv_pmos w=16u l=16u   ; long, so its unmatched V_SD 
 XMP2  pg   pg  vdd vdd sg13_lv_pmos w=16u l=16u   ; diode, wide so pg leaves MN2's cascode room
 
 * NMOS PAIR
-* MN2 sits under a cascode eight times MNC's width. Its V_GS is lower by about
-* n U_T ln 8, close to the resistor's drop, so MN2's V_DS comes near MN1's and
-* no longer follows the supply through pg.
+* MN2 sits under a cascode eight times MNC's width, whose V_GS is lower by
+* about n U_T ln 8. MN2's V_DS then sits about 50 mV above MN1's and no longer
+* follows the supply through pg.
 XMN1  ng   ng  vss vss sg13_lv_nmos w=10u l=4u    ; unit, weakly inverted at 1 uA, long for little DIBL
 XMN2a d2   ng  rs  vss sg13_lv_nmos w=10u l=4u    ; eight units of MN1
 XMN2b d2   ng  rs  vss sg13_lv_nmos w=10u l=4u

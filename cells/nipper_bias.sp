@@ -2,7 +2,7 @@
 .subckt nipper_bias vdd vss line out1 out2 out3 out4
 Xreference vdd vss ng pg pc ibm ibs nb_reference
 Xstartup   vdd vss ng pg nb_startup
-Xmirror    vdd ibm pc out1 out2 out3 out4 lvf nb_mirror
+Xmirror    vdd ibm ibs pc out1 out2 out3 out4 lvf nb_mirror
 Xlevel     lvf vss nb_level
 Xfollower  vdd vss ibs pc lvf line nb_ssf
 
