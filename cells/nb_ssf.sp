@@ -29,7 +29,7 @@ XM4C  line pc  m4  vdd sg13_lv_pmos w=2u l=1u ng=2 ; cascode, as the M3 units'
 * M1 is a self-cascode. A plain M1 gives r_o1 near 160 kohm at this current and
 * a loop gain near 10, far short of 500 ohm. The wide upper half runs at a lower
 * V_GS, so the lower half keeps 80 to 100 mV of V_DS and r_o1 is multiplied by
-* the upper half's gain, while x needs only 0.3 V above the line.
+* the upper half's gain, while x needs only about 0.25 V above the line.
 XM1   d1   in  line vss sg13_lv_nmos w=6u l=0.3u   ; short, its halo threshold sets V_DS of M1
 XM1C  x    in  d1   vss sg13_lv_nmos w=20u l=1u ng=2 ; weakly inverted at 5 uA, two fingers share one drain on x
 
