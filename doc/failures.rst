@@ -112,8 +112,8 @@ Line against the supply
 
 The line moves for 50 mV less supply by the change in the level feed's
 current against the follower's. The target is 0.5 mV at every corner and
-crossing. Three attempts were recorded, each with the same ``op``
-measurement (50 mV supply step after start-up):
+crossing. Each attempt used the same ``op`` measurement (50 mV supply step
+after start-up):
 
 1. Cascoded sinks and pair, the feed MF at 2 um / 4 um, the line diode ML at
    0.8 um. The line moved -1.22 mV at ss_cold, -0.62 mV at ss_hot, -2.70 mV
@@ -124,13 +124,34 @@ measurement (50 mV supply step after start-up):
    -0.57 mV but left M2 only 5 mV beyond saturation at ff_hot, so it was not
    kept.
 3. ML at 1.7 um with M2 at 0.7 um, and the longer sink cascodes. The worst
-   corner is -0.70 mV at ss_fastp_cold on the extracted core; every other
-   corner and crossing reads -0.37 mV or less.
+   corner was -0.70 mV at ss_fastp_cold on the extracted core. There the
+   50 mV drop takes the supply to 1.03 V, and MF, a copy of the mirror's
+   diode MD at MD's 0.2 V overdrive, lost 1.3 % of its current against the
+   follower's 0.4 %.
+4. MF became a plain copy of the follower's diode MB (16 um / 4 um, MB's W/L)
+   at about 0.1 V overdrive, which is the low-overdrive feed the plan asks
+   for. MF keeps 124 mV beyond saturation at ss_fastp_cold, and the line
+   moves -0.43 mV there and -0.37 mV or less elsewhere (extracted core).
+   nb_mirror takes ``ibs`` as a port for this.
 
-At ss_fastp_cold the 50 mV drop takes the supply to 1.03 V, below the
-specification's 1.08 V, and MF, a plain PMOS for the reason given in the
-design review (DR4), nears the edge of saturation there. The row stays
-pending with its best figure.
+Overshoot under mismatch
+------------------------
+
+At ss_fastp_cold the load and Cc are 10 % smaller and the loop is least
+damped. Over 20 fixed-seed mismatch samples the overshoot spreads with the
+reference current (sigma 3.7 % of iref there), and the design's own 8 %
+target is missed at mean plus 3 sigma:
+
+1. Rz 26 kohm, Cc 1.08 pF, no line bias: 8.37 % (mean 7.79 %, sigma 0.19 %).
+2. Rz 24 kohm, Cc 1.15 pF and the line bias unit: 8.23 %, and 8.42 % once
+   the feed came from MB (mean 7.6 %, sigma 0.27 %, largest sample 8.15 %).
+3. Cc 1.18 pF left the nominal overshoot at ss_fastp_cold at 7.55 % while
+   the settling at ss_cold rose to 177 ns. Two line bias units with Cc
+   1.25 pF gave 7.14 % at ss_fastp_cold but 7.64 % at ss_fastp_hot, for 1 uA
+   more, and were not kept.
+
+The locked 10 % row holds in every sample. The row stays pending with its
+best figure.
 
 Load step swinging through zero
 -------------------------------
