@@ -150,8 +150,10 @@ target is missed at mean plus 3 sigma:
    1.25 pF gave 7.14 % at ss_fastp_cold but 7.64 % at ss_fastp_hot, for 1 uA
    more, and were not kept.
 
-The locked 10 % row holds in every sample. The row stays pending with its
-best figure.
+The figures of attempt 1 and the first of attempt 2 come from the
+independent review's runs, the others from ours, each ``signoff sim`` with 20
+samples. The locked 10 % row holds in every sample. The row stays pending
+with its best figure.
 
 Load step swinging through zero
 -------------------------------

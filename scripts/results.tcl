@@ -1,9 +1,9 @@
 # Print the results table of a signoff run in Markdown, one column a corner.
-# usage: tclsh scripts/results.tcl VALUES_CSV LIMITS_TOML
+# usage: tclsh scripts/results.tcl VALUES_CSV CONFIG_TOML...
 
-lassign $argv values_path limits_path
-if {$values_path eq "" || $limits_path eq ""} {
-    puts stderr "usage: tclsh scripts/results.tcl VALUES_CSV LIMITS_TOML"
+set config_paths [lassign $argv values_path]
+if {$values_path eq "" || [llength $config_paths] == 0} {
+    puts stderr "usage: tclsh scripts/results.tcl VALUES_CSV CONFIG_TOML..."
     exit 2
 }
 
@@ -33,23 +33,29 @@ proc split_csv {line} {
     return $fields
 }
 
-# ROWS OF THE LIMITS FILE
+# ROWS OF THE CONFIGURATION FILES
+# A row bound to some corners shows "tt only" or "not bound" at the others.
 set rows {}
-foreach block [lrange [split [regsub -all {\[\[spec\]\]} [read_file $limits_path] "\x01"] "\x01"] 1 end] {
-    if {![regexp -line {^name\s*=\s*"([^"]+)"} $block -> name]} {
-        puts stderr "error: a \[\[spec\]\] block has no name"
-        exit 1
+foreach path $config_paths {
+    foreach block [lrange [split [regsub -all {\[\[spec\]\]} [read_file $path] "\x01"] "\x01"] 1 end] {
+        set block [lindex [split $block "\x02"] 0]
+        regsub {\n\[[^\n]*} $block "" block
+        if {![regexp -line {^name\s*=\s*"([^"]+)"} $block -> name]} {
+            puts stderr "error: a \[\[spec\]\] block in $path has no name"
+            exit 1
+        }
+        set limit {}
+        if {[regexp -line {^min\s*=\s*(\S+)} $block -> min]} { lappend limit "at least $min" }
+        if {[regexp -line {^max\s*=\s*(\S+)} $block -> max]} { lappend limit "at most $max" }
+        set unit ""
+        regexp -line {^unit\s*=\s*"([^"]*)"} $block -> unit
+        set bound {}
+        if {[regexp -line {^corners\s*=\s*\[(.*)\]} $block -> list]} {
+            set bound [regexp -all -inline {[a-z][a-z0-9_]*} $list]
+        }
+        lappend rows $name [list [join $limit ", "] $unit $bound]
     }
-    set limit {}
-    if {[regexp -line {^min\s*=\s*(\S+)} $block -> min]} { lappend limit "at least $min" }
-    if {[regexp -line {^max\s*=\s*(\S+)} $block -> max]} { lappend limit "at most $max" }
-    regexp -line {^unit\s*=\s*"([^"]*)"} $block -> unit
-    # Rows bound to typical and the fixed-seed mismatch rows run at tt alone.
-    set typical [expr {[regexp -line {^corners\s*=\s*\[\s*"tt"\s*\]} $block] || [regexp -line {^samples\s*=} $block]}]
-    set only [expr {$typical ? "tt only" : "not run"}]
-    lappend rows $name [list [join $limit ", "] $unit $only]
 }
-
 # FIGURES
 set lines [split [string trim [read_file $values_path]] \n]
 if {[split_csv [lindex $lines 0]] ne {row where value unit netlist}} {
@@ -71,20 +77,23 @@ foreach line [lrange $lines 1 end] {
     if {$corner ni $corners} {
         lappend corners $corner
     }
-    dict set figures $row $corner [format %.4g $value]
+    dict lappend figures [list $row $corner] [format %.4g $value]
     dict set views $row $view 1
 }
 
 puts "| Row | Limit | Unit | [join $corners { | }] | View |"
 puts "|---|---|---|[string repeat ---| [llength $corners]]---|"
 foreach {name info} $rows {
-    lassign $info limit unit absent
+    lassign $info limit unit bound
     set cells {}
     foreach corner $corners {
-        if {[dict exists $figures $name $corner]} {
-            lappend cells [dict get $figures $name $corner]
+        if {[dict exists $figures [list $name $corner]]} {
+            set values [lsort -real -unique [dict get $figures [list $name $corner]]]
+            lappend cells [join [lsort -unique [list [lindex $values 0] [lindex $values end]]] " to "]
+        } elseif {[llength $bound] > 0 && $corner ni $bound} {
+            lappend cells [expr {$bound eq "tt" ? "tt only" : "not bound"}]
         } else {
-            lappend cells $absent
+            lappend cells "not run"
         }
     }
     set view [expr {[dict exists $views $name] ? [join [dict keys [dict get $views $name]] ", "] : "none yet"}]
