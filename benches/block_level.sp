@@ -4,10 +4,10 @@ Rsupply supply vdd 1
 Xdut lvf 0 nb_level
 
 * FEED AS IN THE CHIP
-* A PMOS copy of the mirror's diode, as the mirror's feed device drives lvf.
-Ifeed md  0   1u                               ; the reference's mirror sink
-XMD   md  md  vdd vdd sg13_lv_pmos w=2u l=4u   ; the mirror's diode
-XMF   lvf md  vdd vdd sg13_lv_pmos w=4u l=8u   ; the mirror's level feed
+* A PMOS copy of the follower's diode MB, as the mirror's feed device drives lvf.
+Ifeed mb  0   1u                               ; the reference's follower sink
+XMB   mb  mb  vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ; the follower's diode
+XMF   lvf mb  vdd vdd sg13_lv_pmos w=16u l=4u  ; the mirror's level feed
 
 .option method=gear reltol=1e-4
 .control

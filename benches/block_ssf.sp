@@ -9,14 +9,12 @@ Xload line 0 line_load
 
 * BIAS AS IN THE CHIP
 * The reference's 1 uA sink on MB, pc from a replica of the reference's
-* cascode branch, and the level generator on a PMOS copy of the mirror's feed.
+* cascode branch, and the level generator on the mirror's feed, a copy of MB.
 Ibs   ibs  0   1u                              ; the reference's follower sink
 Ipc   pc   0   1u                              ; the reference's pc sink
 XMPC  pc   pc  pcs vdd sg13_lv_pmos w=4u l=1u   ; replica of the follower's cascodes
 XMPX  pcs  pc  vdd vdd sg13_lv_pmos w=1u l=4u   ; sets the room below them
-Ifeed md   0   1u                              ; the reference's mirror sink
-XMD   md   md  vdd vdd sg13_lv_pmos w=2u l=4u   ; the mirror's diode
-XMF   in   md  vdd vdd sg13_lv_pmos w=4u l=8u   ; the mirror's level feed
+XMF   in   ibs vdd vdd sg13_lv_pmos w=16u l=4u  ; the mirror's level feed
 Xlevel in  0   nb_level
 
 * TEST CURRENT

@@ -27,7 +27,7 @@ foreach dev md mdc mu1 muc1 mf
   let m = (abs(@n.xdut.xmirror.x{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmirror.x{$dev}.nsg13_lv_pmos[vdss]))*1e3
   echo "margin_{$dev}_mv = $&m"
 end
-foreach dev mb m3a m3ca
+foreach dev mb m3a m3ca m4 m4c
   let m = (abs(@n.xdut.xfollower.x{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xfollower.x{$dev}.nsg13_lv_pmos[vdss]))*1e3
   echo "margin_{$dev}_mv = $&m"
 end

@@ -132,15 +132,18 @@ after start-up):
    at about 0.1 V overdrive, which is the low-overdrive feed the plan asks
    for. MF keeps 124 mV beyond saturation at ss_fastp_cold, and the line
    moves -0.43 mV there and -0.37 mV or less elsewhere (extracted core).
-   nb_mirror takes ``ibs`` as a port for this.
+   nb_mirror takes ``ibs`` as a port for this. The independent review then
+   found -0.52 mV at mean minus 3 sigma over 20 mismatch samples, since a
+   higher line leaves MF less room. ML at 2.1 um lowers the line, and the
+   row holds at 3 sigma at ss_fastp_cold and ss_cold, where it is now a
+   mismatch row as well.
 
 Overshoot under mismatch
 ------------------------
 
 At ss_fastp_cold the load and Cc are 10 % smaller and the loop is least
-damped. Over 20 fixed-seed mismatch samples the overshoot spreads with the
-reference current (sigma 3.7 % of iref there), and the design's own 8 %
-target is missed at mean plus 3 sigma:
+damped. Over 20 fixed-seed mismatch samples the design's own 8 % target is
+missed at mean plus 3 sigma:
 
 1. Rz 26 kohm, Cc 1.08 pF, no line bias: 8.37 % (mean 7.79 %, sigma 0.19 %).
 2. Rz 24 kohm, Cc 1.15 pF and the line bias unit: 8.23 %, and 8.42 % once
@@ -149,6 +152,12 @@ target is missed at mean plus 3 sigma:
    the settling at ss_cold rose to 177 ns. Two line bias units with Cc
    1.25 pF gave 7.14 % at ss_fastp_cold but 7.64 % at ss_fastp_hot, for 1 uA
    more, and were not kept.
+4. The independent review of the line bias unit found that the spread follows
+   how far x comes down to the line during the rising step (r = -0.89 over
+   the samples), not the reference current, and that without the unit the
+   row reads 7.79 % while the kick settling misses 200 ns outright. ML at
+   2.1 um lowers the line and gives M1C room: 8.13 % at ss_fastp_cold and
+   8.06 % at ss_fastp_hot, which is now also a corner of the row.
 
 The figures of attempt 1 and the first of attempt 2 come from the
 independent review's runs, the others from ours, each ``signoff sim`` with 20

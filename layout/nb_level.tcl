@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] draw.tcl]
 # SIZES
 set muc_w 4;     set muc_l 1      ;# XMUC
 set mu_w 1.2;    set mu_l 0.3     ;# XMU
-set ml_w 1.7;    set ml_l 0.5     ;# XML
+set ml_w 2.1;    set ml_l 0.5     ;# XML
 set mc_w 26;     set mc_l 24      ;# XMC, whole width
 set mc_fingers 4                  ;# XMC, even, at most 10 um each
 
