@@ -3,11 +3,18 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it,
 by hand calculation from the kit's model files. A second review of the plan
-and the specification added case R2-1. Each finding below keeps its failing
-case, its severity, the fix or the reason for none, and the test or run that
-covers it. Results name the bench and corner that produced them. They are
-schematic figures from ``signoff run signoff/nipper_bias.toml``, since the
-core is not drawn yet.
+and the specification added case R2-1, and a review of the first circuit and
+of revision 2 of the plan added R3-1 to R3-7. The changes we made after that
+had independent reviews of their own (RV and RW below). Each finding keeps
+its failing case, its severity, the fix or the reason for none, and the test
+or run that covers it.
+
+Results name the bench and corner that produced them. Unless a row says
+otherwise they come from the CI run of commit a88a5eb (``signoff run
+signoff/nipper_bias.toml`` inside ``.ci/run`` on a clean clone), with
+``nb_ssf`` and ``nb_level`` extracted from their layout and the other blocks
+as schematics. Margins come from the ``margin`` bench on the schematic
+(``signoff sim ... margin --schematic``) at every corner and crossing.
 
 .. list-table::
    :header-rows: 1
@@ -27,9 +34,12 @@ core is not drawn yet.
      - ``ac`` and ``step`` (both edges) at every corner. Planted fault
        ``cc_damping_one`` (Cc 1.5 pF) must fail the overshoot and peaking
        rows.
-     - Overshoot 4.4 % and peaking 0.33 dB at worst (ss_cold). With the
-       fault, 12.0 to 13.1 % at every corner and 0.94 (ff_hot) to 1.12 dB,
-       and both rows fail.
+     - With the lead network (R3-1) Cc is 1.15 pF with Rz 24 kohm, a damping
+       near 1.9 on the two-pole estimate at ss_cold. Overshoot 7.47 % and
+       peaking 0.37 dB at worst (ss_fastp_cold). The fault is regenerated as
+       0.32 pF in the schematic and the layout and fails both rows in the CI
+       run. Its 0.3 pF version against the 1.08 pF design read 19 to 22 %
+       and 1.3 to 1.4 dB in single-bench runs at tt, ss_cold and ff_hot.
    * - DR2
      - MB and M3 at 0.25 V overdrive and a strongly inverted M2 leave no x
        that fits both cold and hot, and R_out reaches 0.9 kohm at ss_hot.
@@ -38,9 +48,10 @@ core is not drawn yet.
        (see C1) needs only about 0.3 V from x to the line.
      - ``margin`` bench at every corner. ``ac`` and ``span`` at ss_hot and
        the crossing ss_fastp_hot.
-     - R_out 107 ohm at ss_hot and 98 ohm at ss_fastp_hot, span 446 and
-       455 mV. The margin bench reads 24 mV on MD and MU at ss_cold and
-       33 mV on M2 at ff_hot, short of the plan's 50 mV. Listed in
+     - R_out 84 ohm at ss_hot and 75 ohm at ss_fastp_hot, span 423 and
+       437 mV. The margin bench reads 43 mV on MD and MU at ss_cold, 49 mV
+       on M1C at ss_cold, 45 mV on the M3 cascodes at ss_fastp_hot and
+       15 mV on M2 at ff_hot, short of the plan's 50 mV. Listed in
        ``signoff/pending``.
    * - DR3
      - Output compliance of vdd - 0.35 V holds at ss_cold only.
@@ -52,13 +63,15 @@ core is not drawn yet.
      - A cascoded copy cannot feed ``lvf`` at ss_cold, and the line then
        follows the supply.
      - breaks the budget
-     - Plain PMOS feed (2 um / 4 um) with no cascode.
+     - Plain PMOS feed with no cascode, now a copy of the follower's diode
+       MB (16 um / 4 um, MB's W/L) at about 0.1 V overdrive (change C4).
      - ``op`` prints the feed current and the line's move for 50 mV less
        supply at every corner.
-     - The feed equals the reference copy within 3 % at every corner and
-       keeps 69 mV beyond saturation at ss_cold. The line moves 1.5 to
-       2.8 mV. The plan's 0.95 uA assumed a 1 uA reference at every corner,
-       while the beta multiplier gives 0.59 uA at ss_cold.
+     - The feed is 1.00 to 1.07 times the reference copy over the corners
+       (second review's runs) and keeps at least 124 mV beyond saturation
+       at ss_fastp_cold (``margin``). The line moves -0.11 to -0.39 mV (``line_supply``). The plan's
+       0.95 uA assumed a 1 uA reference at every corner, while the beta
+       multiplier gives 0.70 uA at ss_cold.
    * - DR5
      - A bypass of ten times M1's gate capacitance makes a 0.8 dB shelf that
        hides a zeta = 1 loop.
@@ -66,15 +79,17 @@ core is not drawn yet.
      - MOS capacitor of 7.4 pF on ``lvf``, over 100 times the 63 fF of M1
        and M1C at tt. ``ac`` prints ``shelf_db``. The ``kick`` bench steps
        the line from the load side.
-     - Shelf 0.07 to 0.09 dB. The zeta = 1 fault reads 1.12 dB at ss_cold
-       and ss_hot, 1.02 to 1.08 dB at ff_cold and tt and 0.94 dB at ff_hot,
-       so the plan's 1.1 dB holds at the slow corners only, and the 1 dB row
-       fails. ``kick`` is printed at every corner.
+     - ``ac`` and ``kick`` at every corner, and the zeta = 1 fault.
+     - Shelf 0.11 to 0.15 dB in the first review's runs, above the plan's
+       0.1 dB, because ``shelf_db`` reads the droop up to the -3 dB
+       frequency. The droop at the gain peak is under 0.05 dB (RV-7), so it
+       hides no more peaking than that. ``kick`` is a row at every corner.
    * - DR6
      - A model with a flat R_out makes kickback records 15 to 180 times too
        fast.
      - minor for CI, wrong records
-     - Two-node loop model with one-sided clamps and the input network.
+     - Loop model with one-sided clamps and the input network, with a third
+       node for the lead network (R3-5).
      - ``model`` bench.
      - Not built. Listed in ``signoff/pending``.
    * - DR7
@@ -86,34 +101,36 @@ core is not drawn yet.
        point prints the reference copy.
      - ``startup`` at every corner with the start-up's residual current.
        Planted fault ``weak_release`` must fail a row.
-     - t95 9.2 to 9.4 us. Residual 0.06 uA at ss_cold, 0.10 uA at ff_hot,
-       0.13 uA at ff_cold. The fault runs the reference at 10.4 uA at tt and
-       fails ``main_typical``.
+     - t95 5.2 to 14.2 us (ss_hot), against the plan's 12 us budget, with
+       the 20 us row met. The larger reference devices (R3-2) slow the climb
+       after release (RV-5). The fault fails ``main_typical`` in the CI run.
    * - DR8
      - Loop gain 30 on 5.2 kohm gives 170 ohm, not 150 ohm.
      - minor
      - Target restated as 170 ohm.
      - ``ac`` at tt.
-     - 74 ohm at tt.
+     - 65 ohm at tt.
    * - DR9
      - The mismatch estimate left out the width term.
      - minor
      - Estimate corrected to 3.2 % at 3 sigma.
      - ``mismatch``, 50 fixed-seed samples at tt.
-     - 3.3 %, 2.7 % and 3.0 % at 3 sigma.
+     - 3.3 %, 3.0 % and 3.0 % at 3 sigma. The output current itself spreads
+       3.0 % (sigma) at tt, mostly from the copy of MN1 in weak inversion
+       (RV-6). ``main_typical`` judges the nominal value.
    * - DR10
      - M2's floor is tightest at ff_hot, where the line is lowest.
      - minor
-     - M2 short and narrow, line set about 0.3 V below x.
+     - M2 short (0.7 um / 0.13 um), line set about 0.25 V below x.
      - ``margin`` and ``span`` at ff_hot.
-     - M2 keeps 33 mV at ff_hot. Span 376 mV at ff_hot and 355 mV at
-       ff_hot_lowv.
+     - M2 keeps 15 mV at ff_hot, listed in ``signoff/pending``. Span 335 mV
+       at ff_hot and 330 mV at ff_hot_lowv.
    * - DR11
      - CI time was estimated, not measured.
      - minor
      - One timed whole run.
      - Timed ``.ci/run`` on a clean clone.
-     - 37 s on a clean clone with an empty HOME, recorded in the README.
+     - 595 s on a clean clone with an empty HOME, recorded in the README.
    * - DR12
      - Wake-up from power-down recharges the bypass from the 1 uA feed.
      - later
@@ -130,16 +147,230 @@ core is not drawn yet.
      - ``ac``, ``step`` and ``model`` must include the extracted ``nb_ssf``
        and ``nb_level`` with the rest schematic at every corner, and fail if
        either extracted netlist is missing or older than its layout.
-     - Comes with the layout.
-     - Confirmed for the current setup: ``signoff run`` reports these rows
-       as met on the schematic. Not built, and listed in ``signoff/pending``
-       with the schematic figures.
+     - Every bench of the main configuration, with ``[[cell]]`` entries
+       giving both cells their layout and ``parasitics = "c"``.
+     - Built. signoff notes that only the other three blocks run from their
+       SPICE netlist. A run without ``build/gds/nb_ssf.gds`` gives no figure
+       for any row (tried by hand), so it fails. signoff extracts the GDS
+       afresh in every run and keeps no extracted netlist that could go
+       stale, and CI and ``make sim`` rebuild the GDS from its scripts
+       first.
 
-Change after the review
------------------------
+   * - R3-1
+     - The line was low-ohmic only below 65 kHz (ss_cold) to 121 kHz (tt),
+       3.6 to 6.0 kohm at 1 MHz, and a 2 uA load step peaked 13.7 to
+       19.9 mV and took 245 to 339 ns to come within 0.5 mV.
+     - misses the purpose
+     - Lead network on x, Rz (rppd, 24 kohm) in series with Cc (1.15 pF),
+       follower current unchanged at 5 uA. M2 widened to 0.7 um for g_m2,
+       and one more MB unit biases the line so that M2 keeps current on a
+       step out of the line (C3).
+     - ``ac`` prints ``z_1mhz_ohm``, ``kick`` prints peak and settling both
+       ways. Own rows ``line_impedance_1mhz``, ``kick_peak`` and
+       ``kick_settle`` at every corner and crossing, and 3-sigma mismatch
+       rows at the slow corners.
+     - 535 to 1098 ohm at 1 MHz, the worst at ff_slowp_cold, 1275 ohm at
+       3 sigma at ss_cold. Kick peak 4.5 to 6.1 mV, settling 86 to 173 ns,
+       195 ns at 3 sigma at ff_slowp_cold. All met.
+   * - R3-2
+     - The outputs followed the supply by 5 to 10 % per 100 mV and the line
+       by 2.6 to 5.4 mV, since the sinks copied MN1 at 0.6 V of V_DS
+       against its 0.21 V and MN2's drain followed pg.
+     - weak product
+     - Sinks and MN2 cascoded from a replica of MN1 under a replica of the
+       sink cascode, so each sink sits at MN1's own V_DS. Pair and sinks at
+       10 um / 4 um, cascodes 4 um long, PMOS mirror 16 um / 16 um. The
+       level feed copies MB (C4).
+     - ``op`` prints ``iout_supply_pct`` and ``line_supply_mv``. Own rows
+       ``iout_supply`` and ``line_supply`` at every corner and crossing,
+       and ``line_supply_mismatch`` at ss_cold and ss_fastp_cold.
+     - Output 1 moves -0.14 to -0.23 % and the line -0.11 to -0.39 mV for
+       50 mV less supply, -0.46 mV at 3 sigma at ss_fastp_cold. All met.
+       The steps that got there are in Design failures, sections Outputs
+       following the supply and Line against the supply.
+   * - R3-3
+     - About 40 fF on x puts the Rz-C_x pole inside the loop when Rz and
+       Cc are sized on two poles, 1.13 dB and 16 % at tt.
+     - breaks overshoot and peaking
+     - Rz and Cc chosen on the step and kick benches with the extracted
+       core. The M3 cascodes and M1C are drawn in two fingers that share
+       their drain on x, and the schematic carries ``ng`` to match.
+       Crossing ss_fastp_cold added.
+     - ``ac`` and ``step`` at every corner and crossing on the extracted
+       core, with the extracted C_x (about 12 fF of wiring on x).
+     - Confirmed on the schematic first: at 1 pF, Rz of 40, 60 and 80 kohm
+       gave 8.7, 16 and 22 % at tt. Extracted, peaking at most 0.37 dB and
+       overshoot at most 7.47 %, both at ss_fastp_cold.
+   * - R3-4
+     - With Rz in place a 50 mV up step is a large signal at x, and M1C
+       can leave saturation.
+     - risks overshoot
+     - Rz chosen on the step bench, both edges, at ss_fastp_cold and
+       ff_slowp_cold. ``step`` prints the least x minus line.
+     - ``step`` at every corner and crossing.
+     - Overshoot met everywhere (at most 7.47 %). Under mismatch the spread
+       follows how far x comes down to the line in the rising step (RW-1),
+       and ``overshoot_mismatch`` misses its own 8 % at ss_fastp_cold
+       (8.13 %) and ss_fastp_hot (8.06 %), listed in ``signoff/pending``.
+   * - R3-5
+     - A two-node model cannot follow the lead network.
+     - breaks the model row
+     - Third node between Rz and Cc, C_x on x.
+     - ``model`` at every corner.
+     - Not built. Listed in ``signoff/pending``.
+   * - R3-6
+     - Cascoded sinks and a matched pair take away the excess that made the
+       outputs 1 uA.
+     - breaks main_typical
+     - rppd re-centred at 0.5 um / 135 um (70 kohm), then Rz and Cc sized at
+       the resulting follower current.
+     - ``op`` at tt, ``main_typical``.
+     - 1.012 uA at tt, met.
+   * - R3-7
+     - A cascode on the pc sink has too little room at ss_cold.
+     - breaks the 50 mV rule
+     - The pc sink stays plain. MN1 stays a plain diode, and MN2 and the
+       sinks sit under cascodes biased from the core, so the sinks run at
+       MN1's V_DS and MN2 about 50 mV above it.
+     - ``margin`` at every corner and crossing.
+     - MCP, MCM and MCS keep at least 60 mV everywhere (first review's
+       runs). MN1, MNR and the sinks read -6 to 11 mV at ff_hot, where
+       MN1's V_GS itself falls to V_DSAT. The sinks sit at MN1's V_DS by
+       design, so the copies stay exact. Listed in ``signoff/pending``.
+
+Changes after the review
+------------------------
 
 C1. The plan's plain M1 gave 570 ohm at tt in the first ``ac`` run, far
 from its 170 ohm, because r_o1 at 5 uA is about 160 kohm. M1 became a
-self-cascode and its replica in ``nb_level`` followed. This change has not
-had an independent review. It is covered by the same benches (R_out 47 to
-107 ohm, span 355 to 477 mV over the locked corners and the crossings).
+self-cascode and its replica in ``nb_level`` followed. The lower half keeps
+80 to 100 mV of V_DS. R_out now reads 39 to 87 ohm and the span 330 to
+490 mV over the corners and crossings.
+
+C2. Revision 2 of the plan was built with these choices of ours: MN1 stays
+a plain diode, the cascode bias nc comes from a replica of MN1 under a
+replica of the sink cascode, MN2's cascode is eight cascode units wide, the
+follower's cascodes are 2 um wide (not 4 um) so they keep room at
+ss_fastp_hot, M2 is 0.7 um wide, and the line diode ML is 2.1 um wide.
+
+C3. One more unit of MB with a cascode sources about 1 uA into the line, so
+that M2 idles above M1's 5 uA. Without it a 2 uA step out of the line cut
+M2's current by 60 % at ss_cold and the line took 202 ns to settle (225 ns
+at 3 sigma). Supply current at tt is 17.3 uA against 16.3 uA.
+
+C4. The level feed MF copies the follower's diode MB (gate ``ibs``) at
+about 0.1 V overdrive, instead of the mirror's diode MD at 0.2 V, so that it
+keeps saturated with ``lvf`` close to ``vdd``. ``nb_mirror`` takes ``ibs``
+as a port (``nb_mirror vdd ibm ibs pc out1 out2 out3 out4 lvf``).
+
+Independent reviews of the changes
+----------------------------------
+
+C1 and C2 were reviewed together, and C3 and C4 afterwards, each by a
+reviewer who had no part in the change and who read the specification, the
+plan, its review and the netlists, and ran simulations of their own with
+fixed seeds. Their figures come from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, result
+   * - RV-1
+     - The line moved -0.70 mV for 50 mV less supply at ss_fastp_cold, as
+       the feed copied MD's 0.2 V overdrive and lost 1.3 % of its current.
+     - breaks a row
+     - C4, and ML at 2.1 um.
+     - ``line_supply``: -0.39 mV at ss_fastp_cold, met.
+   * - RV-2
+     - Overshoot under mismatch reached 8.4 % at ss_fastp_cold, a corner
+       the mismatch row did not run.
+     - risks a row
+     - ss_fastp_cold and ss_fastp_hot added to ``overshoot_mismatch``.
+     - Misses at 8.13 % and 8.06 %, listed in ``signoff/pending``.
+   * - RV-3
+     - Kick settling under mismatch had little margin, and ff_slowp_cold
+       settles as slowly as ss_cold.
+     - risks a row
+     - ff_slowp_cold added to ``kick_settle_mismatch``, and C3.
+     - 194 and 195 ns at 3 sigma, met.
+   * - RV-4
+     - The kick bench's change to steps from rest is what made ``kick``
+       pass. A swing from 2 uA in straight to 2 uA out reads 10.2 mV and
+       206 to 208 ns at ss_cold and ff_slowp_cold.
+     - minor
+     - The benches keep steps from rest, which is what the plan's "2 uA
+       load steps both ways" asks. The reversing swing is stated in the
+       README and is no row.
+     - None.
+   * - RV-5
+     - Start-up t95 13.4 to 14.2 us at ss_hot and ss_fastp_hot, against the
+       plan's 12 us budget, from the larger gate area on pg and ng.
+     - minor
+     - The 20 us row holds with 5.8 us to spare. The budget is missed and
+       stated here.
+     - ``startup``: 14.18 us at ss_hot at worst.
+   * - RV-6
+     - Output current at tt under mismatch spreads 3.0 % (sigma), so its
+       3-sigma range reaches 1.102 uA against the 0.9 to 1.1 uA window.
+     - minor
+     - ``main_typical`` judges the nominal value. The spread goes into the
+       datasheet.
+     - ``mismatch`` at tt.
+   * - RV-7
+     - ``shelf_db`` reads 0.11 to 0.15 dB, measured up to the -3 dB
+       frequency; at the gain peak the droop is under 0.05 dB.
+     - minor
+     - Stated under DR5. The measurement is kept.
+     - ``ac``.
+   * - RV-8
+     - Comments and the README gave superseded figures.
+     - minor
+     - Comments on the self-cascode and MN2 now give the measured V_DS.
+     - None.
+   * - RW-1
+     - With C3 the overshoot spread at ss_fastp_cold grows (8.42 % at
+       3 sigma against 7.79 % without the unit), following how far x comes
+       down to the line in the rising step (r = -0.89), not the reference
+       current.
+     - breaks a row
+     - ML at 2.1 um gives M1C room (8.13 %). Without C3 the kick settling
+       misses outright (202 ns), so the unit stays and the row is listed.
+     - ``overshoot_mismatch``, in ``signoff/pending``.
+   * - RW-2
+     - ss_fastp_hot reads 7.98 to 8.18 % at 3 sigma and was not a corner of
+       the mismatch row. M2 at about 6 uA raises x and takes room from the
+       M3 cascodes.
+     - risks a row
+     - Corner added to ``overshoot_mismatch``.
+     - 8.06 %, in ``signoff/pending``.
+   * - RW-3
+     - Kick settling at 3 sigma passes on the configuration's seeds but
+       reads 202 and 204 ns on a second draw of seeds.
+     - risks a row
+     - The row is judged on its fixed seeds, as the specification asks.
+       The thin margin is stated here.
+     - ``kick_settle_mismatch``: 194 and 195 ns, met.
+   * - RW-4
+     - The line's move for 50 mV less supply reached -0.52 mV at 3 sigma
+       at ss_fastp_cold, since a higher line leaves MF less room.
+     - risks a row
+     - ML at 2.1 um lowers the line. Mismatch row ``line_supply_mismatch``
+       at ss_cold and ss_fastp_cold.
+     - -0.46 mV at 3 sigma, met.
+   * - RW-5
+     - DR4's text, the block benches and the margin bench were out of date.
+     - minor
+     - Updated. The block benches feed the level generator from a copy of
+       MB, and ``margin`` lists M4 and M4C.
+     - None.
+   * - RW-6
+     - Rz drawn in five segments has eight more end contacts and reads
+       about 2 % above the one-piece schematic.
+     - minor
+     - Stated beside XRz. Every row runs on the extracted layout.
+     - None.

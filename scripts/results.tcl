@@ -49,7 +49,8 @@ foreach path $config_paths {
         if {[regexp -line {^max\s*=\s*(\S+)} $block -> max]} { lappend limit "at most $max" }
         set unit ""
         regexp -line {^unit\s*=\s*"([^"]*)"} $block -> unit
-        set bound {}
+        # A mismatch row with no corners of its own runs at tt.
+        set bound [expr {[regexp -line {^samples\s*=} $block] ? "tt" : ""}]
         if {[regexp -line {^corners\s*=\s*\[(.*)\]} $block -> list]} {
             set bound [regexp -all -inline {[a-z][a-z0-9_]*} $list]
         }
@@ -89,7 +90,9 @@ foreach {name info} $rows {
     foreach corner $corners {
         if {[dict exists $figures [list $name $corner]]} {
             set values [lsort -real -unique [dict get $figures [list $name $corner]]]
-            lappend cells [join [lsort -unique [list [lindex $values 0] [lindex $values end]]] " to "]
+            set low [lindex $values 0]
+            set high [lindex $values end]
+            lappend cells [expr {$low == $high ? $low : "$low to $high"}]
         } elseif {[llength $bound] > 0 && $corner ni $bound} {
             lappend cells [expr {$bound eq "tt" ? "tt only" : "not bound"}]
         } else {

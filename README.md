@@ -1,36 +1,43 @@
 # NIPPER-BIAS
 
-NIPPER-BIAS is a bias generator for the analog peripherals of a microcontroller on IHP SG13G2 at 1.2 V. It sources four cascoded 1 uA currents into the peripherals' NMOS mirrors and holds their shared low-reference line near 0.35 V at well under 500 ohm, on about 15 uA in all. The line is driven by a super source follower (Gray, Hurst, Lewis and Meyer, *Analysis and Design of Analog Integrated Circuits*, 5th ed., section 3.4.4) biased at 5 uA, whose local loop divides the follower's output resistance by its loop gain. Its input comes from a diode-stack level generator that replicates the follower, so the line tracks the follower's own V_GS over process and temperature.
+NIPPER-BIAS is a bias generator for the analog peripherals of a microcontroller on IHP SG13G2 at 1.2 V. It sources four cascoded 1 uA currents into the peripherals' NMOS mirrors and holds their shared low-reference line near 0.3 V at well under 500 ohm, on about 17 uA in all. The line is the low reference of the peripherals' switched-capacitor loads, so it is held low-ohmic up to the kickback's frequencies (about 1 kohm at 1 MHz at the slow corners) and recovers from a 2 uA load step within 200 ns. It is driven by a super source follower (Gray, Hurst, Lewis and Meyer, *Analysis and Design of Analog Integrated Circuits*, 5th ed., section 3.4.4) biased at 5 uA, whose local loop divides the follower's output resistance by its loop gain. Its input comes from a diode-stack level generator that replicates the follower, so the line tracks the follower's own V_GS over process and temperature.
 
 ```
             nb_startup
                 | ng, pg
    +------------+---------------------------+
-   | nb_reference  beta multiplier, rppd    |
+   | nb_reference  beta multiplier, rppd,   |
+   |               cascoded sinks           |
    +----+--------------+----------------+---+
         | ibm          | pc             | ibs
         v              v (both)         v
-   +-----------+                 +---------------------+
-   | nb_mirror |--> out1..out4   | nb_ssf              |
-   | MD, 4 x MU|                 | MB, 5 x M3, M1/M1C, |--> line
-   | feed MF   |                 | M2, Cc              |
-   +-----+-----+                 +----------^----------+
-         | lvf    +----------+              | in
-         +------->| nb_level |--------------+
+   +-----------+    ibs          +------------------------+
+   | nb_mirror |<----------------| nb_ssf                 |
+   | MD, 4 x MU|--> out1..out4   | MB, 5 x M3, line bias, |--> line
+   | feed MF   |                 | M1/M1C, M2, Rz + Cc    |
+   +-----+-----+                 +-----------^------------+
+         | lvf    +----------+               | in
+         +------->| nb_level |---------------+
                   +----------+   (lvf = in at the top level)
 ```
 
-All blocks are hand-written SPICE subcircuits under `cells/`, on sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim, with estimated wire loads named `Cw_*`. The top level `cells/nipper_bias.sp` only joins them.
+All blocks are hand-written SPICE subcircuits under `cells/`, on sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim. The top level `cells/nipper_bias.sp` only joins them. The follower and the level generator are drawn (`layout/`) and every bench simulates them from their extracted layout. The other blocks are simulated as schematics with estimated wire loads named `Cw_*`.
 
 | Block | Function | Current at tt |
 |---|---|---|
-| `nb_reference` | Beta multiplier with its K = 8 NMOS pair weakly inverted and one 104 kohm rppd resistor. Gives the 1 uA sinks `ibm` and `ibs` and the cascode bias `pc`, which comes from a replica of the cascodes | 3 uA |
+| `nb_reference` | Beta multiplier with its K = 8 NMOS pair weakly inverted and one 70 kohm rppd resistor. The sinks `ibm` and `ibs` and the pair's MN2 are cascoded from a replica of MN1, so the sinks copy MN1 at its own V_DS and the current does not follow the supply. Gives the cascode bias `pc` from a replica of the cascodes | 4 uA |
 | `nb_startup` | Senses the zero-current state through a copy of the NMOS diode, pulls the PMOS gates down until the reference runs, then lets go | 0.07 uA |
-| `nb_mirror` | Wide-swing PMOS diode MD on `ibm`, four cascoded 1 uA outputs of 8 um2 each, and a plain PMOS feed for the level generator | 6 uA |
+| `nb_mirror` | Wide-swing PMOS diode MD on `ibm`, four cascoded 1 uA outputs of 8 um2 each, and a plain low-overdrive PMOS feed for the level generator, a copy of the follower's diode MB | 6 uA |
 | `nb_level` | Replica of the follower's M1 and M1C at a fifth of their width on the feed, over a diode that sets the line, with a 7.4 pF MOS bypass on `lvf` | (in the feed) |
-| `nb_ssf` | MB diode on `ibs`, five cascoded M3 units giving 5 uA, the self-cascode follower M1/M1C, the feedback device M2 and Cc of 4.5 pF on its drain x | 6 uA |
+| `nb_ssf` | MB diode on `ibs`, five cascoded M3 units giving 5 uA into x, one more unit biasing the line, the self-cascode follower M1/M1C, the feedback device M2, and the lead network Rz (24 kohm) in series with Cc (1.15 pF) on x | 7 uA |
 
-We departed from the original architecture in one place. A plain M1 has only about 160 kohm of output resistance at 5 uA in this process, which gave 570 ohm at tt. M1 is therefore a self-cascode: a short lower half under a wide upper half with one gate, so the lower half keeps about 0.13 V of V_DS while x needs only 0.3 V above the line. `doc/design_review.rst` keeps this change beside the review's findings, and `doc/failures.rst` keeps the failures met on the way.
+We departed from the plan in three places, each kept in `doc/design_review.rst` beside the review's findings with the independent review that followed it.
+
+- A plain M1 has only about 160 kohm of output resistance at 5 uA in this process, which gave 570 ohm at tt. M1 is a self-cascode: a short lower half under a wide upper half with one gate.
+- One more unit of MB sources about 1 uA into the line, so that M2 idles above M1's current. A 2 uA step out of the line otherwise cut M2's current by 60 % at ss_cold, where the constant-gm reference gives 0.7 uA, and the line took 200 ns to settle.
+- The level generator's feed copies the follower's diode MB at 0.1 V overdrive instead of the mirror's diode MD, so it keeps saturated with `lvf` close to `vdd` and the line holds against the supply. `nb_mirror` takes `ibs` for this.
+
+`doc/failures.rst` keeps the failures met on the way, with their causes and fixes.
 
 ## Ports
 
@@ -38,57 +45,74 @@ We departed from the original architecture in one place. A plain M1 has only abo
 |---|---|---|
 | `vdd` | supply | 1.08 to 1.32 V |
 | `vss` | ground | ground and substrate |
-| `line` | output | shared low reference, 0.26 to 0.43 V over the corners, for 1 pF plus the peripherals' gates |
+| `line` | output | shared low reference, 0.21 to 0.40 V over the corners, for 1 pF plus the peripherals' gates |
 | `out1` .. `out4` | output | 1 uA at tt, sourced into the peripherals' NMOS mirror diodes |
 
-The reference is a constant-gm design, so its current follows temperature: the outputs give 0.59 uA at ss_cold and 1.51 uA at ff_hot (`op`). The specification bounds the output current at typical only.
+The reference is a constant-gm design, so its current follows temperature: the outputs give 0.70 uA at ss_cold and 1.40 uA at ff_hot (`op`). The specification bounds the output current at typical only.
 
 ## Results
 
-Every locked row at every corner, from the CI run of commit 889a635 on a clean clone (`signoff run signoff/nipper_bias.toml` inside `.ci/run`). The table was made from that run's `build/signoff/nipper_bias/spec/values.csv` by `tclsh scripts/results.tcl`. Besides the five locked corners, the configuration adds three crossings: slow transistors with fast passives at 85 C and 1.08 V (`ss_fastp_hot`), fast transistors at 85 C and 1.08 V (`ff_hot_lowv`) and fast transistors with slow passives at -40 C and 1.32 V (`ff_slowp_cold`). Every figure is from the schematic. The core is not drawn yet, so the rows that the specification places on the extracted core (output resistance, bandwidth, peaking, overshoot) are met on the schematic only and stay open in `signoff/pending`, as does the model row.
+Every row at every corner, from the CI run of commit a88a5eb on a clean clone with an empty HOME (`signoff run signoff/nipper_bias.toml` inside `.ci/run`). The table was made from that run's `build/signoff/nipper_bias/spec/values.csv` by `tclsh scripts/results.tcl values.csv signoff/nipper_bias.limits.toml signoff/nipper_bias.toml`. Besides the five locked corners, the configuration adds four crossings: slow transistors with fast passives at 1.08 V, cold and hot (`ss_fastp_cold`, `ss_fastp_hot`), fast transistors at 85 C and 1.08 V (`ff_hot_lowv`) and fast transistors with slow passives at -40 C and 1.32 V (`ff_slowp_cold`). The rows from `line_impedance_1mhz` down are our own: the line at the kickback's frequencies and time scales, against the supply, and under mismatch.
 
-| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_fastp_hot | ff_hot_lowv | ff_slowp_cold | View |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| supply_current | at most 30 | uA | 14.77 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | schematic |
-| output_resistance | at most 500 | ohm | 74.03 | 59.96 | 106.9 | 46.83 | 93.78 | 98.26 | 100.2 | 51.56 | schematic |
-| bandwidth | at least 5 | MHz | 20.34 | 14.65 | 15.79 | 26.18 | 26.4 | 21.86 | 23.88 | 18.8 | schematic |
-| peaking | at most 1 | dB | 0.2753 | 0.3346 | 0.2826 | 0.2697 | 0.1506 | 0.2761 | 0.1572 | 0.2746 | schematic |
-| overshoot | at most 10 | % | 3.837 | 4.412 | 3.913 | 3.868 | 2.823 | 3.876 | 2.94 | 3.786 | schematic |
-| low_resistance_span | at least 200 | mV | 451.9 | 477.1 | 446.3 | 449.6 | 376.3 | 455.4 | 355.3 | 435.1 | schematic |
-| startup | at most 20 | us | 9.312 | 9.393 | 9.363 | 9.254 | 9.209 | 9.388 | 9.264 | 9.211 | schematic |
-| mismatch_12 | at least -5, at most 5 | % | 3.285 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | schematic |
-| mismatch_23 | at least -5, at most 5 | % | 2.674 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | schematic |
-| mismatch_34 | at least -5, at most 5 | % | 3.02 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | schematic |
-| main_typical | at least 0.9, at most 1.1 | uA | 0.998 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | schematic |
-| main_corners | at least 0.15, at most 0.55 | V | 0.3432 | 0.4236 | 0.3583 | 0.3292 | 0.272 | 0.3682 | 0.262 | 0.3218 | schematic |
-| model_bandwidth | at least -15, at most 15 | % | not run | not run | not run | not run | not run | not run | not run | not run | none yet |
-| supply_current_stretch | at most 20 | uA | 14.77 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | schematic |
-| output_resistance_stretch | at most 200 | ohm | 74.03 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | schematic |
+Every figure comes from the whole circuit with `nb_ssf` and `nb_level` extracted from their layout and the other three blocks as schematics ("extracted core" in the table). signoff says so in its notes ("nb_reference, nb_startup, nb_mirror: simulated from the SPICE netlist, with no layout extracted"), while its `values.csv` and its row lines label every figure "schematic". A mismatch row shows mean minus and plus 3 sigma of its 20 fixed-seed samples (50 at tt for the output mismatch rows).
 
-Mismatch rows are the 3-sigma spread of 50 fixed-seed samples at tt. The stretch rows are printed and gate nothing.
+| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_fastp_cold | ss_fastp_hot | ff_hot_lowv | ff_slowp_cold | View |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| supply_current | at most 30 | uA | 17.34 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted core |
+| output_resistance | at most 500 | ohm | 64.58 | 43.51 | 84.06 | 43.99 | 85.68 | 38.84 | 75.23 | 86.55 | 49.31 | extracted core |
+| bandwidth | at least 5 | MHz | 67.73 | 50.95 | 62.13 | 71.93 | 87.82 | 72.51 | 87.64 | 86.3 | 50.32 | extracted core |
+| peaking | at most 1 | dB | 0.2855 | 0.3456 | 0.2502 | 0.3435 | 0.1994 | 0.3735 | 0.2814 | 0.2027 | 0.3178 | extracted core |
+| overshoot | at most 10 | % | 5.994 | 6.726 | 5.446 | 6.871 | 5.843 | 7.468 | 7.155 | 5.875 | 6.269 | extracted core |
+| low_resistance_span | at least 200 | mV | 419.6 | 481.2 | 422.6 | 412.4 | 334.8 | 490.3 | 436.6 | 329.6 | 399.8 | extracted core |
+| startup | at most 20 | us | 6.762 | 7.437 | 14.18 | 5.197 | 7.01 | 7.438 | 13.76 | 7.345 | 5.193 | extracted core |
+| mismatch_12 | at least -5, at most 5 | % | -3.29 to 3.184 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted core |
+| mismatch_23 | at least -5, at most 5 | % | -2.966 to 2.776 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted core |
+| mismatch_34 | at least -5, at most 5 | % | -2.798 to 3.024 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted core |
+| main_typical | at least 0.9, at most 1.1 | uA | 1.012 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted core |
+| main_corners | at least 0.15, at most 0.55 | V | 0.298 | 0.3904 | 0.3098 | 0.2902 | 0.2141 | 0.3967 | 0.3202 | 0.2133 | 0.2836 | extracted core |
+| model_bandwidth | at least -15, at most 15 | % | not run | not run | not run | not run | not run | not run | not run | not run | not run | none yet |
+| supply_current_stretch | at most 20 | uA | 17.34 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted core |
+| output_resistance_stretch | at most 200 | ohm | 64.58 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted core |
+| line_impedance_1mhz | at most 1500 | ohm | 756.3 | 1089 | 882.8 | 665.1 | 535.3 | 662 | 538.3 | 544.3 | 1098 | extracted core |
+| kick_peak | at most 10 | mV | 5.186 | 6.092 | 5.267 | 5.301 | 4.534 | 5.334 | 4.652 | 4.594 | 6.081 | extracted core |
+| kick_settle | at most 200 | ns | 119.6 | 172.1 | 138.7 | 105.6 | 86.44 | 105.3 | 86.64 | 87.31 | 173 | extracted core |
+| overshoot_design | at most 8 | % | 5.994 | 6.726 | 5.446 | 6.871 | 5.843 | 7.468 | 7.155 | 5.875 | 6.269 | extracted core |
+| iout_supply | at least -0.25, at most 0.25 | % | -0.1637 | -0.2179 | -0.2011 | -0.1384 | -0.1805 | -0.2178 | -0.2044 | -0.2302 | -0.1378 | extracted core |
+| line_supply | at least -0.5, at most 0.5 | mV | -0.1589 | -0.3407 | -0.2301 | -0.1201 | -0.1417 | -0.3947 | -0.2583 | -0.189 | -0.1126 | extracted core |
+| output_resistance_mismatch | at most 500 | ohm | not bound | 39.52 to 48.49 | 72.55 to 98.11 | not bound | not bound | not bound | not bound | not bound | not bound | extracted core |
+| overshoot_mismatch | at most 8 | % | not bound | 6.221 to 7.263 | 5.263 to 5.636 | not bound | not bound | 6.895 to 8.128 | 6.386 to 8.06 | not bound | not bound | extracted core |
+| line_impedance_1mhz_mismatch | at most 1500 | ohm | not bound | 882.6 to 1275 | 779.9 to 976.7 | not bound | not bound | not bound | not bound | not bound | not bound | extracted core |
+| kick_settle_mismatch | at most 200 | ns | not bound | 148.5 to 193.8 | 128.8 to 147.6 | not bound | not bound | not bound | not bound | not bound | 148.8 to 195.2 | extracted core |
+| line_level_mismatch | at least 0.15, at most 0.55 | V | not bound | 0.3655 to 0.4171 | 0.2861 to 0.3351 | not bound | not bound | not bound | not bound | not bound | not bound | extracted core |
+| line_supply_mismatch | at least -0.5, at most 0.5 | mV | not bound | -0.3921 to -0.293 | not bound | not bound | not bound | -0.4642 to -0.3305 | not bound | not bound | not bound | extracted core |
+
+Two rows are open in `signoff/pending`: `model_bandwidth`, since the model is not built, and `overshoot_mismatch`, which misses its own 8 % target at the two fast-passive corners (8.13 % and 8.06 %) while the locked 10 % row holds in every sample. The stretch rows are printed and gate nothing. The planted faults all failed their checks in the same run (three in the main configuration, one in `nb_ssf`'s).
 
 ## Set-up and use
 
-The project needs these tools, which no package registry serves: `signoff` (the project's sign-off command), ngspice 45, KLayout (for `make rules` and its tests) and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs Tcl, make, git and patch from Debian where they are missing, and stops with a clear error if one of the three is absent.
+The project needs these tools, which no package registry serves: `signoff` (the project's sign-off command), ngspice 45, Magic, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs Tcl, make, git and patch from Debian where they are missing, and stops with a clear error if one of the others is absent.
 
-On a fresh machine two commands set up and check the work:
+On a fresh machine two commands do the set-up and the checking:
 
 ```
-make sim CORNER=tt   # main job: every bench at typical, the row verdicts and every figure
-make test            # the tests of our scripts (bash .ci/run runs them too)
+make sim CORNER=tt   # main job: draws the core, runs every bench at typical, prints the row verdicts and every figure
+make test            # the tests of our scripts (bash .ci/run runs them, then the whole sign-off)
 ```
 
-`bash .ci/run` runs `make test` and then `signoff run` on every configuration in `signoff/`. `signoff` is the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason, and CI prints that list.
+`bash .ci/run` runs `make test`, `make layout` and `make rules`, then `signoff run` on every configuration in `signoff/`. `signoff` is the project's sign-off, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason, and CI prints that list.
 
 While designing:
 
 | Command | What it does |
 |---|---|
-| `make sim CORNER=tt` | every bench at that corner, with the row verdicts as `signoff sim` prints them and each figure tagged schematic, extracted or model (`CORNER` is tt, ss, ff or a corner name; `TEMP=` and `VDD=` move it) |
+| `make sim CORNER=tt` | draws the core, then every bench at that corner with the row verdicts as `signoff sim` prints them and each figure tagged schematic, extracted or model (`CORNER` is tt, ss, ff or a corner name; `TEMP=` and `VDD=` move it). The margin bench runs on the schematic, since it probes devices by name |
 | `make mc` | the mismatch bench over the rows' 50 fixed-seed samples at tt, then `ac`, `step`, `kick` and `op` over 20 fixed-seed samples at ss_cold and ss_hot, with mean, sigma and mean plus and minus 3 sigma of the line figures |
+| `make layout` | draws `nb_ssf` and `nb_level` with Magic into `build/gds/` and adds the EXTBlock layer over rppd |
+| `make drc`, `lvs`, `pex` | that group of `signoff run` on `signoff/nb_ssf.toml` and `signoff/nb_level.toml`, after `make layout` |
+| `make rules` | our own LU.b and wide-metal spacing checks on every drawn cell |
+| `make layout-png` | the layout pictures `doc/nb_ssf.png` and `doc/nb_level.png`, generated by `doc/layout_png.py` |
 | `make signoff` | `signoff run` on the main configuration |
-| `make rules` | our own LU.b and wide-metal spacing checks on every cell in `RULE_CELLS` (nb_ssf and nb_level), read from `build/gds/CELL.gds`; fails if a file is missing |
-| `make layout`, `drc`, `lvs`, `pex`, `model`, `datasheet` | not built yet; each fails with a message |
+| `make model`, `datasheet` | not built yet; each fails with a message |
 
 `make sim` is a design command, not the sign-off. Its exit status says whether every bench ran and printed its figures. It fails when ngspice reports an error, when a post script fails or prints no figure, when a bench prints no figure, or when `signoff sim` itself stops. A missed row does not fail it. `scripts/check_runs.tcl` makes this check from the run folders and the lines that `signoff sim` prints for each run, since a run folder keeps no status of its own and the log of a failed ngspice run can still hold figures. `make mc` fails in the same cases.
 
@@ -100,13 +124,13 @@ While designing:
 |---|---|
 | `supply_current`, `main_typical`, `mismatch_12`, `mismatch_23`, `mismatch_34` | tt only |
 | `supply_current_stretch`, `output_resistance_stretch` | tt only, and gate nothing |
-| every other row | every corner |
+| `output_resistance_mismatch`, `line_impedance_1mhz_mismatch`, `line_level_mismatch` | ss_cold and ss_hot, 20 fixed-seed samples, 3 sigma |
+| `overshoot_mismatch` | ss_cold, ss_hot, ss_fastp_cold and ss_fastp_hot, 20 samples, 3 sigma |
+| `kick_settle_mismatch` | ss_cold, ss_hot and ff_slowp_cold, 20 samples, 3 sigma |
+| `line_supply_mismatch` | ss_cold and ss_fastp_cold, 20 samples, 3 sigma |
+| every other row | every corner and crossing |
 
-A tt-only row that misses at another corner is therefore not a failure of `make sim`. `make sim CORNER=ss`, for example, shows `main_typical` missed, because the outputs give 0.59 uA at ss_cold by design, and still exits 0.
-
-### Mismatch of the line figures
-
-`make mc` runs the line benches with seeds 1 to 20 at ss_cold and ss_hot and prints, per corner, the mean, the sample standard deviation and mean plus and minus 3 sigma of `ac.rout_ohm`, `step.overshoot_pct`, `ac.z_1mhz_ohm`, `kick.kick_settle_ns` and `op.vline_v` (`scripts/mc_summary.tcl`). The whole target took 7 min on this 8-core machine while other simulations shared it.
+A tt-only row that misses at another corner is therefore not a failure of `make sim`. `make sim CORNER=ss`, for example, shows `main_typical` missed, because the outputs give 0.70 uA at ss_cold by design, and still exits 0. Pass `--samples 0` to `signoff sim` by hand to run a bench at its nominal point alone.
 
 ## Benches
 
@@ -118,12 +142,22 @@ A tt-only row that misses at another corner is therefore not a failure of `make 
 | `span` | span of line voltage with output resistance at 500 ohm or less |
 | `startup` | t95 from the start of a 10 us supply ramp, start-up residual current |
 | `mismatch` | signed difference of neighbouring outputs |
-| `kick` | peak, settling time and shift of the line for a 2 uA load step into the line and then out of it, each step and the worse of the two |
+| `kick` | peak, settling time and shift of the line for 2 uA load steps into and out of the line, each step and the worse of the two |
 | `margin` | V_DS - V_DSAT of every stack device |
+| `block_ssf`, `block_level` | the drawn cells alone, extracted, in their own configurations |
 
-The line exists so that kickback from the peripherals' switched-capacitor loads settles fast, so `ac` and `kick` judge it at those frequencies and time scales as well as at 1 kHz. `ac` writes the impedance from 1 kHz to 1 GHz at 40 points a decade to `zout.dat`. `z_500_khz` is interpolated on log scales, and when the impedance does not pass 500 ohm within the sweep the post script says so and prints no value. In `kick` the load current steps from 0 to 2 uA into the line at 40 us and to 2 uA out of it at 45 us, with 1 ns edges and a 1 ns step limit. The peak is the largest deviation from the line's value at the edge. The settling time runs from the edge until the line stays within 0.5 mV of its final value, the mean over the last tenth of the step's 5 us window. A line that has not settled by half the window fails the post script rather than give a number. The step out of the line swings the load by 4 uA, from 2 uA in to 2 uA out.
+The line exists so that kickback from the peripherals' switched-capacitor loads settles fast, so `ac` and `kick` judge it at those frequencies and time scales as well as at 1 kHz. `ac` writes the impedance from 1 kHz to 1 GHz at 40 points a decade to `zout.dat`. `z_500_khz` is interpolated on log scales, and when the impedance does not pass 500 ohm within the sweep the post script says so and prints no value. In `kick` the load current steps from rest to 2 uA into the line at 40 us, back to rest at 45 us and to 2 uA out of the line at 47 us, with 1 ns edges and a 1 ns step limit. The peak is the largest deviation from the line's value at the edge. The settling time runs from the edge until the line stays within 0.5 mV of its final value, the mean over the last tenth of the step's window. A line that has not settled by half the window fails the post script rather than give a number. A load that swings from 2 uA in straight to 2 uA out, a 4 uA step, is not a case of the benches. The first independent review measured it at 10.2 mV and 206 to 208 ns at ss_cold and ff_slowp_cold, on the revision before the level feed moved to MB.
 
 `step`, `ac` and `kick` read only nets, such as `v(xdut.xfollower.x)`, and the currents of the bench's own sources, because the core's devices are renumbered once it is extracted. Every bench that starts from an operating point also prints the reference copy (`iref_ua`), so a reference left at zero current shows. The post-processing scripts (`benches/post_*.tcl`, `benches/measure.tcl`) and the scripts that `make sim` and `make mc` use have their tests in `tests/`, with their inputs in `tests/cases/`.
+
+## Drawn core
+
+`layout/nb_ssf.tcl` and `layout/nb_level.tcl` are short Magic Tcl scripts that place the kit's device generators and wire them by hand, with each device's size in a table at the top. `layout/draw.tcl` holds their shared drawing procedures. In `nb_ssf`, MB, the five M3 units and the line bias unit are split into two fingers each and placed in one mirror-symmetric row (dummy, f, a to e, MB, MB, e to a, f, dummy), so MB shares the centroid of the units it copies, with each cascode finger under its unit. M1C is two 10 um fingers that share their drain on x. Rz is five straight rppd segments in series beside the NMOS row, and Cc sits beside the array. Substrate ties ring the NMOS devices, Rz and Cc, and the PMOS well has its own ring of n+ ties. The ports and the nets x and z are labelled on metal in the top cell.
+
+![nb_ssf](doc/nb_ssf.png)
+![nb_level](doc/nb_level.png)
+
+The pictures are generated by `make layout-png`. Each cell has a configuration of kind analog of its own (`signoff/nb_ssf.toml`, `signoff/nb_level.toml`) with a typical and two extreme corners, where DRC, LVS and C extraction run and one row judges the extracted cell alone (`block_ssf.rout_ohm` at most 500 ohm, `block_level.lvf_v` within its window). In the main configuration both cells are simulated from their layout, with `parasitics = "c"`, and a run without `build/gds/CELL.gds` gives no figure for any row, so it fails. signoff extracts the GDS afresh in every run and keeps no extracted netlist between runs, and CI and `make sim` rebuild the GDS from the scripts first.
 
 ## Own rule checks
 
@@ -152,6 +186,16 @@ The kit holds Metal1 to the 1 um run and to the 10 um class as well, and we foll
 
 Every broken rule is also listed with its place in um. The tests in `tests/rules.test` draw small layouts with known answers at test time (`tests/cases/make_rule_layouts.py`).
 
+## Planted faults
+
+Planted faults in `tests/faults/` are applied to a copy by `signoff run`, each a slip that a designer could make:
+
+| Fault | Configuration | Must fail |
+|---|---|---|
+| `cc_damping_one.patch`: Cc sized for a damping of 1 (0.32 pF), schematic and layout | `nipper_bias` | `overshoot` and `peaking` |
+| `weak_release.patch`: start-up release device drawn at minimum width | `nipper_bias` | `main_typical` |
+| `pc_bar_short.patch`: the pc bar over the cascode gates stops one finger short | `nb_ssf` | `lvs` |
+
 ## CI
 
-A whole `.ci/run` took 37 s on a clean clone with an empty HOME, in the run above, on this 8-core machine. In that run the rows took 20 s and the three planted faults 16 s. Planted faults in `tests/faults/` are applied to a copy by `signoff run`: Cc sized for a damping of 1 must fail the overshoot and peaking rows, and a start-up release device drawn too weak must fail `main_typical`.
+A whole `.ci/run` took 595 s on a clean clone with an empty HOME, in the run above, on this 8-core machine. In that run the main configuration's rows took 515 s, most of it the 20-sample mismatch rows of the line, and its three planted faults 30 s. Each drawn cell's configuration took under 20 s.
