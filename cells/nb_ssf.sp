@@ -37,7 +37,7 @@ XM1C  x    in  d1   vss sg13_lv_nmos w=20u l=1u ng=2 ; weakly inverted at 5 uA, 
 XM2   line x   vss  vss sg13_lv_nmos w=0.7u l=0.13u ; short, x near 0.6 V for M1's headroom and vdd - x for M3's
 
 * COMPENSATION
-* The lead network raises the loop's slow pole by about 1 + g_m2 Rz at the
+* The Rz-Cc network raises the loop's slow pole by about 1 + g_m2 Rz at the
 * same damping, so the line stays low-ohmic up to the kickback's frequencies.
 XRz   x    z    vss rppd w=0.5u l=47u b=0       ; 24 kohm (2 % more as drawn in five pieces), its pole with x's own capacitance stays above the loop
 XCc   z    vss  cap_cmim w=27.7u l=27.7u        ; 1.15 pF, sized on the step at ss_fastp_cold and ss_fastp_hot

@@ -34,7 +34,7 @@ as schematics. Margins come from the ``margin`` bench on the schematic
      - ``ac`` and ``step`` (both edges) at every corner. Planted fault
        ``cc_damping_one`` (Cc 1.5 pF) must fail the overshoot and peaking
        rows.
-     - With the lead network (R3-1) Cc is 1.15 pF with Rz 24 kohm, a damping
+     - With the Rz-Cc network (R3-1) Cc is 1.15 pF with Rz 24 kohm, a damping
        near 1.9 on the two-pole estimate at ss_cold. Overshoot 7.47 % and
        peaking 0.37 dB at worst (ss_fastp_cold). The fault is regenerated as
        0.32 pF in the schematic and the layout and fails both rows in the CI
@@ -89,7 +89,7 @@ as schematics. Margins come from the ``margin`` bench on the schematic
        fast.
      - minor for CI, wrong records
      - Loop model with one-sided clamps and the input network, with a third
-       node for the lead network (R3-5).
+       node for the Rz-Cc network (R3-5).
      - ``model`` bench.
      - Not built. Listed in ``signoff/pending``.
    * - DR7
@@ -213,7 +213,7 @@ as schematics. Margins come from the ``margin`` bench on the schematic
        and ``overshoot_mismatch`` misses its own 8 % at ss_fastp_cold
        (8.13 %) and ss_fastp_hot (8.06 %), listed in ``signoff/pending``.
    * - R3-5
-     - A two-node model cannot follow the lead network.
+     - A two-node model cannot follow the Rz-Cc network.
      - breaks the model row
      - Third node between Rz and Cc, C_x on x.
      - ``model`` at every corner.

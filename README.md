@@ -29,7 +29,7 @@ All blocks are hand-written SPICE subcircuits under `cells/`, on sg13_lv_nmos, s
 | `nb_startup` | Senses the zero-current state through a copy of the NMOS diode, pulls the PMOS gates down until the reference runs, then lets go | 0.07 uA |
 | `nb_mirror` | Wide-swing PMOS diode MD on `ibm`, four cascoded 1 uA outputs of 8 um2 each, and a plain low-overdrive PMOS feed for the level generator, a copy of the follower's diode MB | 6 uA |
 | `nb_level` | Replica of the follower's M1 and M1C at a fifth of their width on the feed, over a diode that sets the line, with a 7.4 pF MOS bypass on `lvf` | (in the feed) |
-| `nb_ssf` | MB diode on `ibs`, five cascoded M3 units giving 5 uA into x, one more unit biasing the line, the self-cascode follower M1/M1C, the feedback device M2, and the lead network Rz (24 kohm) in series with Cc (1.15 pF) on x | 7 uA |
+| `nb_ssf` | MB diode on `ibs`, five cascoded M3 units giving 5 uA into x, one more unit biasing the line, the self-cascode follower M1/M1C, the feedback device M2, and the Rz-Cc network Rz (24 kohm) in series with Cc (1.15 pF) on x | 7 uA |
 
 We departed from the plan in three places, each kept in `doc/design_review.rst` beside the review's findings with the independent review that followed it.
 
