@@ -93,11 +93,11 @@ layout:
 	    rm -f build/gds/$$cell.gds; \
 	    $(MAGIC) layout/$$cell.tcl > build/gds/$$cell.log 2>&1 </dev/null; \
 	    test -s build/gds/$$cell.gds || { cat build/gds/$$cell.log; echo "error: Magic wrote no build/gds/$$cell.gds" >&2; exit 1; }; \
-	    klayout -b -r layout/extblock.py -rd gds=build/gds/$$cell.gds || exit 1; \
+	    $(KLAYOUT) -b -r layout/extblock.py -rd gds=build/gds/$$cell.gds || exit 1; \
 	done
 
 layout-png: layout
-	klayout -b -r doc/layout_png.py -rd cells="$(CORE)" -rd gds=build/gds -rd outdir=doc
+	$(KLAYOUT) -b -r doc/layout_png.py -rd cells="$(CORE)" -rd gds=build/gds -rd outdir=doc
 
 drc lvs pex: layout
 	@status=0; for cell in $(CORE); do signoff run signoff/$$cell.toml --only $@ || status=1; done; exit $$status
