@@ -509,3 +509,63 @@ proc measure::recovery {time line first last {band 0.5e-3}} {
     }
     return [dict create peak $peak settle $settle before $before final $final]
 }
+
+# OUTPUT COMPLIANCE
+
+# Compliance of an output swept upward in voltage. The current is referred
+# to its value where the sweep crosses the diode's voltage, and the
+# compliance is the highest voltage above that to which the current stays
+# within band of it, interpolated where it leaves.
+proc measure::compliance {voltage current diode {band 0.01}} {
+    check_lengths $voltage $current $diode
+    check_increasing "output voltage" $voltage
+
+    # diode's operating point
+    set above -1
+    for {set i 0} {$i < [llength $voltage]} {incr i} {
+        if {[lindex $voltage $i] >= [lindex $diode $i]} {
+            set above $i
+            break
+        }
+    }
+    if {$above < 0 || ($above == 0 && [lindex $voltage 0] > [lindex $diode 0])} {
+        error "diode voltage lies outside the sweep, [lindex $voltage 0] to [lindex $voltage end] V"
+    }
+    if {$above == 0} {
+        set operating [lindex $voltage 0]
+    } else {
+        set v0 [lindex $voltage $above-1]
+        set v1 [lindex $voltage $above]
+        set gap0 [expr {[lindex $diode $above-1] - $v0}]
+        set gap1 [expr {[lindex $diode $above] - $v1}]
+        set operating [expr {$v0 + $gap0 / ($gap0 - $gap1) * ($v1 - $v0)}]
+    }
+    set nominal [value_at $voltage $current $operating]
+    if {$nominal <= 0} {
+        error "current at the diode's voltage is [format %.4g $nominal] A, not positive"
+    }
+
+    # last sample within the band
+    set limit [expr {$band * $nominal}]
+    set last -1
+    for {set i $above} {$i < [llength $voltage]} {incr i} {
+        if {abs([lindex $current $i] - $nominal) > $limit} {
+            break
+        }
+        set last $i
+    }
+    if {$last < 0} {
+        error "current is outside [format %g [expr {$band * 100}]] % of [format %.4g $nominal] A at every sample above the diode's voltage"
+    }
+    if {$last == [llength $voltage] - 1} {
+        error "current stays within [format %g [expr {$band * 100}]] % up to the end of the sweep at [lindex $voltage end] V, compliance not reached"
+    }
+
+    set i0 [lindex $current $last]
+    set i1 [lindex $current $last+1]
+    set edge [expr {$i1 > $nominal ? $nominal + $limit : $nominal - $limit}]
+    set v0 [lindex $voltage $last]
+    set v1 [lindex $voltage $last+1]
+    set compliance [expr {$v0 + ($edge - $i0) / ($i1 - $i0) * ($v1 - $v0)}]
+    return [dict create compliance $compliance diode $operating current $nominal]
+}

@@ -381,6 +381,63 @@ test startup-4 {settled from the first sample} {
     measure::t95 {1e-6 2e-6 3e-6} {1e-6 1e-6 1e-6}
 } 1e-6
 
+# OUTPUT COMPLIANCE
+
+proc compliance_figures {result} {
+    lmap name {out1_compliance_v out1_headroom_v out1_ua} {figure $result $name}
+}
+
+test compliance-1 {current that falls away leaves the band downward} {
+    compare [compliance_figures [post compliance [case compliance_knee.dat]]] \
+        {0.71902 0.36098 1.3} 1e-5
+} {ok ok ok}
+
+test compliance-2 {current that rises leaves the band upward, a high current below the diode aside} {
+    compare [compliance_figures [post compliance [case compliance_rising.dat]]] \
+        {0.94208 0.37792 0.7} 1e-5
+} {ok ok ok}
+
+test compliance-3 {current within 1 % up to the supply fails} {
+    set result [post compliance [case compliance_flat.dat]]
+    list [failure $result] [string match {*stays within 1 % up to the end*} [dict get $result errors]]
+} {failed 1}
+
+test compliance-4 {current outside 1 % at every sample above the diode fails} {
+    set result [post compliance [case compliance_steep.dat]]
+    list [failure $result] [string match {*outside 1 % of 1.525e-06 A at every sample*} [dict get $result errors]]
+} {failed 1}
+
+test compliance-5 {current of the wrong sign fails} {
+    set result [post compliance [case compliance_reversed.dat]]
+    list [failure $result] [string match {*-1.3e-06 A, not positive*} [dict get $result errors]]
+} {failed 1}
+
+test compliance-6 {operating point is interpolated where the sweep crosses the diode} {
+    set result [measure::compliance {0.0 0.1 0.2 0.3 0.4} {1.0 1.0 1.0 1.0 0.5} \
+        {0.16 0.16 0.14 0.14 0.14}]
+    lmap name {compliance diode current} target {0.302 0.15 1.0} {
+        near [dict get $result $name] $target 1e-9
+    }
+} {ok ok ok}
+
+test compliance-7 {sweep that starts at the diode's voltage takes its first sample} {
+    dict get [measure::compliance {0.2 0.3 0.4} {1.0 1.0 0.5} {0.2 0.2 0.2}] current
+} 1.0
+
+test compliance-8 {diode voltage above the sweep fails} -body {
+    measure::compliance {0.0 0.1 0.2 0.3} {1.0 1.0 1.0 0.5} {0.5 0.5 0.5 0.5}
+} -returnCodes error -match glob -result {*outside the sweep*}
+
+test compliance-9 {sweep that falls fails} -body {
+    measure::compliance {0.4 0.3 0.2 0.1} {0.5 1.0 1.0 1.0} {0.15 0.15 0.15 0.15}
+} -returnCodes error -match glob -result {*not strictly increasing*}
+
+test compliance-10 {missing, garbled and short of a column, each fails} {
+    lmap name {missing.dat compliance_garbled.dat compliance_missing_column.dat} {
+        failure [post compliance [case $name]]
+    }
+} {failed failed failed}
+
 # BAD INPUT
 
 test input-1 {missing file fails in every post script} {
