@@ -25,6 +25,7 @@ corner_ff := ff_cold
 corners   := tt ss_cold ss_hot ff_cold ff_hot ss_fastp_cold ss_fastp_hot ff_hot_lowv ff_slowp_cold
 SIGNOFF_CORNER := $(or $(corner_$(CORNER)),$(filter $(CORNER),$(corners)))
 AT := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
+CORNER_CHECK = test -n "$(SIGNOFF_CORNER)" || { echo "error: unknown corner '$(CORNER)'; use tt, ss, ff or one of: $(corners)" >&2; exit 2; }
 
 SHELL := bash
 
@@ -35,7 +36,7 @@ all: test signoff
 # The exit status says whether every bench ran and printed its figures. A
 # missed row is printed by signoff sim and does not fail the target.
 sim: layout
-	@test -n "$(SIGNOFF_CORNER)" || { echo "error: unknown corner '$(CORNER)'; use tt, ss, ff or one of: $(corners)" >&2; exit 2; }
+	@$(CORNER_CHECK)
 	@rm -rf $(OUT) $(OUT).log $(OUT)_margin $(OUT)_margin.log && mkdir -p $(dir $(OUT))
 	@set -o pipefail; failed=0; \
 	signoff sim $(CONFIG) $(BENCHES) --corner $(SIGNOFF_CORNER) --samples 0 $(AT) --out $(OUT) 2>&1 | tee $(OUT).log; \
@@ -102,7 +103,23 @@ layout-png: layout
 drc lvs pex: layout
 	@status=0; for cell in $(CORE); do signoff run signoff/$$cell.toml --only $@ || status=1; done; exit $$status
 
-model datasheet:
+# LINE MODEL
+# The .osdi from its source, then the model bench at the corner, which fits
+# the model to the extracted core and compares the two. The bench compiles
+# its own copy in each run folder.
+model: layout
+	@$(CORNER_CHECK)
+	@rm -rf build/model && mkdir -p build/model
+	openvaf model/nb_line.va -o build/model/nb_line.osdi
+	@set -o pipefail; failed=0; \
+	signoff sim $(CONFIG) model --corner $(SIGNOFF_CORNER) --samples 0 $(AT) --out build/model/run 2>&1 \
+	    | tee build/model/run.log; \
+	status=$$?; \
+	tclsh scripts/figures.tcl build/model/run $(CONFIG) || failed=1; \
+	tclsh scripts/check_runs.tcl build/model/run build/model/run.log $$status $(CONFIG) model || failed=1; \
+	exit $$failed
+
+datasheet:
 	@echo "error: 'make $@' is not built yet; it stands in signoff/pending" >&2
 	@exit 1
 

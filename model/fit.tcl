@@ -244,8 +244,8 @@ proc fit::follower {input line top} {
 # X NODE
 # Yx = gx + s cx + s cc / (1 + s rz cc), seen from M1's drain current in
 # both runs. gx is set by the output resistance at the lowest frequency,
-# which the fit would leave to a rounding error, and the time constant
-# rz cc by a search over a logarithmic grid, cx and cc by least squares.
+# which the fit would leave to a rounding error, the time constant rz cc by
+# a search, and cx and cc by least squares at each time constant.
 
 proc fit::x_admittance {input line parameters index} {
     dict with parameters {}
@@ -260,16 +260,12 @@ proc fit::x_admittance {input line parameters index} {
 }
 
 proc fit::x_node {input line parameters top} {
-    variable pi
     set frequency [dict get $input frequency]
     set indices [band $frequency $top]
     dict with parameters {}
 
     # gx from the output resistance at the first point
-    set vi [lindex [dict get $line in] 0]
-    set vl [lindex [dict get $line line] 0]
-    set vx [lindex [dict get $line x] 0]
-    set rout [cabs $vl]
+    set rout [cabs [lindex [dict get $line line] 0]]
     set loop [expr {1.0 / $rout - $g1 - $gl}]
     if {$loop <= 0} {
         error "output resistance [format %.4g $rout] ohm leaves no loop gain to fit"
@@ -278,40 +274,72 @@ proc fit::x_node {input line parameters top} {
 
     set admittances {}
     foreach i $indices {
-        lappend admittances {*}[lmap y [x_admittance $input $line $parameters $i] {list $i $y}]
+        lappend admittances {*}[lmap y [x_admittance $input $line $parameters $i] {list [lindex $frequency $i] $y}]
     }
 
-    set lowest [lindex $frequency [lindex $indices 0]]
-    set highest [lindex $frequency [lindex $indices end]]
+    # Grid over five decades around the band, then a golden-section search
+    # between the best point's neighbours.
+    set lowest [expr {-log10([lindex $frequency [lindex $indices end]]) - 2.0}]
+    set step [expr {(log10([lindex $frequency [lindex $indices end]] / [lindex $frequency [lindex $indices 0]]) + 3.0) / 240.0}]
     set best {}
     for {set k 0} {$k <= 240} {incr k} {
-        set tau [expr {10.0 ** (-log10($highest) - 2.0 + $k * (log10($highest / $lowest) + 3.0) / 240.0)}]
-        set rows {}
-        set rhs {}
-        foreach pair $admittances {
-            lassign $pair i y
-            set omega [expr {2.0 * $pi * [lindex $frequency $i]}]
-            set lead [cdiv [list 0.0 $omega] [list 1.0 [expr {$omega * $tau}]]]
-            set weight [expr {1.0 / [cabs $y]}]
-            add_equation rows rhs [list [list 0.0 $omega] $lead] [csub $y [list $gx 0.0]] $weight
-        }
-        lassign [least_squares $rows $rhs] cx cc
-        set residual 0.0
-        foreach row $rows value $rhs {
-            set residual [expr {$residual + ([lindex $row 0] * $cx + [lindex $row 1] * $cc - $value) ** 2}]
-        }
-        if {$cx >= 0 && $cc > 0 && ($best eq "" || $residual < [lindex $best 0])} {
-            set best [list $residual $tau $cx $cc $k]
+        set trial [lead_fit $admittances $gx [expr {$lowest + $k * $step}]]
+        if {$trial ne "" && ($best eq "" || [lindex $trial 0] < [lindex $best 0])} {
+            set best $trial
+            set best_k $k
         }
     }
     if {$best eq ""} {
         error "no time constant gives x a positive capacitance and lead network"
     }
-    lassign $best residual tau cx cc k
-    if {$k == 0 || $k == 240} {
-        error "the lead network's time constant lies at the edge of the search, [format %.4g $tau] s"
+    if {$best_k == 0 || $best_k == 240} {
+        error "the lead network's time constant lies at the edge of the search, [format %.4g [expr {10.0 ** [lindex $best 1]}]] s"
     }
-    return [dict create gx $gx cx $cx cc $cc rz [expr {$tau / $cc}]]
+    set golden [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    set a [expr {$lowest + ($best_k - 1) * $step}]
+    set b [expr {$lowest + ($best_k + 1) * $step}]
+    for {set n 0} {$n < 40} {incr n} {
+        set c [expr {$b - $golden * ($b - $a)}]
+        set d [expr {$a + $golden * ($b - $a)}]
+        set fc [lead_fit $admittances $gx $c]
+        set fd [lead_fit $admittances $gx $d]
+        if {$fc eq "" || $fd eq ""} {
+            break
+        }
+        if {[lindex $fc 0] < [lindex $fd 0]} {
+            set b $d
+        } else {
+            set a $c
+        }
+        if {[lindex $fc 0] < [lindex $best 0]} { set best $fc }
+        if {[lindex $fd 0] < [lindex $best 0]} { set best $fd }
+    }
+    lassign $best residual log_tau cx cc
+    return [dict create gx $gx cx $cx cc $cc rz [expr {10.0 ** $log_tau / $cc}]]
+}
+
+# Least squares for cx and cc at one time constant, given as its log10.
+# Returns {residual log_tau cx cc}, or nothing when either comes out negative.
+proc fit::lead_fit {admittances gx log_tau} {
+    variable pi
+    set tau [expr {10.0 ** $log_tau}]
+    set rows {}
+    set rhs {}
+    foreach pair $admittances {
+        lassign $pair f y
+        set omega [expr {2.0 * $pi * $f}]
+        set lead [cdiv [list 0.0 $omega] [list 1.0 [expr {$omega * $tau}]]]
+        add_equation rows rhs [list [list 0.0 $omega] $lead] [csub $y [list $gx 0.0]] [expr {1.0 / [cabs $y]}]
+    }
+    lassign [least_squares $rows $rhs] cx cc
+    if {$cx < 0 || $cc <= 0} {
+        return ""
+    }
+    set residual 0.0
+    foreach row $rows value $rhs {
+        set residual [expr {$residual + ([lindex $row 0] * $cx + [lindex $row 1] * $cc - $value) ** 2}]
+    }
+    return [list $residual $log_tau $cx $cc]
 }
 
 # INPUT NETWORK AND LOAD

@@ -40,12 +40,14 @@ if {$status ni {0 1}} {
     problem "signoff sim exited with $status"
 }
 
-# BENCHES WITH A POST SCRIPT
+# BENCHES WITH A POST SCRIPT OR A COMMAND
+# A command bench prints into command.log, a deck into run.log.
 if {[catch {read_lines $config} lines]} {
     puts stderr "error: $lines"
     exit 1
 }
 set posts {}
+set commands {}
 set bench ""
 foreach line $lines {
     if {[regexp {^\s*\[} $line]} {
@@ -54,6 +56,8 @@ foreach line $lines {
         set bench $name
     } elseif {$bench ne "" && [regexp {^\s*post\s*=} $line]} {
         lappend posts $bench
+    } elseif {$bench ne "" && [regexp {^\s*command\s*=} $line]} {
+        lappend commands $bench
     }
 }
 
@@ -96,13 +100,14 @@ foreach bench $benches {
         problem "$bench: no run folder under [file join $out spec $bench]"
         continue
     }
+    set logs [expr {$bench in $commands ? {command.log} : {run.log post.log}}]
     foreach run $runs {
         set where "$bench [file tail $run]"
-        if {![file exists [file join $run run.log]]} {
-            problem "$where: no run.log"
+        if {![file exists [file join $run [lindex $logs 0]]]} {
+            problem "$where: no [lindex $logs 0]"
             continue
         }
-        set found [figures $run]
+        set found [figures $run $logs]
         if {[dict size $found] == 0} {
             problem "$where: printed no figure"
         }
@@ -120,7 +125,7 @@ foreach bench $benches {
         foreach figure $declined($bench) {
             set assigned 0
             set reasons 0
-            foreach log {run.log post.log} {
+            foreach log $logs {
                 set path [file join $run $log]
                 if {![file exists $path]} continue
                 set text [read_lines $path]

@@ -28,14 +28,18 @@ set count 0
 foreach run $runs {
     set corner [file tail $run]
     set bench [file tail [file dirname $run]]
-    set view [expr {$bench eq "model" ? "model" : $core_view}]
-    foreach log {run.log post.log} {
+    foreach log {run.log post.log command.log} {
         set path [file join $run $log]
         if {![file exists $path]} continue
         set handle [open $path]
         foreach line [split [read $handle] \n] {
             if {[regexp {^\s*([A-Za-z][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]
                     && [string is double -strict $value]} {
+                # The model bench prints the core's figures beside the model's.
+                set view $core_view
+                if {$bench eq "model" && ![regexp {(^|_)core(_|$)} $name]} {
+                    set view model
+                }
                 puts [format "%-10s %-28s %-24s %s" $view $corner $bench.$name $value]
                 incr count
             }

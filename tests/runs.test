@@ -155,4 +155,35 @@ test runs-14 {garbled figure beside a good one fails} {
     }
 } 1
 
+# COMMAND BENCH
+# The model bench is a command, which prints into command.log.
+proc make_command_run {out text} {
+    set run [file join $out spec model tt]
+    write_text [file join $run command.log] $text
+}
+
+test runs-15 {command bench printing into command.log passes} {
+    with_runs {
+        make_command_run $out "bw_error_pct = -2.96\nbw_core_mhz = 67.6\n"
+        make_log $out [linsert $good_lines 2 {model tt: bw_error_pct=-2.96, bw_core_mhz=67.6}]
+        check $out 0 {op step model}
+    }
+} {0 {}}
+
+test runs-16 {command bench without command.log fails} {
+    with_runs {
+        make_run $out model tt "bw_error_pct = -2.96\n"
+        make_log $out [linsert $good_lines 2 {model tt: bw_error_pct=-2.96}]
+        check $out 0 {op step model}
+    }
+} {1 {{error: model tt: no command.log}}}
+
+test runs-17 {command bench that printed no figure fails} {
+    with_runs {
+        make_command_run $out "error: model fit: no time constant gives x a positive capacitance\n"
+        make_log $out [linsert $good_lines 2 {model tt: error: model fit failed}]
+        lindex [check $out 1 {op step model}] 0
+    }
+} 1
+
 cleanupTests

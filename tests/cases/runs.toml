@@ -9,3 +9,7 @@ post = "tclsh benches/post_step.tcl"
 
 [library]
 cells = ["nb_ssf"]
+
+[[bench]]
+name = "model"
+command = "tclsh model/bench.tcl"
