@@ -29,7 +29,7 @@ CORNER_CHECK = test -n "$(SIGNOFF_CORNER)" || { echo "error: unknown corner '$(C
 
 SHELL := bash
 
-.PHONY: all sim mc test signoff rules layout layout-png drc lvs pex model datasheet clean
+.PHONY: all sim mc test signoff rules layout layout-png drc lvs pex model fault-model datasheet clean
 
 all: test signoff
 
@@ -118,6 +118,18 @@ model: layout
 	tclsh scripts/figures.tcl build/model/run $(CONFIG) || failed=1; \
 	tclsh scripts/check_runs.tcl build/model/run build/model/run.log $$status $(CONFIG) model || failed=1; \
 	exit $$failed
+
+# The model bench on a copy of the tree with a planted fault applied, to
+# show how far the fault moves the model's fitted parameters and figures.
+FAULT ?= cc_four_units
+
+fault-model:
+	@$(CORNER_CHECK)
+	@test -f tests/faults/$(FAULT).patch || { echo "error: no tests/faults/$(FAULT).patch" >&2; exit 2; }
+	@rm -rf build/fault/$(FAULT) && mkdir -p build/fault/$(FAULT)
+	git ls-files -z | tar --null -T - -cf - | tar -xf - -C build/fault/$(FAULT)
+	patch -d build/fault/$(FAULT) -p1 < tests/faults/$(FAULT).patch
+	$(MAKE) -C build/fault/$(FAULT) model CORNER=$(CORNER) $(if $(TEMP),TEMP=$(TEMP)) $(if $(VDD),VDD=$(VDD))
 
 datasheet:
 	@echo "error: 'make $@' is not built yet; it stands in signoff/pending" >&2
