@@ -102,9 +102,36 @@ layout-png: layout
 drc lvs pex: layout
 	@status=0; for cell in $(CORE); do signoff run signoff/$$cell.toml --only $@ || status=1; done; exit $$status
 
-model datasheet:
+model:
 	@echo "error: 'make $@' is not built yet; it stands in signoff/pending" >&2
 	@exit 1
+
+# DATASHEET
+# Tables and plots from a run of the main configuration. The extra benches
+# run at every corner when the run has no folder of them, into a folder
+# emptied first so that no older run stands in.
+RUN           ?= build/signoff/nipper_bias
+EXTRA         := build/datasheet/extra
+EXTRA_BENCHES := budget compliance
+comma         := ,
+space         := $(subst ,, )
+run_missing   = $(if $(wildcard $(RUN)/spec/values.csv),,yes)
+extra_missing = $(filter-out $(wildcard $(EXTRA_BENCHES:%=$(RUN)/spec/%)),$(EXTRA_BENCHES:%=$(RUN)/spec/%))
+
+datasheet: $(if $(run_missing)$(extra_missing),layout)
+	@if [ -n "$(run_missing)" ]; then \
+	    if [ "$(RUN)" != build/signoff/nipper_bias ]; then \
+	        echo "error: $(RUN)/spec/values.csv is missing" >&2; exit 1; \
+	    fi; \
+	    signoff run $(CONFIG) --only spec || exit 1; \
+	fi
+	@rm -rf $(EXTRA); failed=0; \
+	if [ -n "$(extra_missing)" ]; then \
+	    signoff sim $(CONFIG) $(EXTRA_BENCHES) --corner $(subst $(space),$(comma),$(corners)) \
+	        --samples 0 -j 4 --out $(EXTRA) || failed=1; \
+	fi; \
+	tclsh scripts/datasheet.tcl $(if $(extra_missing),-extra $(EXTRA)) $(RUN) || failed=1; \
+	exit $$failed
 
 clean:
 	rm -rf build
