@@ -28,7 +28,7 @@ AT := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
 
 SHELL := bash
 
-.PHONY: all sim mc test signoff rules layout layout-png drc lvs pex model datasheet clean
+.PHONY: all sim mc record test signoff rules layout layout-png drc lvs pex model datasheet clean
 
 all: test signoff
 
@@ -64,6 +64,12 @@ mc: layout
 	tclsh scripts/check_runs.tcl build/mc_line build/mc_line.log $$status $(CONFIG) $(MC_BENCHES) || failed=1; \
 	tclsh scripts/mc_summary.tcl build/mc_line $(MC_SAMPLES) $(MC_FIGURES) || failed=1; \
 	exit $$failed
+
+# Line under switched-capacitor kickback at tt and ss_cold: the model fit,
+# 300 cycles on the model and the first 10 on the core. Too long for CI.
+record: layout
+	@rm -rf build/record build/record.log && mkdir -p build
+	@set -o pipefail; tclsh model/record.tcl build/record 2>&1 | tee build/record.log
 
 test:
 	tclsh tests/all.tcl
