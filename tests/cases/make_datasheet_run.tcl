@@ -207,12 +207,12 @@ proc page_text {} {
 }
 
 # A whole fake run under folder: run (the main configuration's run folder),
-# nb_ssf and nb_level beside it, extra (budget and compliance) and doc.
+# nb_ssf and nb_level beside it, extra (budget) and doc.
 proc make_datasheet_run {folder configs} {
     set run [file join $folder run]
     set spec [file join $run spec]
     make_values $spec [runs::rows $configs]
-    foreach bench {ac step span startup kick model} {
+    foreach bench {ac step span startup kick model compliance} {
         make_bench $spec $bench $::datasheet_corners
     }
     write_text [file join $run report.json] "{\"verdict\": \"OPEN\"}\n"
@@ -224,7 +224,6 @@ proc make_datasheet_run {folder configs} {
     }
 
     set extra [file join $folder extra spec]
-    make_bench $extra compliance $::datasheet_corners
     set budget [file join $extra budget tt]
     write_text [file join $budget cells.spice] [cells_text budget extracted]
     write_text [file join $budget run.log] [join [lmap {name value} $::budget_values {string cat "$name = $value"}] \n]\n
