@@ -158,7 +158,7 @@ datasheet: $(if $(run_missing)$(extra_missing),layout)
 	fi
 	@rm -rf $(EXTRA); failed=0; \
 	if [ -n "$(extra_missing)" ]; then \
-	    signoff sim $(CONFIG) $(EXTRA_BENCHES) --corner $(subst $(space),$(comma),$(corners)) \
+	    signoff sim $(CONFIG) $(notdir $(extra_missing)) --corner $(subst $(space),$(comma),$(corners)) \
 	        --samples 0 -j 4 --out $(EXTRA) || failed=1; \
 	fi; \
 	tclsh scripts/datasheet.tcl $(if $(extra_missing),-extra $(EXTRA)) $(RUN) || failed=1; \
