@@ -16,7 +16,9 @@ op
 let iref = i(v.xload.vout1)*1e6
 echo "iref_ua = $&iref"
 
-tran 1n 10u 0 2n
+* The step limit sets the overshoot: at tt it reads 5.99 % with 2 ns, 5.45 %
+* with 1 ns and 5.36 % with 0.5 ns and 0.25 ns alike.
+tran 1n 10u 0 0.5n
 let stim = v(in) - v(lvf)
 let line = v(line)
 let xline = v(xdut.xfollower.x) - v(line)

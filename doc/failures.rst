@@ -161,8 +161,25 @@ missed at mean plus 3 sigma:
 
 The figures of attempt 1 and the first of attempt 2 come from the
 independent review's runs, the others from ours, each ``signoff sim`` with 20
-samples. The locked 10 % row holds in every sample. The row stays pending
-with its best figure.
+samples. The locked 10 % row holds in every sample. All four attempts were
+read with the step bench's 2 ns step limit, which put the overshoot too high
+(next entry). With the limit at 0.5 ns the design of attempt 4 meets the row.
+
+Overshoot read high from a coarse time step
+-------------------------------------------
+
+The model bench's core run, with a 1 ns step limit, read 5.45 % overshoot at
+tt where the ``step`` bench read 5.99 % on the same circuit and stimulus.
+The ``step`` bench ran with a 2 ns limit on a 1 ns edge, and the gear
+integration's error pushed the peak up. At tt the rising overshoot reads
+5.99 % at 2 ns, 5.45 % at 1 ns, 5.36 % at 0.5 ns and 5.36 % at 0.25 ns, and
+the falling one 4.88, 3.35, 2.99 and 2.94 %. Fix: the ``step`` bench and the
+model bench's response run at 0.5 ns. ``signoff sim ... step --samples 20``
+then read ``overshoot_mismatch`` at 7.25 % at ss_fastp_cold, 5.89 % at
+ss_fastp_hot, 6.93 % at ss_cold and 4.97 % at ss_hot (mean plus 3 sigma), and
+the nominal overshoot at those corners at most 6.77 %. The ``kick`` bench's 1 ns limit was
+checked the same way at tt: 0.5 ns moves its peak by 0.04 mV and its
+settling time by 0.1 ns.
 
 Load step swinging through zero
 -------------------------------
@@ -225,3 +242,40 @@ Finger count missing from the schematic
 Drawing MB, the M3 units and their cascodes in two fingers each raised the
 extracted line resistance from 77 to 96 ohm at tt against a one-finger
 schematic. Fix: the schematic gives ``ng`` as drawn, and both views agree.
+
+Model gain of one
+-----------------
+
+The first cut of the line model drove M1's current from the gate-to-line
+voltage alone, i1 = G1 (v_in - v_line). It gave a gain of one where the
+core gives 0.893 at tt, since M1's body sits at ground and the line sees
+g_m1 + g_mb1 while the input sees g_m1 only. Fix: the model takes both,
+``gin`` for the input and ``g1`` for the line, and the fit reads their
+ratio from the core.
+
+Follower and line conductance not separable
+-------------------------------------------
+
+Fitted from the line's equation alone, G1 and the line's own conductance
+came out equal at every band (67.7 uS each at tt), since both multiply the
+line voltage. Fix: the fit takes G1/g_m1 from the x node, whose admittance
+must be the same in the input run and the line run, and only then solves
+the line's equation. The ratio holds at 1.12 within 0.1 % up to 30 MHz at
+tt.
+
+Model output resistance 10 % high
+---------------------------------
+
+With the x node's conductance left to the least-squares fit, the model read
+71.5 ohm at 1 kHz against the core's 64.6 ohm at tt. The conductance is a
+rounding error beside the capacitive terms over most of the band. Fix: it
+is set from the core's output resistance at 1 kHz, and the fit keeps the
+other terms.
+
+Lead network on a coarse grid
+-----------------------------
+
+The lead network's time constant was first taken from a grid of 240 points
+over five decades. On a known network a decade faster than the core's, the
+fit read C_x 9 % high. Fix: a golden-section search between the best grid
+point's neighbours, after which the test networks come back within 0.01 %.

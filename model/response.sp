@@ -24,8 +24,8 @@ ac dec 20 1k 1g
 let zout = abs(v(line))
 wrdata zout.dat zout
 
-* The 1 ns step limit holds the kick's settling time to a nanosecond or two.
-tran 1n 24u 0 1n
+* The 0.5 ns step limit is the step bench's, where the overshoot converges.
+tran 1n 24u 0 0.5n
 let stim = v(in) - v(lvf)
 let ikick = i(Vkick)
 let line = v(line)

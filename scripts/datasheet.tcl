@@ -40,7 +40,9 @@ proc provenance {folder} {
     if {[catch {exec git -C $folder rev-parse --short HEAD 2>@1} commit]} {
         error "[file tail $folder] is not inside a git checkout, so the run can't be named: $commit"
     }
-    if {[catch {exec git -C $folder status --porcelain 2>@1} changes]} {
+    # The page and its plots are this script's own output, so they do not
+    # make the tree count as modified.
+    if {[catch {exec git -C $folder status --porcelain -- :(top) :(top,exclude)doc 2>@1} changes]} {
         error "git status failed in [file tail $folder]: $changes"
     }
     set tree [expr {$changes eq "" ? "clean tree" : "modified tree"}]
