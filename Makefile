@@ -4,7 +4,7 @@ CONFIG  := signoff/nipper_bias.toml
 CORNER  ?= tt
 TEMP    ?=
 VDD     ?=
-BENCHES := op ac step span startup kick
+BENCHES := op ac step span startup kick compliance budget model
 OUT     := build/sim
 KLAYOUT ?= klayout
 

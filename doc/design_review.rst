@@ -57,8 +57,12 @@ as schematics. Margins come from the ``margin`` bench on the schematic
      - Output compliance of vdd - 0.35 V holds at ss_cold only.
      - minor (datasheet)
      - Compliance stated per corner.
-     - Compliance sweep of out1, for the datasheet.
-     - Not built. Listed in ``signoff/pending``.
+     - ``compliance`` sweeps the voltage on out1 at every corner and
+       crossing. Own row ``out1_headroom``, at most 0.6 V.
+     - CI run of commit efa22d7: the outputs need 0.19 V (ss_cold) to
+       0.31 V (ss_fastp_hot) below ``vdd`` to hold within 1 %, far less
+       than the 0.53 V estimated at ss_hot, since the cascodes run at low
+       overdrive. The datasheet states it per corner.
    * - DR4
      - A cascoded copy cannot feed ``lvf`` at ss_cold, and the line then
        follows the supply.
@@ -90,8 +94,13 @@ as schematics. Margins come from the ``margin`` bench on the schematic
      - minor for CI, wrong records
      - Loop model with one-sided clamps and the input network, with a third
        node for the Rz-Cc network (R3-5).
-     - ``model`` bench.
-     - Not built. Listed in ``signoff/pending``.
+     - ``model`` bench at every corner and crossing, and ``make record``.
+     - Built (``model/nb_line.va``). CI run of commit efa22d7: line impedance
+       at 1 kHz and 1 MHz within 1 % of the core's and the kick peak within
+       0.1 mV at every corner. The long record under switched-capacitor
+       kickback agrees with the core within 0.1 mV at tt and reads the
+       settling error about 30 % low at ss_cold (note Line under
+       switched-capacitor kickback).
    * - DR7
      - A reference stuck at zero still shows a t95 near 10 us, and a
        start-up that never lets go shifts the current unnoticed.
@@ -208,16 +217,21 @@ as schematics. Margins come from the ``margin`` bench on the schematic
      - Rz chosen on the step bench, both edges, at ss_fastp_cold and
        ff_slowp_cold. ``step`` prints the least x minus line.
      - ``step`` at every corner and crossing.
-     - Overshoot met everywhere (at most 7.47 %). Under mismatch the spread
-       follows how far x comes down to the line in the rising step (RW-1),
-       and ``overshoot_mismatch`` misses its own 8 % at ss_fastp_cold
-       (8.13 %) and ss_fastp_hot (8.06 %), listed in ``signoff/pending``.
+     - Overshoot met everywhere. Under mismatch the spread follows how far
+       x comes down to the line in the rising step (RW-1). The misses of
+       ``overshoot_mismatch`` (8.13 % and 8.06 %) came from the step bench's
+       2 ns step limit, which read the overshoot about 0.6 points high
+       (Design failures, section Overshoot read high from a coarse time
+       step). At 0.5 ns the row is met, CI run of commit efa22d7.
    * - R3-5
      - A two-node model cannot follow the Rz-Cc network.
      - breaks the model row
      - Third node between Rz and Cc, C_x on x.
      - ``model`` at every corner.
-     - Not built. Listed in ``signoff/pending``.
+     - CI run of commit efa22d7: the fitted model's bandwidth is 0.7 to
+       5.4 % below the core's at every corner and crossing, against the
+       15 % of ``model_bandwidth``. The fitted Rz and Cc follow the drawn
+       ones (25.1 kohm and 1.18 pF at tt).
    * - R3-6
      - Cascoded sinks and a matched pair take away the excess that made the
        outputs 1 uA.
@@ -291,7 +305,7 @@ fixed seeds. Their figures come from those runs.
        the mismatch row did not run.
      - risks a row
      - ss_fastp_cold and ss_fastp_hot added to ``overshoot_mismatch``.
-     - Misses at 8.13 % and 8.06 %, listed in ``signoff/pending``.
+     - Met once the step bench's time step was corrected (R3-4).
    * - RV-3
      - Kick settling under mismatch had little margin, and ff_slowp_cold
        settles as slowly as ss_cold.
@@ -340,14 +354,15 @@ fixed seeds. Their figures come from those runs.
      - breaks a row
      - ML at 2.1 um gives M1C room (8.13 %). Without C3 the kick settling
        misses outright (202 ns), so the unit stays and the row is listed.
-     - ``overshoot_mismatch``, in ``signoff/pending``.
+     - ``overshoot_mismatch``, met once the step bench's time step was
+       corrected (R3-4).
    * - RW-2
      - ss_fastp_hot reads 7.98 to 8.18 % at 3 sigma and was not a corner of
        the mismatch row. M2 at about 6 uA raises x and takes room from the
        M3 cascodes.
      - risks a row
      - Corner added to ``overshoot_mismatch``.
-     - 8.06 %, in ``signoff/pending``.
+     - Met once the step bench's time step was corrected (R3-4).
    * - RW-3
      - Kick settling at 3 sigma passes on the configuration's seeds but
        reads 202 and 204 ns on a second draw of seeds.

@@ -84,7 +84,7 @@ the CI run.
 Where the model departs from the core
 -------------------------------------
 
-Figures here come from the CI run of commit 8420f62 (``signoff run`` in
+Figures here come from the CI run of commit efa22d7 (``signoff run`` in
 ``.ci/run`` on a clean clone).
 
 - The model's bandwidth reads 0.7 to 5.4 % below the core's, most at the
@@ -92,10 +92,10 @@ Figures here come from the CI run of commit 8420f62 (``signoff run`` in
   leaves out (M1C's gate to x, M2's gate to the line) take over.
 - The line impedance at 1 kHz and 1 MHz agrees within 1 % at every corner,
   and the 2 uA kick peak within 0.1 mV.
-- The overshoot differs by up to 0.9 points of 4.9 to 7 %, the model's
-  lower at the cold corners and higher at the hot ones. M1 is weakly
-  inverted, so its current on a falling input step decays exponentially
-  where the model's falls linearly to its clamp.
+- The overshoot differs by up to 1.0 point of 4.5 to 6.8 %, the model's
+  lower except at the fast hot corners. M1 is weakly inverted, so its
+  current on a falling input step decays exponentially where the model's
+  falls linearly to its clamp.
 - Under switched-capacitor kickback at ss_cold, where almost every connect
   pulls the line down by 50 mV and more, the model's settling error reads
   about 30 % below the core's (the note Line under switched-capacitor

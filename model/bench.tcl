@@ -1,32 +1,13 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches measure.tcl]
 source [file join $root model fit.tcl]
-
-proc fail {message} {
-    puts stderr "error: $message"
-    exit 1
-}
+source [file join $root model run.tcl]
 
 proc need {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         fail "$name is not set; the model bench runs under signoff sim or signoff run"
     }
     return $::env($name)
-}
-
-# An ngspice run fails on its exit code or on any line that voids its results.
-proc run_deck {deck log} {
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        fail "ngspice failed on $deck: $message; see [file join [pwd] $log]"
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|unable to open} $line]} {
-            fail "ngspice reports on $deck: [string trim $line]; see [file join [pwd] $log]"
-        }
-    }
 }
 
 proc copy_deck {name target} {

@@ -1,6 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches measure.tcl]
 source [file join $root model cycles.tcl]
+source [file join $root model run.tcl]
 
 set usage "usage: tclsh model/record.tcl OUT \[--fit FIT\]"
 set corners {tt ss_cold}
@@ -14,26 +15,6 @@ set input_high 0.45   ;# an NMOS switch passes up to about 0.45 V at ss_cold
 # A fitted operating point that the record's own rest misses by more than
 # this means the circuit came up in another state.
 set rest_tolerance 2e-3
-
-proc fail {message} {
-    puts stderr "error: $message"
-    exit 1
-}
-
-# An ngspice run fails on its exit code or on any line that voids its results.
-proc run_deck {deck log} {
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        fail "ngspice failed on $deck in [pwd]: $message; see [file join [pwd] $log]"
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|unable to open|could not find} $line]} {
-            fail "ngspice reports on $deck: [string trim $line]; see [file join [pwd] $log]"
-        }
-    }
-}
 
 proc read_point {path} {
     if {![file exists $path]} {

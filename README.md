@@ -52,50 +52,51 @@ The reference is a constant-gm design, so its current follows temperature: the o
 
 ## Results
 
-Every row at every corner, from the CI run of commit a88a5eb on a clean clone with an empty HOME (`signoff run signoff/nipper_bias.toml` inside `.ci/run`). The table was made from that run's `build/signoff/nipper_bias/spec/values.csv` by `tclsh scripts/results.tcl values.csv signoff/nipper_bias.limits.toml signoff/nipper_bias.toml`. Besides the five locked corners, the configuration adds four crossings: slow transistors with fast passives at 1.08 V, cold and hot (`ss_fastp_cold`, `ss_fastp_hot`), fast transistors at 85 C and 1.08 V (`ff_hot_lowv`) and fast transistors with slow passives at -40 C and 1.32 V (`ff_slowp_cold`). The rows from `line_impedance_1mhz` down are our own: the line at the kickback's frequencies and time scales, against the supply, and under mismatch.
+Every row at every corner, from the CI run of commit efa22d7 on a clean clone with an empty HOME (`signoff run signoff/nipper_bias.toml` inside `.ci/run`), whose last line was SIGNOFF PASS for all three configurations. The table was made from that run's `build/signoff/nipper_bias/spec/values.csv` by `tclsh scripts/results.tcl values.csv signoff/nipper_bias.limits.toml signoff/nipper_bias.toml`, which reads each figure's view from the run folders beside it. Besides the five locked corners, the configuration adds four crossings: slow transistors with fast passives at 1.08 V, cold and hot (`ss_fastp_cold`, `ss_fastp_hot`), fast transistors at 85 C and 1.08 V (`ff_hot_lowv`) and fast transistors with slow passives at -40 C and 1.32 V (`ff_slowp_cold`). The rows from `line_impedance_1mhz` down are our own: the line at the kickback's frequencies and time scales, against the supply, the outputs' compliance, and the line under mismatch.
 
-Every figure comes from the whole circuit with `nb_ssf` and `nb_level` extracted from their layout and the other three blocks as schematics ("extracted core" in the table). signoff says so in its notes ("nb_reference, nb_startup, nb_mirror: simulated from the SPICE netlist, with no layout extracted"), while its `values.csv` and its row lines label every figure "schematic". A mismatch row shows mean minus and plus 3 sigma of its 20 fixed-seed samples (50 at tt for the output mismatch rows).
+"extracted" means the whole circuit with `nb_ssf` and `nb_level` extracted from their layout and the other three blocks as schematics. signoff says so in its notes ("nb_reference, nb_startup, nb_mirror: simulated from the SPICE netlist, with no layout extracted"), while its `values.csv` and its row lines label every figure "schematic". `model_bandwidth` compares the Verilog-A model, fitted at each corner, with that circuit. A mismatch row shows mean minus and plus 3 sigma of its 20 fixed-seed samples (50 at tt for the output mismatch rows). The stretch rows are printed and gate nothing.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_fastp_cold | ss_fastp_hot | ff_hot_lowv | ff_slowp_cold | View |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| supply_current | at most 30 | uA | 17.34 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted core |
-| output_resistance | at most 500 | ohm | 64.58 | 43.51 | 84.06 | 43.99 | 85.68 | 38.84 | 75.23 | 86.55 | 49.31 | extracted core |
-| bandwidth | at least 5 | MHz | 67.73 | 50.95 | 62.13 | 71.93 | 87.82 | 72.51 | 87.64 | 86.3 | 50.32 | extracted core |
-| peaking | at most 1 | dB | 0.2855 | 0.3456 | 0.2502 | 0.3435 | 0.1994 | 0.3735 | 0.2814 | 0.2027 | 0.3178 | extracted core |
-| overshoot | at most 10 | % | 5.994 | 6.726 | 5.446 | 6.871 | 5.843 | 7.468 | 7.155 | 5.875 | 6.269 | extracted core |
-| low_resistance_span | at least 200 | mV | 419.6 | 481.2 | 422.6 | 412.4 | 334.8 | 490.3 | 436.6 | 329.6 | 399.8 | extracted core |
-| startup | at most 20 | us | 6.762 | 7.437 | 14.18 | 5.197 | 7.01 | 7.438 | 13.76 | 7.345 | 5.193 | extracted core |
-| mismatch_12 | at least -5, at most 5 | % | -3.29 to 3.184 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted core |
-| mismatch_23 | at least -5, at most 5 | % | -2.966 to 2.776 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted core |
-| mismatch_34 | at least -5, at most 5 | % | -2.798 to 3.024 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted core |
-| main_typical | at least 0.9, at most 1.1 | uA | 1.012 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted core |
-| main_corners | at least 0.15, at most 0.55 | V | 0.298 | 0.3904 | 0.3098 | 0.2902 | 0.2141 | 0.3967 | 0.3202 | 0.2133 | 0.2836 | extracted core |
-| model_bandwidth | at least -15, at most 15 | % | not run | not run | not run | not run | not run | not run | not run | not run | not run | none yet |
-| supply_current_stretch | at most 20 | uA | 17.34 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted core |
-| output_resistance_stretch | at most 200 | ohm | 64.58 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted core |
-| line_impedance_1mhz | at most 1500 | ohm | 756.3 | 1089 | 882.8 | 665.1 | 535.3 | 662 | 538.3 | 544.3 | 1098 | extracted core |
-| kick_peak | at most 10 | mV | 5.186 | 6.092 | 5.267 | 5.301 | 4.534 | 5.334 | 4.652 | 4.594 | 6.081 | extracted core |
-| kick_settle | at most 200 | ns | 119.6 | 172.1 | 138.7 | 105.6 | 86.44 | 105.3 | 86.64 | 87.31 | 173 | extracted core |
-| overshoot_design | at most 8 | % | 5.994 | 6.726 | 5.446 | 6.871 | 5.843 | 7.468 | 7.155 | 5.875 | 6.269 | extracted core |
-| iout_supply | at least -0.25, at most 0.25 | % | -0.1637 | -0.2179 | -0.2011 | -0.1384 | -0.1805 | -0.2178 | -0.2044 | -0.2302 | -0.1378 | extracted core |
-| line_supply | at least -0.5, at most 0.5 | mV | -0.1589 | -0.3407 | -0.2301 | -0.1201 | -0.1417 | -0.3947 | -0.2583 | -0.189 | -0.1126 | extracted core |
-| output_resistance_mismatch | at most 500 | ohm | not bound | 39.52 to 48.49 | 72.55 to 98.11 | not bound | not bound | not bound | not bound | not bound | not bound | extracted core |
-| overshoot_mismatch | at most 8 | % | not bound | 6.221 to 7.263 | 5.263 to 5.636 | not bound | not bound | 6.895 to 8.128 | 6.386 to 8.06 | not bound | not bound | extracted core |
-| line_impedance_1mhz_mismatch | at most 1500 | ohm | not bound | 882.6 to 1275 | 779.9 to 976.7 | not bound | not bound | not bound | not bound | not bound | not bound | extracted core |
-| kick_settle_mismatch | at most 200 | ns | not bound | 148.5 to 193.8 | 128.8 to 147.6 | not bound | not bound | not bound | not bound | not bound | 148.8 to 195.2 | extracted core |
-| line_level_mismatch | at least 0.15, at most 0.55 | V | not bound | 0.3655 to 0.4171 | 0.2861 to 0.3351 | not bound | not bound | not bound | not bound | not bound | not bound | extracted core |
-| line_supply_mismatch | at least -0.5, at most 0.5 | mV | not bound | -0.3921 to -0.293 | not bound | not bound | not bound | -0.4642 to -0.3305 | not bound | not bound | not bound | extracted core |
+| supply_current | at most 30 | uA | 17.34 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
+| output_resistance | at most 500 | ohm | 64.58 | 43.51 | 84.06 | 43.99 | 85.68 | 38.84 | 75.23 | 86.55 | 49.31 | extracted |
+| bandwidth | at least 5 | MHz | 67.73 | 50.95 | 62.13 | 71.93 | 87.82 | 72.51 | 87.64 | 86.3 | 50.32 | extracted |
+| peaking | at most 1 | dB | 0.2855 | 0.3456 | 0.2502 | 0.3435 | 0.1994 | 0.3735 | 0.2814 | 0.2027 | 0.3178 | extracted |
+| overshoot | at most 10 | % | 5.365 | 6.471 | 4.795 | 6.287 | 4.498 | 6.775 | 5.59 | 4.538 | 6.095 | extracted |
+| low_resistance_span | at least 200 | mV | 419.6 | 481.2 | 422.6 | 412.4 | 334.8 | 490.3 | 436.6 | 329.6 | 399.8 | extracted |
+| startup | at most 20 | us | 6.762 | 7.437 | 14.18 | 5.197 | 7.01 | 7.438 | 13.76 | 7.345 | 5.193 | extracted |
+| mismatch_12 | at least -5, at most 5 | % | -3.29 to 3.184 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
+| mismatch_23 | at least -5, at most 5 | % | -2.966 to 2.776 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
+| mismatch_34 | at least -5, at most 5 | % | -2.798 to 3.024 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
+| main_typical | at least 0.9, at most 1.1 | uA | 1.012 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
+| main_corners | at least 0.15, at most 0.55 | V | 0.298 | 0.3904 | 0.3098 | 0.2902 | 0.2141 | 0.3967 | 0.3202 | 0.2133 | 0.2836 | extracted |
+| model_bandwidth | at least -15, at most 15 | % | -2.883 | -0.8857 | -3.338 | -2.208 | -5.401 | -2.29 | -5.158 | -5 | -0.6997 | model |
+| supply_current_stretch | at most 20 (stretch) | uA | 17.34 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
+| output_resistance_stretch | at most 200 (stretch) | ohm | 64.58 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
+| line_impedance_1mhz | at most 1500 | ohm | 756.3 | 1089 | 882.8 | 665.1 | 535.3 | 662 | 538.3 | 544.3 | 1098 | extracted |
+| kick_peak | at most 10 | mV | 5.186 | 6.092 | 5.267 | 5.301 | 4.534 | 5.334 | 4.652 | 4.594 | 6.081 | extracted |
+| kick_settle | at most 200 | ns | 119.6 | 172.1 | 138.7 | 105.6 | 86.44 | 105.3 | 86.64 | 87.31 | 173 | extracted |
+| overshoot_design | at most 8 | % | 5.365 | 6.471 | 4.795 | 6.287 | 4.498 | 6.775 | 5.59 | 4.538 | 6.095 | extracted |
+| iout_supply | at least -0.25, at most 0.25 | % | -0.1637 | -0.2179 | -0.2011 | -0.1384 | -0.1805 | -0.2178 | -0.2044 | -0.2302 | -0.1378 | extracted |
+| line_supply | at least -0.5, at most 0.5 | mV | -0.1589 | -0.3407 | -0.2301 | -0.1201 | -0.1417 | -0.3947 | -0.2583 | -0.189 | -0.1126 | extracted |
+| out1_headroom | at most 0.6 | V | 0.2476 | 0.1879 | 0.2812 | 0.2079 | 0.3064 | 0.2026 | 0.3047 | 0.3014 | 0.1927 | extracted |
+| output_resistance_mismatch | at most 500 | ohm | not bound | 39.52 to 48.49 | 72.55 to 98.11 | not bound | not bound | not bound | not bound | not bound | not bound | extracted |
+| overshoot_mismatch | at most 8 | % | not bound | 5.95 to 6.93 | 4.595 to 4.966 | not bound | not bound | 6.307 to 7.248 | 5.339 to 5.891 | not bound | not bound | extracted |
+| line_impedance_1mhz_mismatch | at most 1500 | ohm | not bound | 882.6 to 1275 | 779.9 to 976.7 | not bound | not bound | not bound | not bound | not bound | not bound | extracted |
+| kick_settle_mismatch | at most 200 | ns | not bound | 148.5 to 193.8 | 128.8 to 147.6 | not bound | not bound | not bound | not bound | not bound | 148.8 to 195.2 | extracted |
+| line_level_mismatch | at least 0.15, at most 0.55 | V | not bound | 0.3655 to 0.4171 | 0.2861 to 0.3351 | not bound | not bound | not bound | not bound | not bound | not bound | extracted |
+| line_supply_mismatch | at least -0.5, at most 0.5 | mV | not bound | -0.3921 to -0.293 | not bound | not bound | not bound | -0.4642 to -0.3305 | not bound | not bound | not bound | extracted |
 
-Two rows are open in `signoff/pending`: `model_bandwidth`, since the model is not built, and `overshoot_mismatch`, which misses its own 8 % target at the two fast-passive corners (8.13 % and 8.06 %) while the locked 10 % row holds in every sample. The stretch rows are printed and gate nothing. The planted faults all failed their checks in the same run (three in the main configuration, one in `nb_ssf`'s).
+No row is open. `signoff/pending` holds only the power-down pin, which the specification leaves for later, and the stack devices that keep less than the plan's 50 mV beyond saturation while every row holds. The planted faults all failed their checks in the same run (four in the main configuration, one in `nb_ssf`'s). `doc/datasheet.rst` carries the same figures with the benches' other figures, plots and the model against the core, generated from the same run by `make datasheet`.
 
 ## Set-up and use
 
-The project needs these tools, which no package registry serves: `signoff` (the project's sign-off command), ngspice 45, Magic, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs Tcl, make, git and patch from Debian where they are missing, and stops with a clear error if one of the others is absent.
+The project needs these tools, which no package registry serves: `signoff` (the project's sign-off command), ngspice 45, Magic, KLayout, OpenVAF and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs Tcl, make, git, patch and gnuplot (Debian's `gnuplot-nox`, which draws the datasheet's plots and which the tests call) from Debian where they are missing, and stops with a clear error if one of the others is absent.
 
 On a fresh machine two commands do the set-up and the checking:
 
 ```
-make sim CORNER=tt   # main job: draws the core, runs every bench at typical, prints the row verdicts and every figure
+make sim CORNER=tt   # main job: draws the core, runs every bench at typical (the line model's fit too), prints the row verdicts and every figure
 make test            # the tests of our scripts (bash .ci/run runs them, then the whole sign-off)
 ```
 
@@ -112,7 +113,10 @@ While designing:
 | `make rules` | our own LU.b and wide-metal spacing checks on every drawn cell |
 | `make layout-png` | the layout pictures `doc/nb_ssf.png` and `doc/nb_level.png`, generated by `doc/layout_png.py` |
 | `make signoff` | `signoff run` on the main configuration |
-| `make model`, `datasheet` | not built yet; each fails with a message |
+| `make model CORNER=tt` | compiles `model/nb_line.va` with OpenVAF into `build/model/`, then runs the `model` bench at that corner: fits the line model to the extracted core and prints the model's figures beside the core's |
+| `make fault-model FAULT=cc_four_units CORNER=tt` | the same on a copy of the tree with a planted fault applied, to show how far the fault moves the model |
+| `make record` | the long record: the line model under 300 cycles of switched-capacitor kickback from four peripherals at tt and ss_cold, checked against the extracted core over the first 10 cycles (about 2 minutes) |
+| `make datasheet` | fills the generated parts of `doc/datasheet.rst` and its plots from `RUN` (default `build/signoff/nipper_bias`, made by `signoff run signoff/nipper_bias.toml --only spec` when it is missing), runs `budget` at every corner into `build/datasheet/extra` when the run has none, and fails naming each part it could not fill |
 
 `make sim` is a design command, not the sign-off. Its exit status says whether every bench ran and printed its figures. It fails when ngspice reports an error, when a post script fails or prints no figure, when a bench prints no figure, or when `signoff sim` itself stops. A missed row does not fail it. `scripts/check_runs.tcl` makes this check from the run folders and the lines that `signoff sim` prints for each run, since a run folder keeps no status of its own and the log of a failed ngspice run can still hold figures. `make mc` fails in the same cases.
 
@@ -144,11 +148,18 @@ A tt-only row that misses at another corner is therefore not a failure of `make 
 | `mismatch` | signed difference of neighbouring outputs |
 | `kick` | peak, settling time and shift of the line for 2 uA load steps into and out of the line, each step and the worse of the two |
 | `margin` | V_DS - V_DSAT of every stack device |
+| `compliance` | the highest voltage on `out1` at which its current stays within 1 % of its value at the peripheral diode's voltage, and the headroom below `vdd` that leaves |
+| `budget` | supply current of each block (the level generator's is inside the mirror's feed); run by `make datasheet`, no row uses it |
+| `model` | command bench (`model/bench.tcl`): fits the line model to the core at the corner, then prints the model's bandwidth error against the core, and each view's line impedance at 1 kHz and 1 MHz, overshoot and 2 uA kick peak, with the fitted parameters |
 | `block_ssf`, `block_level` | the drawn cells alone, extracted, in their own configurations |
 
 The line exists so that kickback from the peripherals' switched-capacitor loads settles fast, so `ac` and `kick` judge it at those frequencies and time scales as well as at 1 kHz. `ac` writes the impedance from 1 kHz to 1 GHz at 40 points a decade to `zout.dat`. `z_500_khz` is interpolated on log scales, and when the impedance does not pass 500 ohm within the sweep the post script says so and prints no value. In `kick` the load current steps from rest to 2 uA into the line at 40 us, back to rest at 45 us and to 2 uA out of the line at 47 us, with 1 ns edges and a 1 ns step limit. The peak is the largest deviation from the line's value at the edge. The settling time runs from the edge until the line stays within 0.5 mV of its final value, the mean over the last tenth of the step's window. A line that has not settled by half the window fails the post script rather than give a number. A load that swings from 2 uA in straight to 2 uA out, a 4 uA step, is not a case of the benches. The first independent review measured it at 10.2 mV and 206 to 208 ns at ss_cold and ff_slowp_cold, on the revision before the level feed moved to MB.
 
 `step`, `ac` and `kick` read only nets, such as `v(xdut.xfollower.x)`, and the currents of the bench's own sources, because the core's devices are renumbered once it is extracted. Every bench that starts from an operating point also prints the reference copy (`iref_ua`), so a reference left at zero current shows. The post-processing scripts (`benches/post_*.tcl`, `benches/measure.tcl`) and the scripts that `make sim` and `make mc` use have their tests in `tests/`, with their inputs in `tests/cases/`.
+
+## Line model
+
+`model/nb_line.va` is a continuous-time Verilog-A model of the follower and the level generator's output, compiled with OpenVAF, for records too long for the transistors. It follows the loop's three nodes (the line, the follower's drain x, and the node between Rz and Cc), with M1's and M2's currents clamped at zero and the level generator's resistance and bypass ahead of the input. The `model` bench (`model/bench.tcl`) fits every parameter at each corner from the extracted core's own responses at that corner (`model/fit.tcl`), simulates core and model with the same load and stimuli, and prints the bandwidth error that `model_bandwidth` bounds, with each view's line impedance at 1 kHz and 1 MHz, overshoot and kick peak. It compiles the model from source in its own run folder, so CI does too. `doc/model.rst` gives the equations, the fit and where the model departs from the core, and `doc/model_record.rst` the long record under switched-capacitor kickback (`make record`). `doc/datasheet.rst` is the datasheet, with its tables and plots generated by `make datasheet`.
 
 ## Drawn core
 
@@ -194,8 +205,11 @@ Planted faults in `tests/faults/` are applied to a copy by `signoff run`, each a
 |---|---|---|
 | `cc_damping_one.patch`: Cc sized for a damping of 1 (0.32 pF), schematic and layout | `nipper_bias` | `overshoot` and `peaking` |
 | `weak_release.patch`: start-up release device drawn at minimum width | `nipper_bias` | `main_typical` |
+| `cc_four_units.patch`: Cc split into four units in parallel, each left at the single unit's size (4.6 pF), schematic and layout | `nipper_bias` | `line_impedance_1mhz`; it also moves the model (`make fault-model`) |
 | `pc_bar_short.patch`: the pc bar over the cascode gates stops one finger short | `nb_ssf` | `lvs` |
+
+NIPPER-BIAS has no logic, so there is no logic bench, no OpenROAD flow and no logic fault.
 
 ## CI
 
-A whole `.ci/run` took 595 s on a clean clone with an empty HOME, in the run above, on this 8-core machine. In that run the main configuration's rows took 515 s, most of it the 20-sample mismatch rows of the line, and its three planted faults 30 s. Each drawn cell's configuration took under 20 s.
+A whole `.ci/run` took 1029 s on a clean clone with an empty HOME, in the run above, on this 8-core machine. In that run the main configuration's rows took 829 s, most of it the 20-sample mismatch rows of the line, whose step runs at a 0.5 ns limit, and its four planted faults 119 s. Each drawn cell's configuration took under 20 s. CI compiles the line model from source in every run of the `model` bench. The long record (`make record`) and the datasheet (`make datasheet`) are not part of CI.
