@@ -565,7 +565,7 @@ changed the following, each for a reason of this IP.
   100 mV of V_DS, and the upper half multiplies its output resistance. x
   needs only about 0.25 V above the line for both.
 - **Rz-Cc network.** In place of Cc alone on x, Rz (rppd, 24 kohm) sits in
-  series with Cc (1.15 pF) as a lead network. At the same damping it raises
+  series with Cc (1.15 pF). At the same damping the pair raises
   the loop's slow pole by about 1 + g_m2 Rz and shrinks Cc by the square of
   that, so the line stays low-ohmic up to the kickback's frequencies. Rz is
   held low enough that its pole with the capacitance of x stays above the

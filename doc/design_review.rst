@@ -170,7 +170,7 @@ as schematics. Margins come from the ``margin`` bench on the schematic
        3.6 to 6.0 kohm at 1 MHz, and a 2 uA load step peaked 13.7 to
        19.9 mV and took 245 to 339 ns to come within 0.5 mV.
      - misses the purpose
-     - Lead network on x, Rz (rppd, 24 kohm) in series with Cc (1.15 pF),
+     - Rz-Cc network on x, Rz (rppd, 24 kohm) in series with Cc (1.15 pF),
        follower current unchanged at 5 uA. M2 widened to 0.7 um for g_m2,
        and one more MB unit biases the line so that M2 keeps current on a
        step out of the line (C3).

@@ -191,8 +191,8 @@ into it. Fix: the load returns to rest for 2 us between the two steps, and
 the post script finds the return as a third edge and refuses a record
 without it.
 
-Lead network against the parasitic pole on x
---------------------------------------------
+Rz-Cc network against the parasitic pole on x
+---------------------------------------------
 
 With Rz at 40 kohm and above, overshoot rose with Rz at fixed Cc (8.7 %,
 16 % and 22 % at 40, 60 and 80 kohm with 1 pF at tt, schematic), because the
@@ -272,10 +272,10 @@ rounding error beside the capacitive terms over most of the band. Fix: it
 is set from the core's output resistance at 1 kHz, and the fit keeps the
 other terms.
 
-Lead network on a coarse grid
------------------------------
+Rz-Cc network on a coarse grid
+------------------------------
 
-The lead network's time constant was first taken from a grid of 240 points
+The Rz-Cc network's time constant was first taken from a grid of 240 points
 over five decades. On a known network a decade faster than the core's, the
 fit read C_x 9 % high. Fix: a golden-section search between the best grid
 point's neighbours, after which the test networks come back within 0.01 %.

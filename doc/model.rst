@@ -69,7 +69,7 @@ extracted, and fits every parameter from it.
        of the line until it has fallen 100 mV
 
 The fitting code is ``model/fit.tcl``. Its tests fit responses of the
-small-signal network with known parameters (including a lead network a
+small-signal network with known parameters (including an Rz-Cc network a
 decade faster and a feedback device of the wrong sign), and refuse missing,
 garbled and incomplete files.
 

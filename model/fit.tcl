@@ -290,10 +290,10 @@ proc fit::x_node {input line parameters top} {
         }
     }
     if {$best eq ""} {
-        error "no time constant gives x a positive capacitance and lead network"
+        error "no time constant gives x a positive capacitance and Rz-Cc network"
     }
     if {$best_k == 0 || $best_k == 240} {
-        error "the lead network's time constant lies at the edge of the search, [format %.4g [expr {10.0 ** [lindex $best 1]}]] s"
+        error "the Rz-Cc network's time constant lies at the edge of the search, [format %.4g [expr {10.0 ** [lindex $best 1]}]] s"
     }
     set golden [expr {(sqrt(5.0) - 1.0) / 2.0}]
     set a [expr {$lowest + ($best_k - 1) * $step}]
@@ -328,8 +328,8 @@ proc fit::lead_fit {admittances gx log_tau} {
     foreach pair $admittances {
         lassign $pair f y
         set omega [expr {2.0 * $pi * $f}]
-        set lead [cdiv [list 0.0 $omega] [list 1.0 [expr {$omega * $tau}]]]
-        add_equation rows rhs [list [list 0.0 $omega] $lead] [csub $y [list $gx 0.0]] [expr {1.0 / [cabs $y]}]
+        set branch [cdiv [list 0.0 $omega] [list 1.0 [expr {$omega * $tau}]]]
+        add_equation rows rhs [list [list 0.0 $omega] $branch] [csub $y [list $gx 0.0]] [expr {1.0 / [cabs $y]}]
     }
     lassign [least_squares $rows $rhs] cx cc
     if {$cx < 0 || $cc <= 0} {

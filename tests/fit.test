@@ -66,14 +66,14 @@ test follower-narrow-band {a band with too few points fails} -body {
 
 # X NODE
 
-test x-node-known {gx, cx and the lead network come back} -body {
+test x-node-known {gx, cx and the Rz-Cc network come back} -body {
     set input [response model_input.dat]
     set line [response model_line.dat]
     set parameters [fit::x_node $input $line [fit::follower $input $line 30e6] 30e6]
     fitted $parameters {gx 0.65e-6 cx 55e-15 rz 25e3 cc 1.2e-12} 0.01
 } -result {}
 
-test x-node-fast-lead {a lead network a decade faster is found as well} -body {
+test x-node-fast-rzcc {an Rz-Cc network a decade faster is found as well} -body {
     set input [response model_fast_input.dat]
     set line [response model_fast_line.dat]
     set parameters [fit::x_node $input $line [fit::follower $input $line 30e6] 30e6]

@@ -82,8 +82,8 @@ proc solve_network {p f excitation} {
     set yg [c [expr {1.0 / $rgen}] [expr {$w * $cgen}]]
     set scgs [c 0 [expr {$w * $cgs}]]
     set yl [c $gl [expr {$w * $cl}]]
-    set lead [cdiv [c 0 [expr {$w * $cc}]] [c 1 [expr {$w * $rz * $cc}]]]
-    set yx [cadd [c $gx [expr {$w * $cx}]] $lead]
+    set branch [cdiv [c 0 [expr {$w * $cc}]] [c 1 [expr {$w * $rz * $cc}]]]
+    set yx [cadd [c $gx [expr {$w * $cx}]] $branch]
     lassign [dict get {input {1 0 0} line {0 1 0} level {0 0 1}} $excitation] stim itest ilevel
     set matrix [list \
         [list $yg $scgs [cneg $scgs] [c 0] [c $ilevel]] \
@@ -116,7 +116,7 @@ proc load_case {name g c} {
 }
 
 # PARAMETERS
-# Close to the core at tt: a 67 MHz line with 25 kohm and 1.2 pF lead.
+# Close to the core at tt: a 67 MHz line with 25 kohm and 1.2 pF Rz-Cc network.
 set typical [dict create \
     gin 115e-6 g1 129e-6 cgs 4e-15 gm2 77e-6 gl 6.3e-6 cl 1.08e-12 \
     gx 0.65e-6 cx 55e-15 rz 25e3 cc 1.2e-12 rgen 83e3 cgen 7.6e-12]
@@ -126,7 +126,7 @@ response_case model_line.dat $typical line
 response_case model_level.dat $typical level
 load_case model_load.dat 25e-9 1.1e-12
 
-# The same with a lead network a decade faster, so that the search for its
+# The same with an Rz-Cc network a decade faster, so that the search for its
 # time constant lands elsewhere.
 set fast [dict merge $typical {rz 5e3 cc 0.6e-12}]
 response_case model_fast_input.dat $fast input
