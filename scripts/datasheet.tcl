@@ -302,6 +302,11 @@ proc edge_points {time values edge before after} {
     return $points
 }
 
+# A dashed line across the plot at the row's limit on the y axis.
+proc level_mark {value} {
+    return "set arrow from graph 0, first $value to graph 1, first $value nohead dt 2 lc rgb \"black\"\n"
+}
+
 proc impedance_plot {} {
     set curves {}
     dict for {corner table} [read_runs ac zout.dat {frequency zout}] {
@@ -313,7 +318,7 @@ proc impedance_plot {} {
     }
     set text "set logscale xy\nset format x \"%.0e\"\nset xrange \[1e3:1e9\]\nset xlabel \"Frequency (Hz)\"\n"
     append text "set ylabel \"Line impedance (ohm)\"\nset key top left\n"
-    append text "set arrow from graph 0, first 500 to graph 1, first 500 nohead dt 2 lc rgb \"black\"\n"
+    append text [level_mark 500]
     append text "set arrow from first 1e6, graph 0 to first 1e6, graph 1 nohead dt 2 lc rgb \"black\"\n"
     return [plot line_impedance.png [plot_title "Line impedance against frequency" ac] \
         [list [dict create name zout text $text] $curves]]
@@ -388,7 +393,7 @@ proc span_plot {} {
     }
     set text "set logscale y\nset xlabel \"Line (V)\"\nset ylabel \"Output resistance (ohm)\"\n"
     append text "set key top left\n"
-    append text "set arrow from graph 0, first 500 to graph 1, first 500 nohead dt 2 lc rgb \"black\"\n"
+    append text [level_mark 500]
     return [plot line_span.png [plot_title "Line output resistance against line level" span] \
         [list [dict create name span text $text] $curves]]
 }
