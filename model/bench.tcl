@@ -159,17 +159,10 @@ measure::main {
     }
 
     # FITTED PARAMETERS
-    measure::emit fit_gin_us [expr {[dict get $parameters gin] * 1e6}]
-    measure::emit fit_g1_us [expr {[dict get $parameters g1] * 1e6}]
-    measure::emit fit_gm2_us [expr {[dict get $parameters gm2] * 1e6}]
-    measure::emit fit_gx_us [expr {[dict get $parameters gx] * 1e6}]
-    measure::emit fit_cx_ff [expr {[dict get $parameters cx] * 1e15}]
-    measure::emit fit_rz_kohm [expr {[dict get $parameters rz] * 1e-3}]
-    measure::emit fit_cc_pf [expr {[dict get $parameters cc] * 1e12}]
-    measure::emit fit_cl_ff [expr {[dict get $parameters cl] * 1e15}]
-    measure::emit fit_cgs_ff [expr {[dict get $parameters cgs] * 1e15}]
-    measure::emit fit_rgen_kohm [expr {[dict get $parameters rgen] * 1e-3}]
-    measure::emit fit_cgen_pf [expr {[dict get $parameters cgen] * 1e12}]
-    measure::emit fit_i1q_ua [expr {[dict get $parameters i1q] * 1e6}]
-    measure::emit fit_i2q_ua [expr {[dict get $parameters i2q] * 1e6}]
+    foreach {name scale unit} {
+        gin 1e6 us g1 1e6 us gm2 1e6 us gx 1e6 us cx 1e15 ff rz 1e-3 kohm cc 1e12 pf cl 1e15 ff
+        cgs 1e15 ff rgen 1e-3 kohm cgen 1e12 pf i1q 1e6 ua i2q 1e6 ua
+    } {
+        measure::emit fit_${name}_$unit [expr {[dict get $parameters $name] * $scale}]
+    }
 }
