@@ -114,6 +114,9 @@ if {$cl < 0 || $gl < 0} {
 if {[dict get $generator g] <= 0 || [dict get $generator c] < 0} {
     fail "model fit: the level generator's admittance is not a resistor and a capacitor ([format %.4g [dict get $generator g]] S, [format %.4g [dict get $generator c]] F)"
 }
+if {[dict get $follower cgs] < 0} {
+    fail "model fit: the follower's gate-to-line capacitance is negative ([format %.4g [dict get $follower cgs]] F)"
+}
 if {$i2q <= $i1q} {
     fail "model fit: the feedback current [format %.4g $i2q] A is not above the follower's [format %.4g $i1q] A"
 }
@@ -123,7 +126,7 @@ set knee [expr {4.0 * 1.380649e-23 * ($temperature + 273.15) / 1.602176634e-19}]
 
 set parameters [dict create \
     vlevel [dict get $point lvf] rgen [expr {1.0 / [dict get $generator g]}] cgen [dict get $generator c] \
-    cgs [expr {max([dict get $follower cgs], 0.0)}] \
+    cgs [dict get $follower cgs] \
     vinq [dict get $point in] vlineq [dict get $point line] gin [dict get $follower gin] \
     g1 [dict get $follower g1] i1q $i1q vknee $knee \
     vxq [dict get $point x] gx [dict get $x gx] cx [dict get $x cx] rz [dict get $x rz] cc [dict get $x cc] \
