@@ -5,18 +5,8 @@ namespace eval fit {
 # COMPLEX NUMBERS
 # A complex number is a list {real imaginary}.
 
-proc fit::cadd {a b} {
-    return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
-}
-
 proc fit::csub {a b} {
     return [list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]]
-}
-
-proc fit::cmul {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
 }
 
 proc fit::cdiv {a b} {
