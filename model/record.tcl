@@ -1,6 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches measure.tcl]
 source [file join $root model cycles.tcl]
+source [file join $root model fit.tcl]
 source [file join $root model run.tcl]
 
 set usage "usage: tclsh model/record.tcl OUT \[--fit FIT\]"
@@ -15,19 +16,6 @@ set input_high 0.45   ;# an NMOS switch passes up to about 0.45 V at ss_cold
 # A fitted operating point that the record's own rest misses by more than
 # this means the circuit came up in another state.
 set rest_tolerance 2e-3
-
-proc read_point {path} {
-    if {![file exists $path]} {
-        fail "$path: file not found"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    if {![regexp -line {^line\s+(\S+)\s*$} $text -> value] || ![string is double -strict $value]} {
-        fail "$path: no line voltage"
-    }
-    return $value
-}
 
 # The decks find benches/ and model/ through sourcepath, and the kit's
 # compact models through its OSDI files.
@@ -87,7 +75,9 @@ foreach corner $corners {
             fail "[file join $fitted $name]: file not found; the model fit at $corner did not finish"
         }
     }
-    set operating_line [read_point [file join $fitted point.txt]]
+    if {[catch {dict get [fit::read_point [file join $fitted point.txt] line] line} operating_line]} {
+        fail $operating_line
+    }
 
     foreach view {model core} dut {line_dut.sp core_dut.sp} {
         set directory [file join $out $corner $view]
