@@ -279,3 +279,21 @@ The Rz-Cc network's time constant was first taken from a grid of 240 points
 over five decades. On a known network a decade faster than the core's, the
 fit read C_x 9 % high. Fix: a golden-section search between the best grid
 point's neighbours, after which the test networks come back within 0.01 %.
+
+Kickback record sampled on the switches' own charge
+---------------------------------------------------
+
+The long record first sampled the line halfway down the connect clock's
+falling edge and read -1.4 to -2.3 mV at tt in every cycle, whichever way
+the kick went. That was the connect switches' channel charge and overlap
+pulling the line down by about 2.6 mV, not settling. Fix: the sample is
+taken where the clock has fallen 10 % of its swing (note Line under
+switched-capacitor kickback, section Failures on the way).
+
+Results table labelled schematic
+--------------------------------
+
+The results table script printed the view that signoff's ``values.csv``
+gives, "schematic" for every figure, although ``nb_ssf`` and ``nb_level``
+run extracted. Fix: the view is read from each run folder's netlist, where
+signoff marks the cells it extracted.
