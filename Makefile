@@ -4,7 +4,7 @@ CONFIG  := signoff/nipper_bias.toml
 CORNER  ?= tt
 TEMP    ?=
 VDD     ?=
-BENCHES := op ac step span startup kick compliance budget model
+BENCHES := op ac step span startup kick wake compliance budget model
 OUT     := build/sim
 KLAYOUT ?= klayout
 
@@ -12,10 +12,11 @@ KLAYOUT ?= klayout
 CORE       := nb_ssf nb_level
 RULE_CELLS ?= $(CORE)
 
-# Line figures under mismatch at the slow corners, fixed seeds 1 to 20.
+# Line figures under mismatch at the slow corners and at ff_hot, fixed seeds
+# 1 to 20.
 MC_BENCHES := ac step kick op
 MC_FIGURES := ac.rout_ohm step.overshoot_pct ac.z_1mhz_ohm kick.kick_settle_ns op.vline_v
-MC_CORNERS := ss_cold,ss_hot
+MC_CORNERS := ss_cold,ss_hot,ff_hot
 MC_SAMPLES := 20
 
 # Short names map onto the locked corners; TEMP and VDD move the corner's own.
@@ -29,7 +30,7 @@ CORNER_CHECK = test -n "$(SIGNOFF_CORNER)" || { echo "error: unknown corner '$(C
 
 SHELL := bash
 
-.PHONY: all sim mc record test signoff rules layout layout-png drc lvs pex model fault-model datasheet clean
+.PHONY: all sim mc modes record test signoff rules layout layout-png drc lvs pex model fault-model datasheet clean
 
 all: test signoff
 
@@ -64,6 +65,24 @@ mc: layout
 	status=$$?; \
 	tclsh scripts/check_runs.tcl build/mc_line build/mc_line.log $$status $(CONFIG) $(MC_BENCHES) || failed=1; \
 	tclsh scripts/mc_summary.tcl build/mc_line $(MC_SAMPLES) $(MC_FIGURES) || failed=1; \
+	exit $$failed
+
+# Recovery from pd glitches, slow pd edges and a release on the supply ramp at
+# every corner, and from 1 ms powered down at ff_hot. Outside CI; fails like sim.
+MODE_BENCHES := mode_glitch mode_slow mode_ramp
+
+modes: layout
+	@rm -rf build/modes && mkdir -p build/modes
+	@set -o pipefail; failed=0; \
+	signoff sim $(CONFIG) $(MODE_BENCHES) --corner $(subst $(space),$(comma),$(corners)) --samples 0 -j 4 \
+	    --out build/modes/corners 2>&1 | tee build/modes/corners.log; \
+	status=$$?; \
+	tclsh scripts/figures.tcl build/modes/corners $(CONFIG) || failed=1; \
+	tclsh scripts/check_runs.tcl build/modes/corners build/modes/corners.log $$status $(CONFIG) $(MODE_BENCHES) || failed=1; \
+	signoff sim $(CONFIG) mode_long --corner ff_hot --samples 0 --out build/modes/long 2>&1 | tee build/modes/long.log; \
+	status=$$?; \
+	tclsh scripts/figures.tcl build/modes/long $(CONFIG) || failed=1; \
+	tclsh scripts/check_runs.tcl build/modes/long build/modes/long.log $$status $(CONFIG) mode_long || failed=1; \
 	exit $$failed
 
 # Line under switched-capacitor kickback at tt and ss_cold: the model fit,

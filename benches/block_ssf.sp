@@ -4,7 +4,7 @@ NIPPER-BIAS follower core alone, line output resistance
 
 Vsupply supply 0 {vdd}
 Rsupply supply vdd 1
-Xdut vdd 0 ibs pc in line nb_ssf
+Xdut vdd 0 ibs pc in line vdd 0 nb_ssf
 Xload line 0 line_load
 
 * BIAS AS IN THE CHIP
@@ -15,7 +15,8 @@ Ipc   pc   0   1u                              ; the reference's pc sink
 XMPC  pc   pc  pcs vdd sg13_lv_pmos w=4u l=1u   ; replica of the follower's cascodes
 XMPX  pcs  pc  vdd vdd sg13_lv_pmos w=1u l=4u   ; sets the room below them
 XMF   in   ibs vdd vdd sg13_lv_pmos w=16u l=4u  ; the mirror's level feed
-Xlevel in  0   nb_level
+XMF2  in   ibs vdd vdd sg13_lv_pmos w=16u l=4u
+Xlevel vdd 0 ibs in vdd 0 nb_level
 
 * TEST CURRENT
 Itest 0 line dc 0 ac 1

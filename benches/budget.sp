@@ -1,21 +1,6 @@
 NIPPER-BIAS supply current of each block after a supply ramp
+.include cells/nipper_bias.sp
 .include benches/loads.sp
-
-* TOP LEVEL WITH ONE SUPPLY PIN PER BLOCK
-* The same five blocks and wires as nipper_bias. The level generator has no
-* supply pin, since the mirror's feed MF supplies it.
-.subckt nipper_bias_budget vdd_reference vdd_startup vdd_mirror vdd_follower vss line
-+ out1 out2 out3 out4
-Xreference vdd_reference vss ng pg pc ibm ibs nb_reference
-Xstartup   vdd_startup vss ng pg nb_startup
-Xmirror    vdd_mirror ibm ibs pc out1 out2 out3 out4 lvf nb_mirror
-Xlevel     lvf vss nb_level
-Xfollower  vdd_follower vss ibs pc lvf line nb_ssf
-Cw_ibm ibm vss 5f    ; wire load, reference to mirror
-Cw_ibs ibs vss 5f    ; wire load, reference to follower
-Cw_pc  pc  vss 10f   ; wire load, cascode bias to both mirrors
-Cw_lvf lvf vss 5f    ; wire load, level generator to follower
-.ends
 
 Vsupply supply 0 PWL(0 0 10u {vdd})
 Rsupply supply vdd 1
@@ -23,13 +8,18 @@ Vreference vdd vdd_reference 0    ; ammeter, positive into the block
 Vstartup   vdd vdd_startup 0      ; ammeter
 Vmirror    vdd vdd_mirror 0       ; ammeter
 Vfollower  vdd vdd_follower 0     ; ammeter
-Xdut vdd_reference vdd_startup vdd_mirror vdd_follower 0 line out1 out2 out3 out4
-+ nipper_bias_budget
+Vpowerdown vdd vdd_powerdown 0    ; ammeter
+Xdut vdd_reference vdd_startup vdd_mirror vdd_follower vdd_powerdown 0 line out1 out2 out3 out4 pd lvf lvf
++ nipper_bias_blocks
 Xload line out1 out2 out3 out4 0 periphery
+
+* POWER-DOWN PIN, HELD LOW
+Vpd pd_drive 0 0
+Rpd pd_drive pd 1k   ; logic driver
 
 .option method=gear reltol=1e-4
 .control
-save i(Vreference) i(Vstartup) i(Vmirror) i(Vfollower) i(v.xload.vout1)
+save i(Vreference) i(Vstartup) i(Vmirror) i(Vfollower) i(Vpowerdown) i(v.xload.vout1)
 + @n.xdut.xmirror.xmf.nsg13_lv_pmos[ids]
 tran 20n 50u
 
@@ -38,6 +28,7 @@ meas tran ireference avg i(Vreference) from=45u to=50u
 meas tran istartup avg i(Vstartup) from=45u to=50u
 meas tran imirror avg i(Vmirror) from=45u to=50u
 meas tran ifollower avg i(Vfollower) from=45u to=50u
+meas tran ipowerdown avg i(Vpowerdown) from=45u to=50u
 meas tran iout1 avg i(v.xload.vout1) from=45u to=50u
 meas tran ifeed avg @n.xdut.xmirror.xmf.nsg13_lv_pmos[ids] from=45u to=50u
 
@@ -45,7 +36,8 @@ let reference = ireference*1e6
 let startup = istartup*1e6
 let mirror = imirror*1e6
 let follower = ifollower*1e6
-let total = reference + startup + mirror + follower
+let powerdown = ipowerdown*1e6
+let total = reference + startup + mirror + follower + powerdown
 let iref = iout1*1e6
 let feed = abs(ifeed)*1e6
 echo "iref_ua = $&iref"
@@ -53,6 +45,7 @@ echo "idd_reference_ua = $&reference"
 echo "idd_startup_ua = $&startup"
 echo "idd_mirror_ua = $&mirror"
 echo "idd_follower_ua = $&follower"
+echo "idd_powerdown_ua = $&powerdown"
 echo "idd_total_ua = $&total"
 echo "ifeed_ua = $&feed"
 .endc

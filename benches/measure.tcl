@@ -569,3 +569,120 @@ proc measure::compliance {voltage current diode {band 0.01}} {
     set compliance [expr {$v0 + ($edge - $i0) / ($i1 - $i0) * ($v1 - $v0)}]
     return [dict create compliance $compliance diode $operating current $nominal]
 }
+
+# POWER-DOWN AND WAKE-UP
+
+# Edges of a logic input as crossings of half the supply at each sample,
+# in time order. Each edge is a dict: direction (rise or fall), time
+# (interpolated), after (first sample past the crossing) and start: the
+# last sample since the previous edge still within a tenth of the supply of
+# the old level, else the sample before the crossing.
+# The input has no logic level while the supply is below a tenth of its
+# highest value, so no edge is taken there; at t = 0 both are zero.
+proc measure::logic_edges {time logic supply} {
+    check_lengths $time $logic $supply
+    check_increasing time $time
+    set floor [expr {0.1 * [max $supply]}]
+    if {$floor <= 0} {
+        error "supply never rises, no logic level"
+    }
+
+    set edges {}
+    set state 0
+    set bound 0
+    for {set i 0} {$i < [llength $time]} {incr i} {
+        set level [lindex $supply $i]
+        if {$level < $floor} {
+            set state 0
+            continue
+        }
+        set offset [expr {[lindex $logic $i] - 0.5 * $level}]
+        set sign [expr {$offset > 0 ? 1 : ($offset < 0 ? -1 : 0)}]
+        if {$sign == 0} {
+            continue
+        }
+        if {$state != 0 && $sign != $state} {
+            set previous [expr {[lindex $logic $i-1] - 0.5 * [lindex $supply $i-1]}]
+            set t0 [lindex $time $i-1]
+            set t1 [lindex $time $i]
+            set start [expr {$i - 1}]
+            for {set j $start} {$j > $bound} {incr j -1} {
+                set old [expr {$sign > 0 ? 0.0 : [lindex $supply $j]}]
+                if {abs([lindex $logic $j] - $old) <= 0.1 * [lindex $supply $j]} {
+                    set start $j
+                    break
+                }
+            }
+            lappend edges [dict create \
+                direction [expr {$sign > 0 ? "rise" : "fall"}] \
+                time [expr {$t0 + $previous / ($previous - $offset) * ($t1 - $t0)}] \
+                after $i \
+                start $start]
+            set bound $i
+        }
+        set state $sign
+    }
+    return $edges
+}
+
+# Time-weighted mean of the signal, taken as linear between samples, from
+# start to stop.
+proc measure::mean_between {time values start stop} {
+    check_lengths $time $values
+    if {$start < [lindex $time 0] || $stop > [lindex $time end] || $stop <= $start} {
+        error "window from [format %.6g [expr {$start * 1e6}]] to [format %.6g [expr {$stop * 1e6}]] us is empty or lies outside the record"
+    }
+    set sum 0.0
+    for {set i 1} {$i < [llength $time]} {incr i} {
+        set t0 [lindex $time $i-1]
+        set t1 [lindex $time $i]
+        if {$t1 <= $start || $t0 >= $stop} {
+            continue
+        }
+        set v0 [lindex $values $i-1]
+        set slope [expr {([lindex $values $i] - $v0) / ($t1 - $t0)}]
+        set low [expr {max($t0, $start)}]
+        set high [expr {min($t1, $stop)}]
+        set sum [expr {$sum + ($v0 + $slope * (0.5 * ($low + $high) - $t0)) * ($high - $low)}]
+    }
+    return [expr {$sum / ($stop - $start)}]
+}
+
+# Time from an edge until every signal stays within its band of its final
+# value, searched over samples first to last. Each signal is a list {name
+# values final band}. A signal's settling is interpolated between its last
+# sample outside the band and the next one, and is zero when no sample is
+# outside; the latest over the signals is returned with its name.
+proc measure::wake {time signals edge first last} {
+    if {$first < 0 || $last >= [llength $time] || $last <= $first} {
+        error "window from sample $first to $last holds too few samples"
+    }
+    set latest 0.0
+    set slowest ""
+    foreach signal $signals {
+        lassign $signal name values final band
+        check_lengths $time $values
+        set outside -1
+        for {set i $first} {$i <= $last} {incr i} {
+            if {abs([lindex $values $i] - $final) > $band} {
+                set outside $i
+            }
+        }
+        if {$outside < 0} {
+            continue
+        }
+        if {$outside == $last} {
+            error "$name is still outside its band at [format %.6g [expr {[lindex $time $last] * 1e6}]] us, never settles after the edge at [format %.6g [expr {$edge * 1e6}]] us"
+        }
+        set t0 [lindex $time $outside]
+        set t1 [lindex $time $outside+1]
+        set d0 [expr {abs([lindex $values $outside] - $final)}]
+        set d1 [expr {abs([lindex $values $outside+1] - $final)}]
+        set settle [expr {$t0 + ($d0 - $band) / ($d0 - $d1) * ($t1 - $t0) - $edge}]
+        if {$slowest eq "" || $settle > $latest} {
+            set latest $settle
+            set slowest $name
+        }
+    }
+    return [dict create settle $latest signal $slowest]
+}

@@ -5,12 +5,16 @@ NIPPER-BIAS idle operating point after a supply ramp
 * Ramp, then 50 mV down at 50 us for the line's supply sensitivity.
 Vsupply supply 0 PWL(0 0 10u {vdd} 50u {vdd} 50.01u {vdd-0.05})
 Rsupply supply vdd 1
-Xdut vdd 0 line out1 out2 out3 out4 nipper_bias
+Xdut vdd 0 line out1 out2 out3 out4 pd nipper_bias
 Xload line out1 out2 out3 out4 0 periphery
+
+* POWER-DOWN PIN, HELD LOW
+Vpd pd_drive 0 0
+Rpd pd_drive pd 1k   ; logic driver
 
 .option method=gear reltol=1e-4
 .control
-save all @n.xdut.xmirror.xmf.nsg13_lv_pmos[ids]
+save all @n.xdut.xblocks.xmirror.xmf.nsg13_lv_pmos[ids]
 tran 20n 70u
 
 * READ 40 US AFTER THE RAMP
@@ -20,7 +24,7 @@ meas tran iout2 avg i(v.xload.vout2) from=45u to=50u
 meas tran iout3 avg i(v.xload.vout3) from=45u to=50u
 meas tran iout4 avg i(v.xload.vout4) from=45u to=50u
 meas tran vline avg v(line) from=45u to=50u
-meas tran ifeed avg @n.xdut.xmirror.xmf.nsg13_lv_pmos[ids] from=45u to=50u
+meas tran ifeed avg @n.xdut.xblocks.xmirror.xmf.nsg13_lv_pmos[ids] from=45u to=50u
 meas tran vline_low avg v(line) from=65u to=70u
 meas tran iout1_low avg i(v.xload.vout1) from=65u to=70u
 

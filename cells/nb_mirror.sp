@@ -1,5 +1,5 @@
 * Peripheral current mirror
-.subckt nb_mirror vdd ibm ibs pc out1 out2 out3 out4 lvf
+.subckt nb_mirror vdd ibm ibs pc out1 out2 out3 out4 lvf on
 
 * REFERENCE DIODE
 * MD's gate is taken below its cascode (wide-swing diode), so MD sits at the
@@ -22,6 +22,10 @@ XMUC4 out4  pc  mu4 vdd sg13_lv_pmos w=12u l=1u   ; same as MDC
 * 0.1 V overdrive, so the feed keeps saturated with lvf within 0.25 V of vdd
 * at ss_cold, and the level generator's current tracks the follower's.
 XMF   lvf   ibs vdd vdd sg13_lv_pmos w=16u l=4u   ; MB's W/L at four times its length, so lvf moves its current less
+XMF2  lvf   ibs vdd vdd sg13_lv_pmos w=16u l=4u   ; second unit, 2 uA
+
+* POWER-DOWN
+XSM   ibm   on  vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; clamp, MD and the outputs off
 
 * WIRE LOADS
 Cw_ibm  ibm  vdd 6f    ; wire load, gate bus over six units

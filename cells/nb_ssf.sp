@@ -1,5 +1,5 @@
 * Super source follower
-.subckt nb_ssf vdd vss ibs pc in line
+.subckt nb_ssf vdd vss ibs pc in line on off
 
 * REFERENCE DIODE
 * MB is a plain diode. A cascoded one could not keep its cascode saturated at
@@ -41,5 +41,11 @@ XM2   line x   vss  vss sg13_lv_nmos w=0.7u l=0.13u ; short, x near 0.6 V for M1
 * same damping, so the line stays low-ohmic up to the kickback's frequencies.
 XRz   x    z    vss rppd w=0.5u l=47u b=0       ; 24 kohm (2 % more as drawn in five pieces), its pole with x's own capacitance stays above the loop
 XCc   z    vss  cap_cmim w=27.7u l=27.7u        ; 1.15 pF, sized on the step at ss_fastp_cold and ss_fastp_hot
+
+* POWER-DOWN
+* ibs to vdd turns off MB, the M3 and line bias units and the level feed.
+XSB   ibs  on   vdd  vdd sg13_lv_pmos w=0.5u l=0.13u ; clamps
+XSX   x    off  vss  vss sg13_lv_nmos w=0.5u l=0.13u ; M2 off
+XSL   line off  vss  vss sg13_lv_nmos w=1u l=0.13u   ; line to vss
 
 .ends

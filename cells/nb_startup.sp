@@ -1,12 +1,15 @@
 * Reference start-up
-.subckt nb_startup vdd vss ng pg
+.subckt nb_startup vdd vss nc pg off
 
 * ZERO-CURRENT SENSE
-* The sense node is pulled up by a weak always-on PMOS and pulled down by a copy
-* of the reference's NMOS diode, so it sits high only while the reference is off.
-XMSU1 su    vss   vdd vdd sg13_lv_pmos w=0.15u l=40u  ; weak pull-up in two halves, 0.07 uA at tt
-XMSU2 sense vss   su  vdd sg13_lv_pmos w=0.15u l=40u  ; and at most 0.13 uA at ff_cold
-XMSD  sense ng    vss vss sg13_lv_nmos w=10u l=4u      ; copy of MN1, sinks 1 uA once running
+* The sense node is pulled up by a weak PMOS pair and pulled down by a narrow
+* device on nc, which sits at 0 V while the reference is off and at two V_GS
+* once it runs. A device on ng would switch by only about 15 times at ff_hot,
+* where a long NMOS leaks nearly as much as the pull-up gives.
+XMSU1 su    off   vdd vdd sg13_lv_pmos w=0.15u l=44u  ; weak pull-up in two halves, opened while powered down
+XMSU2 sense vss   su  vdd sg13_lv_pmos w=0.15u l=44u  ; 0.12 uA at ff_cold
+XMSD  sense nc    vss vss sg13_lv_nmos w=0.5u l=8u    ; weak, so it wins only once nc nears its running level
+XMSC  sense off   vss vss sg13_lv_nmos w=0.5u l=0.13u ; sense clamp, so the kick is off while powered down
 
 * KICK
 XMK   pg    sense vss vss sg13_lv_nmos w=1u l=1u      ; pulls the PMOS gates low until released

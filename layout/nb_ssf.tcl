@@ -9,6 +9,9 @@ set m2_w 0.7;      set m2_l 0.13      ;# XM2
 set rz_w 0.5;      set rz_l 47        ;# XRz, whole body length, in straight segments
 set cc_w 27.7;     set cc_l 27.7      ;# XCc, each unit
 set cc_units 1                        ;# XCc, units in parallel
+set sb_w 0.5;      set sb_l 0.13      ;# XSB
+set sx_w 0.5;      set sx_l 0.13      ;# XSX
+set sl_w 1;        set sl_l 0.13      ;# XSL
 
 load nb_ssf
 units microns
@@ -364,6 +367,44 @@ stack 2 5 $z_pad $top_y
 via 5 $z_pad $top_y
 hwire m6 [expr {$z_pad - 0.82}] $cc_right $top_y 2.0
 
+# POWER-DOWN
+# XSL and XSX stand between M1 and M1C under the tracks, gates down on an off
+# bar. XSX's vss column has no Metal2 and reaches the substrate tie through
+# XSL's source on Metal1, so that no vss riser runs beside the one on x.
+set switch_y [expr {$n_top - max($sx_w, $sl_w)}]
+set sl [mos xsl sg13_lv_nmos [dict merge $bottom [list w $sl_w l $sl_l]] [expr {[lindex [extent xm1] 2] + 0.6}] $switch_y]
+set sx [mos xsx sg13_lv_nmos [dict merge $bottom [list w $sx_w l $sx_l viadrn 0]] \
+    [expr {[lindex [extent xsl] 2] + 0.4}] $switch_y]
+lassign [columns $sl 1] sl_line sl_source
+lassign [columns $sx 1] sx_source sx_x
+vwire m2 $sl_line [middle $sl] $line_track 0.2
+via 2 $sl_line $line_track
+vwire m2 $sx_x [middle $sx] $x_track 0.2
+via 2 $sx_x $x_track
+vwire m2 $sl_source [middle $sl] [expr {$n_tie + $tie / 2.0}] 0.2
+via 1 $sl_source [expr {$n_tie + $tie / 2.0}]
+hwire m1 $sl_source $sx_source [expr {[middle $sx] + 0.15}] 0.3
+set off_y [gate $sl]
+set off_left [expr {[lindex [dict get $sl G] 0] - 0.13}]
+set off_right [expr {[lindex [dict get $sx G] 0] + 0.13}]
+rect m1 $off_left [expr {$off_y - 0.22}] $off_right [expr {$off_y + 0.08}]
+
+# XSB on the mirror row's axis above the upper well tie, in a strip added to the well
+set axis [expr {$x0 + $pairs * $pitch / 2.0}]
+set sb [mos xsb sg13_lv_pmos [list w $sb_w l $sb_l nf 1 topc 1 botc 0 viagate 0] 0 [expr {$upper_tie + $tie + 0.6}]]
+set sb [shift xsb $sb [expr {$axis - [lindex [dict get $sb G] 0]}] 0]
+lassign [columns $sb 1] sb_source sb_drain
+rect nwell [lindex [extent xsb] 0] $upper_tie [lindex [extent xsb] 2] [lindex [extent xsb] 3]
+vwire m2 $sb_source [middle $sb] $vdd_high 0.2
+via 1 $sb_source $vdd_high
+# The drain's via lands above the bar's centre line, which keeps its Metal2
+# clear of MB's drain strip just below.
+set ibs_landing [expr {$mirror_pad + 0.2}]
+vwire m2 $sb_drain [middle $sb] $ibs_landing 0.2
+via 1 $sb_drain $ibs_landing
+set on_y [expr {[gate $sb] + 0.3}]
+vwire m1 [lindex [dict get $sb G] 0] [gate $sb] [expr {$on_y + 0.1}] 0.26
+
 # LABELS
 pin vdd m1 [expr {$well_left + 1.0}] $vdd_high
 pin vss m1 [expr {$n_left + 1.0}] [expr {$n_floor + $tie / 2.0}]
@@ -371,6 +412,8 @@ pin ibs m1 [expr {$ibs_left + 0.2}] [expr {$mirror_pad + 0.07}]
 pin pc m1 [expr {[lindex $pc 0]}] [expr {$cascode_pad - 0.07}]
 pin in m1 [expr {$in_left + 0.2}] [expr {[gate $m1] - 0.15}]
 pin line m3 [expr {$n_right - 0.3}] $line_track
+pin on m1 [lindex [dict get $sb G] 0] $on_y
+pin off m1 [expr {($off_left + $off_right) / 2.0}] [expr {$off_y - 0.07}]
 pin x m3 [expr {$well_left + 0.5}] $vdd_low 0
 pin z m2 $z_pad $z_y 0
 

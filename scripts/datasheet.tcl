@@ -455,7 +455,7 @@ proc part_step {} {
 }
 
 proc part_startup {} {
-    set figures {startup.t95_us startup.iref_final_ua startup.startup_residual_ua}
+    set figures {startup.t95_us startup.iref_final_ua startup.startup_residual_ua startup.sense_peak_v}
     return "[startup_plot]\n\n[figure_table $figures $::corners]"
 }
 
@@ -466,7 +466,8 @@ proc part_budget {} {
         error "bench budget has no run at tt (no spec/budget/tt)"
     }
     set blocks {idd_reference_ua nb_reference idd_startup_ua nb_startup
-        idd_mirror_ua "nb_mirror, level feed included" idd_follower_ua nb_ssf idd_total_ua total}
+        idd_mirror_ua "nb_mirror and nb_level" idd_follower_ua nb_ssf
+        idd_powerdown_ua nb_powerdown idd_total_ua total}
     set printed [runs::figures $folder [dict keys $blocks]]
     set view [runs::view $folder]
     set lines {}

@@ -23,10 +23,10 @@ set datasheet_figures {
     model.bw_core_mhz model.bw_model_mhz model.bw_error_pct model.z_1khz_core_ohm
     model.z_1khz_model_ohm model.z_1mhz_core_ohm model.z_1mhz_model_ohm
     model.overshoot_core_pct model.overshoot_model_pct model.kick_peak_core_mv
-    model.kick_peak_model_mv
+    model.kick_peak_model_mv startup.sense_peak_v
 }
 set budget_values {idd_reference_ua 4.25 idd_startup_ua 0.075 idd_mirror_ua 6.5
-    idd_follower_ua 7.125 idd_total_ua 17.95}
+    idd_follower_ua 7.125 idd_powerdown_ua 0.001 idd_total_ua 17.951}
 
 proc row_value {index corner} {
     set j [lsearch -exact $::datasheet_corners $corner]
