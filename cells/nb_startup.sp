@@ -8,7 +8,7 @@
 * where a long NMOS leaks nearly as much as the pull-up gives.
 XMSU1 su    off   vdd vdd sg13_lv_pmos w=0.15u l=44u  ; weak pull-up in two halves, opened while powered down
 XMSU2 sense vss   su  vdd sg13_lv_pmos w=0.15u l=44u  ; 0.12 uA at ff_cold
-XMSD  sense nc    vss vss sg13_lv_nmos w=0.5u l=8u    ; weak, so it wins only once nc nears its running level
+XMSD  sense nc    vss vss sg13_lv_nmos w=1u l=4u      ; narrow, leaks a seventh of the pull-up at ff_hot_lowv
 XMSC  sense off   vss vss sg13_lv_nmos w=0.5u l=0.13u ; sense clamp, so the kick is off while powered down
 
 * KICK
