@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it,
 by hand calculation from the kit's model files. A second review of the plan
 and the specification added case R2-1, and a review of the first circuit and
-of revision 2 of the plan added R3-1 to R3-7. The changes we made after that
-had independent reviews of their own (RV and RW below). Each finding keeps
+of revision 2 of the plan added R3-1 to R3-7, and a review of the signed-off
+design and of revision 3 (power-down, start-up) added R4-1 to R4-8. The
+changes we made after that had independent reviews of their own (RV, RW and
+RX below). Each finding keeps
 its failing case, its severity, the fix or the reason for none, and the test
 or run that covers it.
 
@@ -251,6 +253,106 @@ as schematics. Margins come from the ``margin`` bench on the schematic
        runs). MN1, MNR and the sinks read -6 to 11 mV at ff_hot, where
        MN1's V_GS itself falls to V_DSAT. The sinks sit at MN1's V_DS by
        design, so the copies stay exact. Listed in ``signoff/pending``.
+   * - R4-1
+     - The start-up never acted at the hot corners. Its sense device, a
+       10 um / 4 um copy of MN1 on ``ng``, leaked 40 to 95 nA at 85 C
+       against a 0.07 uA pull-up, and a release of ``pd`` at a steady
+       supply has no ramp to help.
+     - risks start-up, breaks wake-up
+     - The start-up senses ``nc`` with a 1 um / 4 um device (R4-3). On the
+       supply ramp at ff from about 50 C up the pair's leakage starts the
+       reference below 0.5 V of supply, before a pull-up can conduct, so
+       the kick is shown on a release of ``pd`` (C6).
+     - ``startup`` prints ``sense_peak_v`` at every corner and crossing,
+       ``wake`` prints ``wake_sense_peak_v``, own row ``startup_kick``
+       (at least 0.45 V). ``startup`` and ``wake`` at ff_hot and ss_hot at
+       50, 60 and 70 C (note Power-down and start-up records).
+     - Schematic runs of commit af91dfd: on the ramp the sense node peaks
+       at 0.41 to 0.53 V at the cold corners and tt, 0.38 V at ss_hot and
+       4 to 7 mV at ff_hot and ff_hot_lowv. After a release at a steady
+       supply it peaks at 0.52 to 0.73 V at every corner, and at 0.62 to
+       0.66 V at ff_hot and ss_hot from 50 to 70 C. t95 at ss_hot is
+       9.3 us against 14.2 us.
+   * - R4-2
+     - With the clamps alone the supply sits across the reference's NMOS
+       devices at V_GS = 0, about 26 nA at tt and 400 nA at ff and 85 C.
+     - breaks the off-current budget
+     - Footer, 2 um / 0.13 um with its gate on ``on``, under the sources of
+       MN1, the resistor, MNR, MSC, MSM and MSS. ``ng`` and ``nc`` are
+       clamped to ``vss`` itself.
+     - ``wake`` prints ``idd_off_na`` from the transient at every corner.
+       Own rows ``off_current_typical`` (10 nA, tt) and ``off_current``
+       (300 nA). Planted fault ``sense_clamp_phase``.
+     - Schematic runs of commit af91dfd: 5.4 nA at tt, 0.4 to 2.6 nA cold,
+       16.5 nA at ss_hot, 130 nA at ff_hot_lowv and 138 nA at ff_hot.
+   * - R4-3
+     - A pull-up strong enough to beat the leakage of a device on ``ng``
+       draws 0.38 uA cold and releases with a margin under 2.
+     - breaks the start-up's current budget
+     - Sense device 1 um / 4 um on ``nc``, pull-up two 0.15 um / 44 um
+       PMOS halves, the first switched by ``off``.
+     - ``startup`` residual at every corner and crossing, own row
+       ``startup_residual`` (0.13 uA).
+     - Schematic runs of commit af91dfd: 0.035 to 0.120 uA, the highest at
+       ff_cold and ff_slowp_cold, where the kick device carries 0.05 nA
+       after release. A 0.5 um / 8 um sense device was tried and taken
+       back (Design failures).
+   * - R4-4
+     - The reference's slow pole on wake is about 1 us, and one percent
+       takes 4.4 to 5.2 us.
+     - risks the 5 us wake-up
+     - MPN 8 um / 8 um, a quarter of MP2's area at its W/L, so ``pg``
+       carries less capacitance.
+     - ``wake`` at every corner and crossing, ``iout_supply`` at
+       ff_hot_lowv.
+     - Schematic runs of commit af91dfd: where an output is the last to
+       settle (the cold corners) wake-up takes 3.4 to 3.9 us.
+       ``iout_supply`` reads -0.240 % at ff_hot_lowv against -0.230 %
+       before.
+   * - R4-5
+     - The ``lvf`` bypass tunnels 9 to 147 nA, so it cannot hold ``lvf``
+       through a power-down, and recharging it from the 1 uA feed takes 7
+       to 10 us.
+     - breaks the hold, the off current and the wake budget
+     - ``lvf`` is clamped to ``vss`` while powered down. The level
+       generator runs two replicas on 2 uA, and a latched boost of five MB
+       units charges ``lvf`` on wake-up (C5).
+     - ``wake`` after power-on and after 20 us at every corner and
+       crossing, own rows ``wake``, ``wake_first`` and ``wake_glitch``.
+       A 1 ms power-down at ff_hot in ``make modes``.
+     - Schematic runs of commit af91dfd: 3.4 to 4.2 us after 20 us and
+       after power-on, glitch 2.6 to 3.8 us. The mode changes are in the
+       note Power-down and start-up records.
+   * - R4-6
+     - signoff's row lines and ``values.csv`` tag figures of the extracted
+       core "schematic", and no pending row said so.
+     - minor, labels
+     - A ``tool:`` row ``view_tags`` in ``signoff/pending``. The results
+       script reads each run's netlists and tags the view.
+     - The pending list and the results table in CI.
+     - Listed. The README's results table carries the view from the run
+       folders.
+   * - R4-7
+     - M2 keeps 15 mV beyond saturation at ff_hot, and the line's mismatch
+       rows ran only at the slow corners.
+     - minor, coverage
+     - The mismatch rows of output resistance, 1 MHz impedance and kick
+       settling run at ff_hot too, and ``make mc`` adds ff_hot. M2's
+       margin is unchanged, so ``stack_margin`` keeps its figure.
+     - ``output_resistance_mismatch``, ``line_impedance_1mhz_mismatch`` and
+       ``kick_settle_mismatch`` at ff_hot in CI, 20 fixed-seed samples.
+     - See the README's results table. M2 keeps 16 mV at ff_hot on the
+       schematic.
+   * - R4-8
+     - ``benches/open.sp`` repeated the top level's blocks and wires.
+     - minor, drift
+     - ``nipper_bias_blocks`` in ``cells/nipper_bias.sp`` holds the joins
+       once, with one supply pin per block and the input apart. The top
+       level, ``ac``, ``step``, ``span``, ``budget`` and the model's core
+       use it. ``benches/open.sp`` is gone.
+     - Every bench of the main configuration in CI. The top level has no
+       layout yet, so no LVS of it is run.
+     - Every bench runs from the one definition.
 
 Changes after the review
 ------------------------
@@ -276,6 +378,19 @@ C4. The level feed MF copies the follower's diode MB (gate ``ibs``) at
 about 0.1 V overdrive, instead of the mirror's diode MD at 0.2 V, so that it
 keeps saturated with ``lvf`` close to ``vdd``. ``nb_mirror`` takes ``ibs``
 as a port (``nb_mirror vdd ibm ibs pc out1 out2 out3 out4 lvf``).
+
+C5. The level generator runs two copies of its 1:5 replica on a 2 uA feed
+(two MB units in ``nb_mirror``), which halves its resistance and so the
+time constant that the 7.4 pF bypass makes with it on wake-up. A boost of
+five MB units, armed by a power-down, charges ``lvf`` until a copy of ML
+carries 75 % of the feed, then latches off and cuts its own current. The
+supply current at tt rises from 17.4 uA to 18.4 uA. ``nb_level`` takes
+``vdd``, ``ibs``, ``on`` and ``off`` (``nb_level vdd vss ibs lvf on off``).
+
+C6. The start-up's kick is shown on a release of ``pd`` at a steady supply,
+where the plan shows it on the supply ramp too. On the ramp at ff from
+about 50 C up, the NMOS pair's leakage starts the reference before either
+half of the pull-up conducts.
 
 Independent reviews of the changes
 ----------------------------------

@@ -297,3 +297,61 @@ The results table script printed the view that signoff's ``values.csv``
 gives, "schematic" for every figure, although ``nb_ssf`` and ``nb_level``
 run extracted. Fix: the view is read from each run folder's netlist, where
 signoff marks the cells it extracted.
+
+Line slow to wake on the level generator
+----------------------------------------
+
+With the clamps in place and the level generator as drawn (one 1:5 replica
+on a 1 uA feed), the first ``wake`` runs on the schematic took 3.9 us at tt
+and 6.3 us at ss_cold, and the line was the last figure to settle at most
+corners. ``lvf`` charges the 7.4 pF bypass from 0 V, and once near its level
+it settles with the time constant of the bypass and the stack's own
+resistance, about 1 us at ss_cold. A boost that charges faster still leaves
+that tail to reach 1 mV. Fix: two copies of the replica on a 2 uA feed,
+which halves the stack's resistance for 1 uA more supply current, and a
+latched boost of five MB units for the first part of the charge. Wake-up
+now takes 3.4 to 4.2 us over the corners.
+
+Replica at twice the width
+--------------------------
+
+The first 2 uA stack used one replica of twice the width. The line fell by
+17 mV at tt (0.281 V against 0.298 V), because the 1.2 um and 4 um devices
+had set the line through their narrow-width threshold, and at ff_hot the
+lower line would take M2's last 15 mV beyond saturation. Fix: two copies of
+the narrow devices in parallel, which give the line of the drawn design
+within 0.1 mV.
+
+Wake boost chattering at ss_cold
+--------------------------------
+
+The first boost ran while a copy of ML carried less than 60 % of the feed,
+with no latch. At ss_cold and ss_fastp_cold the line never settled in
+30 us, and it moved +1.2 mV for 50 mV less supply. Once the comparator
+flips, the copy of ML sits in triode, so its current falls and the working
+threshold creeps past the feed, where the boost can never let go. Fix: the
+comparator is a latch armed by a power-down, which falls once the stack
+takes 75 % of the feed and cuts both the boost and its own current until
+the next power-down.
+
+Start-up pull-up over its budget
+--------------------------------
+
+With its first switch on ``off`` the pull-up read 0.132 uA after start at
+ff_cold, over the 0.13 uA budget. Fix: both halves 44 um long, 0.120 uA at
+ff_cold and ff_slowp_cold.
+
+No kick on the supply ramp at ff from 50 C
+------------------------------------------
+
+Sensing ``nc`` with a 1 um / 4 um device, the sense node peaked at 7 mV on
+the 10 us ramp at ff_hot and 4 mV at ff_hot_lowv. At ff from about 50 C up,
+the leakage of MN2 and its cascode pulls ``pg`` low below 0.5 V of supply
+and the reference runs before either pull-up half conducts. ``nc`` is at
+0.13 V at 0.46 V of supply, where the sense device already outpulls the
+pull-up. A weaker sense device (0.5 um / 8 um) raised the peak only to
+25 mV, and it left the sense node higher after start, so the kick device
+leaked 19 nA into ``pg`` and ``iout_supply`` read -0.32 % at ff_hot. It was
+taken back. On a release of ``pd`` at a steady supply the kick acts at every
+corner (0.52 to 0.73 V), so the own row ``startup_kick`` bounds the sense
+peak there.

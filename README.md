@@ -3,11 +3,13 @@
 NIPPER-BIAS is a bias generator for the analog peripherals of a microcontroller on IHP SG13G2 at 1.2 V. It sources four cascoded 1 uA currents into the peripherals' NMOS mirrors and holds their shared low-reference line near 0.3 V at well under 500 ohm, on about 17 uA in all. The line is the low reference of the peripherals' switched-capacitor loads, so it is held low-ohmic up to the kickback's frequencies (about 1 kohm at 1 MHz at the slow corners) and recovers from a 2 uA load step within 200 ns. It is driven by a super source follower (Gray, Hurst, Lewis and Meyer, *Analysis and Design of Analog Integrated Circuits*, 5th ed., section 3.4.4) biased at 5 uA, whose local loop divides the follower's output resistance by its loop gain. Its input comes from a diode-stack level generator that replicates the follower, so the line tracks the follower's own V_GS over process and temperature.
 
 ```
+   pd --> nb_powerdown --> on, off (to every block)
+
             nb_startup
-                | ng, pg
+                | nc, pg
    +------------+---------------------------+
    | nb_reference  beta multiplier, rppd,   |
-   |               cascoded sinks           |
+   |               cascoded sinks, footer   |
    +----+--------------+----------------+---+
         | ibm          | pc             | ibs
         v              v (both)         v
@@ -21,21 +23,23 @@ NIPPER-BIAS is a bias generator for the analog peripherals of a microcontroller 
                   +----------+   (lvf = in at the top level)
 ```
 
-All blocks are hand-written SPICE subcircuits under `cells/`, on sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim. The top level `cells/nipper_bias.sp` only joins them. The follower and the level generator are drawn (`layout/`) and every bench simulates them from their extracted layout. The other blocks are simulated as schematics with estimated wire loads named `Cw_*`.
+All blocks are hand-written SPICE subcircuits under `cells/`, on sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim. The top level `cells/nipper_bias.sp` only joins them. The joins are written once, as `nipper_bias_blocks` with one supply pin per block and the follower's input apart from the level generator's output, and the top level and the benches that open the input or meter each block all use it. The follower and the level generator are drawn (`layout/`) and every bench simulates them from their extracted layout. The other blocks are simulated as schematics with estimated wire loads named `Cw_*`.
 
 | Block | Function | Current at tt |
 |---|---|---|
-| `nb_reference` | Beta multiplier with its K = 8 NMOS pair weakly inverted and one 70 kohm rppd resistor. The sinks `ibm` and `ibs` and the pair's MN2 are cascoded from a replica of MN1, so the sinks copy MN1 at its own V_DS and the current does not follow the supply. Gives the cascode bias `pc` from a replica of the cascodes | 4 uA |
-| `nb_startup` | Senses the zero-current state through a copy of the NMOS diode, pulls the PMOS gates down until the reference runs, then lets go | 0.07 uA |
-| `nb_mirror` | Wide-swing PMOS diode MD on `ibm`, four cascoded 1 uA outputs of 8 um2 each, and a plain low-overdrive PMOS feed for the level generator, a copy of the follower's diode MB | 6 uA |
-| `nb_level` | Replica of the follower's M1 and M1C at a fifth of their width on the feed, over a diode that sets the line, with a 7.4 pF MOS bypass on `lvf` | (in the feed) |
+| `nb_powerdown` | Two inverters on `pd`. `off` is high and `on` low while powered down | leakage only |
+| `nb_reference` | Beta multiplier with its K = 8 NMOS pair weakly inverted and one 70 kohm rppd resistor. The sinks `ibm` and `ibs` and the pair's MN2 are cascoded from a replica of MN1, so the sinks copy MN1 at its own V_DS and the current does not follow the supply. Gives the cascode bias `pc` from a replica of the cascodes. A footer switch under the NMOS sources opens while powered down | 4 uA |
+| `nb_startup` | Senses the zero-current state on `nc`, the sink cascodes' gate, with a narrow NMOS, pulls the PMOS gates down until the reference runs, then lets go. Its pull-up is opened and its sense node clamped while powered down | 0.07 uA |
+| `nb_mirror` | Wide-swing PMOS diode MD on `ibm`, four cascoded 1 uA outputs of 8 um2 each, and a plain low-overdrive PMOS feed of two units for the level generator, copies of the follower's diode MB | 7 uA |
+| `nb_level` | Two replicas of the follower's M1 and M1C at a fifth of their width on the 2 uA feed, over two diodes that set the line, with a 7.4 pF MOS bypass on `lvf`, and a latched boost that charges `lvf` on wake-up | (in the feed) |
 | `nb_ssf` | MB diode on `ibs`, five cascoded M3 units giving 5 uA into x, one more unit biasing the line, the self-cascode follower M1/M1C, the feedback device M2, and the Rz-Cc network Rz (24 kohm) in series with Cc (1.15 pF) on x | 7 uA |
 
-We departed from the plan in three places, each kept in `doc/design_review.rst` beside the review's findings with the independent review that followed it.
+We departed from the plan in four places, each kept in `doc/design_review.rst` beside the review's findings with the independent review that followed it.
 
 - A plain M1 has only about 160 kohm of output resistance at 5 uA in this process, which gave 570 ohm at tt. M1 is a self-cascode: a short lower half under a wide upper half with one gate.
 - One more unit of MB sources about 1 uA into the line, so that M2 idles above M1's current. A 2 uA step out of the line otherwise cut M2's current by 60 % at ss_cold, where the constant-gm reference gives 0.7 uA, and the line took 200 ns to settle.
 - The level generator's feed copies the follower's diode MB at 0.1 V overdrive instead of the mirror's diode MD, so it keeps saturated with `lvf` close to `vdd` and the line holds against the supply. `nb_mirror` takes `ibs` for this.
+- The level generator runs two replicas on 2 uA instead of one on 1 uA. The time constant of its resistance with the bypass, about 1 us at ss_cold on 1 uA, set how long the line took to come within 1 mV after a power-down, and a boost alone could not shorten that tail.
 
 `doc/failures.rst` keeps the failures met on the way, with their causes and fixes.
 
@@ -45,10 +49,29 @@ We departed from the plan in three places, each kept in `doc/design_review.rst` 
 |---|---|---|
 | `vdd` | supply | 1.08 to 1.32 V |
 | `vss` | ground | ground and substrate |
-| `line` | output | shared low reference, 0.21 to 0.40 V over the corners, for 1 pF plus the peripherals' gates |
-| `out1` .. `out4` | output | 1 uA at tt, sourced into the peripherals' NMOS mirror diodes |
+| `line` | output | shared low reference, 0.21 to 0.40 V over the corners, for 1 pF plus the peripherals' gates, pulled to `vss` while powered down |
+| `out1` .. `out4` | output | 1 uA at tt, sourced into the peripherals' NMOS mirror diodes, no current while powered down |
+| `pd` | input | power-down, CMOS level in the `vdd` domain, high = off |
+
+The top level's port order is `nipper_bias vdd vss line out1 out2 out3 out4 pd`. While `pd` is high the line is pulled to `vss`.
 
 The reference is a constant-gm design, so its current follows temperature: the outputs give 0.70 uA at ss_cold and 1.40 uA at ff_hot (`op`). The specification bounds the output current at typical only.
+
+## Power-down
+
+While `pd` is high every current stops. `nb_powerdown` buffers `pd` into `on` and `off`, which drive PMOS clamps to `vdd` and NMOS clamps to `vss`:
+
+| Block | Held while powered down |
+|---|---|
+| `nb_reference` | `pg` and `pc` to `vdd`, `ng` and `nc` to `vss`, and the footer under the sources of MN1, the resistor, MNR, MSC, MSM and MSS opened |
+| `nb_startup` | pull-up opened, sense node to `vss`, so the kick device is off |
+| `nb_mirror` | `ibm` to `vdd`, so MD and the outputs are off |
+| `nb_ssf` | `ibs` to `vdd` (MB, M3, the line bias unit and the level feed off), x and `line` to `vss` |
+| `nb_level` | `lvf` to `vss`, and the wake boost armed |
+
+The footer lifts the NMOS sources by tens of millivolts while powered down, so the long NMOS devices above it see a negative V_GS and leak about four times less. `ng` and `nc` are clamped to `vss` itself. The `lvf` bypass is a thin-oxide MOS capacitor whose gate tunnelling (9 nA at ss_cold to 147 nA at ff_hot) would cost off current and droop 6 to 20 mV per microsecond, so `lvf` is let go to `vss` and charged again on wake-up.
+
+On wake-up `on` rises within nanoseconds, the start-up's sense node rises on its pull-up and the kick pulls `pg` down, and the reference settles in about 3 us. The boost, armed by the power-down, adds five MB units of current into `lvf` until a copy of the level generator's diode carries 75 % of the feed, then latches off and cuts its own current until the next power-down. The stack then settles `lvf` with a time constant of about 0.5 us at ss_cold. The `wake` bench holds `pd` high through the supply ramp and releases it at a steady supply, powers down for 20 us, releases again and ends with a 200 ns glitch, all in one transient, and measures the off current over the last 5 us of the power-down. Wake-up is the time from `pd` crossing half of `vdd` until every output stays within 1 % and the line within 1 mV of its running value.
 
 ## Results
 
@@ -107,7 +130,8 @@ While designing:
 | Command | What it does |
 |---|---|
 | `make sim CORNER=tt` | draws the core, then every bench at that corner with the row verdicts as `signoff sim` prints them and each figure tagged schematic, extracted or model (`CORNER` is tt, ss, ff or a corner name; `TEMP=` and `VDD=` move it). The margin bench runs on the schematic, since it probes devices by name |
-| `make mc` | the mismatch bench over the rows' 50 fixed-seed samples at tt, then `ac`, `step`, `kick` and `op` over 20 fixed-seed samples at ss_cold and ss_hot, with mean, sigma and mean plus and minus 3 sigma of the line figures |
+| `make mc` | the mismatch bench over the rows' 50 fixed-seed samples at tt, then `ac`, `step`, `kick` and `op` over 20 fixed-seed samples at ss_cold, ss_hot and ff_hot, with mean, sigma and mean plus and minus 3 sigma of the line figures |
+| `make modes` | the mode-change benches outside CI: glitches of 20 ns and 2 us on `pd`, slow 10 us edges both ways and a release during the supply ramp at every corner, and a 1 ms power-down at ff_hot, each with its recovery time |
 | `make layout` | draws `nb_ssf` and `nb_level` with Magic into `build/gds/` and adds the EXTBlock layer over rppd |
 | `make drc`, `lvs`, `pex` | that group of `signoff run` on `signoff/nb_ssf.toml` and `signoff/nb_level.toml`, after `make layout` |
 | `make rules` | our own LU.b and wide-metal spacing checks on every drawn cell |
@@ -128,9 +152,11 @@ While designing:
 |---|---|
 | `supply_current`, `main_typical`, `mismatch_12`, `mismatch_23`, `mismatch_34` | tt only |
 | `supply_current_stretch`, `output_resistance_stretch` | tt only, and gate nothing |
-| `output_resistance_mismatch`, `line_impedance_1mhz_mismatch`, `line_level_mismatch` | ss_cold and ss_hot, 20 fixed-seed samples, 3 sigma |
+| `off_current_typical` | tt only |
+| `output_resistance_mismatch`, `line_impedance_1mhz_mismatch` | ss_cold, ss_hot and ff_hot, 20 fixed-seed samples, 3 sigma |
+| `line_level_mismatch` | ss_cold and ss_hot, 20 fixed-seed samples, 3 sigma |
 | `overshoot_mismatch` | ss_cold, ss_hot, ss_fastp_cold and ss_fastp_hot, 20 samples, 3 sigma |
-| `kick_settle_mismatch` | ss_cold, ss_hot and ff_slowp_cold, 20 samples, 3 sigma |
+| `kick_settle_mismatch` | ss_cold, ss_hot, ff_slowp_cold and ff_hot, 20 samples, 3 sigma |
 | `line_supply_mismatch` | ss_cold and ss_fastp_cold, 20 samples, 3 sigma |
 | every other row | every corner and crossing |
 
@@ -144,18 +170,20 @@ A tt-only row that misses at another corner is therefore not a failure of `make 
 | `ac` | output resistance at 1 kHz, bandwidth, peaking, input shelf, line impedance at 1 MHz, lowest frequency at which the impedance passes 500 ohm |
 | `step` | overshoot of 50 mV steps up and down, the worse of the two, and the least x minus line during each step and overall |
 | `span` | span of line voltage with output resistance at 500 ohm or less |
-| `startup` | t95 from the start of a 10 us supply ramp, start-up residual current |
+| `startup` | t95 from the start of a 10 us supply ramp, start-up residual current, peak of the start-up's sense node on the ramp |
+| `wake` | wake-up with `pd` held high through the supply ramp (`wake_first_us`), after 20 us powered down (`wake_us`) and after a 200 ns glitch (`glitch_us`), the off current (`idd_off_na`) and the start-up's sense peak after the release at a steady supply |
+| `mode_glitch`, `mode_slow`, `mode_ramp`, `mode_long` | recovery after each release of `pd` in the mode changes of `make modes` (and the off current after 1 ms at ff_hot); no row uses them |
 | `mismatch` | signed difference of neighbouring outputs |
 | `kick` | peak, settling time and shift of the line for 2 uA load steps into and out of the line, each step and the worse of the two |
 | `margin` | V_DS - V_DSAT of every stack device |
 | `compliance` | the highest voltage on `out1` at which its current stays within 1 % of its value at the peripheral diode's voltage, and the headroom below `vdd` that leaves |
-| `budget` | supply current of each block (the level generator's is inside the mirror's feed); run by `make datasheet`, no row uses it |
+| `budget` | supply current of each block (the level generator's is metered with the mirror's); run by `make datasheet`, no row uses it |
 | `model` | command bench (`model/bench.tcl`): fits the line model to the core at the corner, then prints the model's bandwidth error against the core, and each view's line impedance at 1 kHz and 1 MHz, overshoot and 2 uA kick peak, with the fitted parameters |
 | `block_ssf`, `block_level` | the drawn cells alone, extracted, in their own configurations |
 
 The line exists so that kickback from the peripherals' switched-capacitor loads settles fast, so `ac` and `kick` judge it at those frequencies and time scales as well as at 1 kHz. `ac` writes the impedance from 1 kHz to 1 GHz at 40 points a decade to `zout.dat`. `z_500_khz` is interpolated on log scales, and when the impedance does not pass 500 ohm within the sweep the post script says so and prints no value. In `kick` the load current steps from rest to 2 uA into the line at 40 us, back to rest at 45 us and to 2 uA out of the line at 47 us, with 1 ns edges and a 1 ns step limit. The peak is the largest deviation from the line's value at the edge. The settling time runs from the edge until the line stays within 0.5 mV of its final value, the mean over the last tenth of the step's window. A line that has not settled by half the window fails the post script rather than give a number. A load that swings from 2 uA in straight to 2 uA out, a 4 uA step, is not a case of the benches. The first independent review measured it at 10.2 mV and 206 to 208 ns at ss_cold and ff_slowp_cold, on the revision before the level feed moved to MB.
 
-`step`, `ac` and `kick` read only nets, such as `v(xdut.xfollower.x)`, and the currents of the bench's own sources, because the core's devices are renumbered once it is extracted. Every bench that starts from an operating point also prints the reference copy (`iref_ua`), so a reference left at zero current shows. The post-processing scripts (`benches/post_*.tcl`, `benches/measure.tcl`) and the scripts that `make sim` and `make mc` use have their tests in `tests/`, with their inputs in `tests/cases/`.
+`step`, `ac` and `kick` read only nets, such as `v(xdut.xfollower.x)`, and the currents of the bench's own sources, because the core's devices are renumbered once it is extracted. Every bench that starts from an operating point also prints the reference copy (`iref_ua`), so a reference left at zero current shows. Every bench drives `pd` through 1 kohm, held low unless the bench is about power-down, and idle and off currents come from a transient. The post-processing scripts (`benches/post_*.tcl`, `benches/measure.tcl`) and the scripts that `make sim` and `make mc` use have their tests in `tests/`, with their inputs in `tests/cases/`.
 
 ## Line model
 
@@ -207,8 +235,12 @@ Planted faults in `tests/faults/` are applied to a copy by `signoff run`, each a
 | `weak_release.patch`: start-up release device drawn at minimum width | `nipper_bias` | `main_typical` |
 | `cc_four_units.patch`: Cc split into four units in parallel, each left at the single unit's size (4.6 pF), schematic and layout | `nipper_bias` | `line_impedance_1mhz`; it also moves the model (`make fault-model`) |
 | `pc_bar_short.patch`: the pc bar over the cascode gates stops one finger short | `nb_ssf` | `lvs` |
+| `pullup_phase.patch`: the start-up's pull-up switch driven by `on` instead of `off`, so the pull-up is open while the chip runs | `nipper_bias` | `wake` |
+| `sense_clamp_phase.patch`: the start-up's sense clamp driven by `on` instead of `off` | `nipper_bias` | `off_current` |
 
-NIPPER-BIAS has no logic, so there is no logic bench, no OpenROAD flow and no logic fault.
+With the pull-up open the kick never acts, and after a release of `pd` the reference stays at zero current at ss_cold and takes 6.4 us at ff_hot, where leakage starts it late. A sense clamp on the wrong phase does not stop the wake-up, since the sense node then floats up while powered down and the kick device turns on against the `pg` clamp. That draws 98 nA at tt and 29 uA at ss_cold while powered down (schematic runs of the wake bench), so the fault is aimed at the off current.
+
+The power-down pin is driven by two inverters, which are circuits like the rest and have no logic description, so there is no logic bench, no OpenROAD flow and no logic fault.
 
 ## CI
 
