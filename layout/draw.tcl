@@ -163,3 +163,33 @@ proc mos {name type parameters x y} {
     set bottom [expr {[middle $labels] - [dict get $parameters w] / 2.0}]
     return [shift $name $labels [expr {$x - [lindex [extent $name] 0]}] [expr {$y - $bottom}]]
 }
+
+# GATE WIRING
+# A Metal1 bar over a MOS cell's gate pads from x1 to x2, running from the
+# pads away from the diffusion so that it keeps the pads' space to the columns.
+proc gate_bar {labels x1 x2} {
+    set y [gate $labels]
+    set away [expr {[middle $labels] < $y ? 1 : -1}]
+    rect m1 $x1 [expr {$y - 0.08 * $away}] $x2 [expr {$y + 0.22 * $away}]
+}
+
+# A diode's drain column on Metal1 into its gate bar.
+proc diode {labels x} {
+    vwire m1 $x [middle $labels] [gate $labels] 0.3
+}
+
+# A via to Metal2 at x on a bar from the gate, far enough out for its Metal2
+# to clear the ends of the columns' Metal2. Returns the via's height.
+proc gate_via {labels x} {
+    set gate_x [lindex [dict get $labels G] 0]
+    gate_bar $labels [expr {min($gate_x, $x) - 0.15}] [expr {max($gate_x, $x) + 0.15}]
+    set y [expr {[gate $labels] + ([middle $labels] < [gate $labels] ? 0.14 : -0.14)}]
+    via 1 $x $y
+    return $y
+}
+
+# Metal2 from y1 to a via onto a Metal3 track at y2.
+proc riser {x y1 y2} {
+    vwire m2 $x $y1 $y2 0.2
+    via 2 $x $y2
+}
