@@ -1,0 +1,31 @@
+NIPPER-BIAS recovery from a 20 ns and a 2 us glitch on pd
+.include cells/nipper_bias.sp
+.include benches/loads.sp
+
+Vsupply supply 0 PWL(0 0 10u {vdd})
+Rsupply supply vdd 1
+Xdut vdd 0 line out1 out2 out3 out4 pd nipper_bias
+Xload line out1 out2 out3 out4 0 periphery
+
+* POWER-DOWN SEQUENCE
+* pd is low from power-on, pulsed high for 20 ns at 40 us and for 2 us at
+* 80 us. 1 ns edges.
+Vpd pd_drive 0 PWL(0 0 40u 0 40.001u {vdd} 40.02u {vdd} 40.021u 0
++ 80u 0 80.001u {vdd} 82u {vdd} 82.001u 0)
+Rpd pd_drive pd 1k   ; logic driver
+
+.option method=gear reltol=1e-4
+.control
+save v(pd) v(vdd) v(line) i(Vsupply) i(v.xload.vout1) i(v.xload.vout2) i(v.xload.vout3)
++ i(v.xload.vout4) v(xdut.xblocks.xstartup.sense)
+tran 10n 122u 0 20n
+
+let idd = -i(Vsupply)
+let iout1 = i(v.xload.vout1)
+let iout2 = i(v.xload.vout2)
+let iout3 = i(v.xload.vout3)
+let iout4 = i(v.xload.vout4)
+let sense = v(xdut.xblocks.xstartup.sense)
+wrdata mode_glitch.dat pd vdd idd iout1 iout2 iout3 iout4 line sense
+.endc
+.end

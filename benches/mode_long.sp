@@ -1,0 +1,34 @@
+NIPPER-BIAS release after 1 ms powered down, and its off current
+.include cells/nipper_bias.sp
+.include benches/loads.sp
+
+Vsupply supply 0 PWL(0 0 10u {vdd})
+Rsupply supply vdd 1
+Xdut vdd 0 line out1 out2 out3 out4 pd nipper_bias
+Xload line out1 out2 out3 out4 0 periphery
+
+* POWER-DOWN SEQUENCE
+* pd is low from power-on, high from 40 us for 1 ms and released at 1040 us.
+* 1 ns edges.
+Vpd pd_drive 0 PWL(0 0 40u 0 40.001u {vdd} 1040u {vdd} 1040.001u 0)
+Rpd pd_drive pd 1k   ; logic driver
+
+.option method=gear reltol=1e-4
+
+* The step is held to 50 ns, not 20 ns as in the other mode benches, to keep
+* the run to some 22000 points. On the schematic at ff_hot the recovery
+* then reads 10 ns short of a run at 20 ns.
+.control
+save v(pd) v(vdd) v(line) i(Vsupply) i(v.xload.vout1) i(v.xload.vout2) i(v.xload.vout3)
++ i(v.xload.vout4) v(xdut.xblocks.xstartup.sense)
+tran 50n 1080u 0 50n
+
+let idd = -i(Vsupply)
+let iout1 = i(v.xload.vout1)
+let iout2 = i(v.xload.vout2)
+let iout3 = i(v.xload.vout3)
+let iout4 = i(v.xload.vout4)
+let sense = v(xdut.xblocks.xstartup.sense)
+wrdata mode_long.dat pd vdd idd iout1 iout2 iout3 iout4 line sense
+.endc
+.end

@@ -1,0 +1,156 @@
+source [file join [file dirname [info script]] measure.tcl]
+
+# pd edges each case's deck drives, after the supply has risen
+set sequences {
+    glitch {rise fall rise fall}
+    slow   {rise fall}
+    ramp   {fall}
+    long   {rise fall}
+}
+
+# The case and its data file: as arguments, or the one mode_CASE.dat that
+# the bench wrote into SIGNOFF_DIR.
+proc mode_case {arguments} {
+    if {[llength $arguments] == 2} {
+        lassign $arguments case path
+        if {![dict exists $::sequences $case]} {
+            error "unknown case $case; expected one of: [join [dict keys $::sequences] {, }]"
+        }
+        return $arguments
+    }
+    if {[llength $arguments] != 0} {
+        error "usage: tclsh benches/post_mode.tcl ?CASE FILE?"
+    }
+    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+        error "no data file given and SIGNOFF_DIR is not set"
+    }
+    set found {}
+    foreach case [dict keys $::sequences] {
+        set path [file join $::env(SIGNOFF_DIR) mode_$case.dat]
+        if {[file exists $path]} {
+            lappend found $case $path
+        }
+    }
+    if {[llength $found] != 2} {
+        set names [lmap {case path} $found {file tail $path}]
+        error "expected one mode data file in $::env(SIGNOFF_DIR), found\
+            [expr {$names eq "" ? "none" : [join $names {, }]}]"
+    }
+    return $found
+}
+
+proc window_means {time table names start stop} {
+    lmap name $names {
+        measure::mean_between $time [dict get $table $name] $start $stop
+    }
+}
+
+measure::main {
+    lassign [mode_case $argv] case path
+    set table [measure::read_table $path {time pd vdd idd iout1 iout2 iout3 iout4 line sense} 10]
+    set time [dict get $table time]
+    set signals {iout1 iout2 iout3 iout4 line}
+    set last_sample [expr {[llength $time] - 1}]
+
+    # POWER-DOWN EDGES
+
+    set edges [measure::logic_edges $time [dict get $table pd] [dict get $table vdd]]
+    set directions [lmap edge $edges {dict get $edge direction}]
+    set expected [dict get $sequences $case]
+    if {$directions ne $expected} {
+        set found [lmap edge $edges {
+            format "%s at %.6g us" [dict get $edge direction] [expr {[dict get $edge time] * 1e6}]
+        }]
+        error "pd edges in the record to [format %.6g [expr {[lindex $time end] * 1e6}]] us:\
+            [expr {$found eq "" ? "none" : [join $found ", "]}]; expected [join $expected ", "]"
+    }
+    set releases [lsearch -all -exact $directions fall]
+
+    # RUNNING VALUES
+
+    set final_end [lindex $time end]
+    set final_start [expr {$final_end - 2e-6}]
+    if {$final_start <= [dict get [lindex $edges end] time]} {
+        error "record ends less than 2 us after the last pd edge, no running values"
+    }
+    set running [window_means $time $table $signals $final_start $final_end]
+    set bands [lmap name $signals value $running {
+        expr {$name eq "line" ? 1e-3 : 0.01 * abs($value)}
+    }]
+
+    # Compare in uA with a little slack so 0.5 and 2 themselves are inside.
+    set iref [expr {[lindex $running 0] * 1e6}]
+    if {$iref < 0.5 * (1 - 1e-9) || $iref > 2.0 * (1 + 1e-9)} {
+        error "no mode figure: running iout1 is [format %.4g $iref] uA, outside 0.5-2 uA"
+    }
+
+    # RUNNING BEFORE THE FIRST EDGE
+
+    # A circuit that runs from power-on must come back to the values it had
+    # before pd first moved. The window ends where that edge starts.
+    set first [lindex $edges 0]
+    if {[dict get $first direction] eq "rise"} {
+        set before_end [lindex $time [dict get $first start]]
+        set before_start [expr {$before_end - 2e-6}]
+        if {$before_start < [lindex $time 0]} {
+            error "less than 2 us before the first pd edge, no running values to come back to"
+        }
+        set before [window_means $time $table $signals $before_start $before_end]
+        foreach name $signals value $before target $running band $bands {
+            if {abs($value - $target) > $band} {
+                error "$name did not come back to its running values: [format %.6g $value]\
+                    over the 2 us before the first pd edge, [format %.6g $target] over the last 2 us"
+            }
+        }
+    }
+
+    # RECOVERY AFTER EACH RELEASE
+
+    # Each search ends where the next edge starts, the last one at the end
+    # of the record, and the last recovery must be over before the window
+    # that gave the running values.
+    set recovery_signals [lmap name $signals value $running band $bands {
+        list $name [dict get $table $name] $value $band
+    }]
+    set recoveries {}
+    foreach index $releases {
+        set edge [lindex $edges $index]
+        set next [lindex $edges $index+1]
+        set stop [expr {$next eq "" ? $last_sample : [dict get $next start]}]
+        set recovery [measure::wake $time $recovery_signals [dict get $edge time] \
+            [dict get $edge after] $stop]
+        lappend recoveries [dict get $recovery settle]
+    }
+    set settled [expr {[dict get [lindex $edges end] time] + [lindex $recoveries end]}]
+    if {$settled > $final_start} {
+        error "last release settles at [format %.6g [expr {$settled * 1e6}]] us, inside the last\
+            2 us of the record that give the running values"
+    }
+
+    # OFF CURRENT
+
+    if {$case eq "long"} {
+        set power_down [lindex $edges 0]
+        set off_end [lindex $time [dict get [lindex $edges 1] start]]
+        set off_start [expr {$off_end - 5e-6}]
+        if {$off_start < [dict get $power_down time]} {
+            error "less than 5 us of power-down before the release, no off current"
+        }
+        set idd_off [expr {[measure::mean_between $time [dict get $table idd] $off_start $off_end] * 1e9}]
+        if {$idd_off < 0} {
+            error "mean supply current while powered down is [format %.4g $idd_off] nA,\
+                negative: idd has the wrong sign"
+        }
+    }
+
+    # FIGURES
+
+    measure::emit iref_ua $iref
+    set order 0
+    foreach value $recoveries {
+        measure::emit recover_[incr order]_us [expr {$value * 1e6}]
+    }
+    if {$case eq "long"} {
+        measure::emit idd_off_na $idd_off
+    }
+}
