@@ -18,7 +18,9 @@ Rpd pd_drive pd 1k   ; logic driver
 .control
 save v(pd) v(vdd) v(line) i(Vsupply) i(v.xload.vout1) i(v.xload.vout2) i(v.xload.vout3)
 + i(v.xload.vout4) v(xdut.xblocks.xstartup.sense)
-tran 10n 125u 0 20n
+* A 20 ns step limit stopped one of ten mismatch samples at ss_cold with
+* "timestep too small" as the boost latch fell; 10 ns runs through.
+tran 10n 125u 0 10n
 
 let idd = -i(Vsupply)
 let iout1 = i(v.xload.vout1)
