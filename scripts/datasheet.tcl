@@ -3,7 +3,7 @@ source [file join $root scripts runs.tcl]
 source [file join $root benches measure.tcl]
 
 # UNITS BY SUFFIX
-set units {_v V _mv mV _ua uA _ohm ohm _mhz MHz _khz kHz _db dB _pct % _ns ns _us us}
+set units {_v V _mv mV _ua uA _na nA _ohm ohm _mhz MHz _khz kHz _db dB _pct % _ns ns _us us}
 
 proc unit_of {name} {
     foreach {suffix unit} $::units {
@@ -459,6 +459,11 @@ proc part_startup {} {
     return "[startup_plot]\n\n[figure_table $figures $::corners]"
 }
 
+proc part_powerdown {} {
+    return [figure_table {wake.wake_first_us wake.wake_us wake.glitch_us wake.idd_off_na
+        wake.wake_sense_peak_v} $::corners]
+}
+
 proc part_budget {} {
     set spec [spec_of budget]
     set folder [file join $spec budget tt]
@@ -515,7 +520,7 @@ proc part_core {} {
 }
 
 set parts {characteristics supply mismatch window compliance impedance kick step startup
-    budget model core}
+    powerdown budget model core}
 
 # THE PAGE
 # Each part sits between its marker and the end marker, and everything
