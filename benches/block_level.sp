@@ -1,11 +1,11 @@
 NIPPER-BIAS level generator alone, output level
 Vsupply supply 0 {vdd}
 Rsupply supply vdd 1
-Xdut vdd 0 mb lvf vdd 0 nb_level
+Xdut lvf 0 0 nb_level
 
 * FEED AS IN THE CHIP
 * A PMOS copy of the follower's diode MB, as the mirror's two feed devices
-* drive lvf, and the power-down controls at their running levels.
+* drive lvf, and the power-down clamp off.
 Ifeed mb  0   1u                               ; the reference's follower sink
 XMB   mb  mb  vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ; the follower's diode
 XMF   lvf mb  vdd vdd sg13_lv_pmos w=16u l=4u  ; the mirror's level feed

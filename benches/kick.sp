@@ -2,7 +2,7 @@ NIPPER-BIAS line recovery from load-side current steps
 .include cells/nipper_bias.sp
 .include benches/loads.sp
 
-Vsupply supply 0 PWL(0 0 10u {vdd})
+Vsupply supply 0 {vdd}
 Rsupply supply vdd 1
 Xdut vdd 0 line out1 out2 out3 out4 pd nipper_bias
 Xload line out1 out2 out3 out4 0 periphery
@@ -12,19 +12,21 @@ Vpd pd_drive 0 0
 Rpd pd_drive pd 1k   ; logic driver
 
 * LOAD STEPS
-* 2 uA into the line at 40 us, back to rest at 45 us, then 2 uA out of it at
-* 47 us, 1 ns edges. Each step starts from rest.
-Ikick 0 kick PWL(0 0 40u 0 40.001u 2u 45u 2u 45.001u 0 47u 0 47.001u -2u)
+* 2 uA into the line at 2 us, back to rest at 7 us, then 2 uA out of it at
+* 9 us, 1 ns edges. Each step starts from rest.
+Ikick 0 kick PWL(0 0 2u 0 2.001u 2u 7u 2u 7.001u 0 9u 0 9.001u -2u)
 Vkick kick line 0    ; ammeter, positive into the line
 
 .option method=gear reltol=1e-4
 .control
-* The 1 ns step limit holds the settling time to a nanosecond or two.
-tran 1n 52u 39u 1n
-meas tran iref avg i(v.xload.vout1) from=39u to=40u
-let iref_ua = iref*1e6
-echo "iref_ua = $&iref_ua"
+op
+let iref = i(v.xload.vout1)*1e6
+echo "iref_ua = $&iref"
 
+* The run starts from the operating point, as step does, because a 1 ns step
+* limit over a supply ramp cost four times the run time. The 1 ns limit holds
+* the settling time to a nanosecond or two.
+tran 1n 14u 1u 1n
 let ikick = i(Vkick)
 let line = v(line)
 wrdata kick.dat ikick line

@@ -12,9 +12,14 @@ XMSD  sense nc    vss vss sg13_lv_nmos w=1u l=4u      ; narrow, leaks a seventh 
 XMSC  sense off   vss vss sg13_lv_nmos w=0.5u l=0.13u ; sense clamp, so the kick is off while powered down
 
 * KICK
-XMK   pg    sense vss vss sg13_lv_nmos w=1u l=1u      ; pulls the PMOS gates low until released
+* The resistor sets the kick's current instead of the device, so the kick is
+* about as strong at ss_cold, where the reference needs it, as at ff cold,
+* where a strong device drove the outputs to twelve times their current.
+XMK   pg    sense kick vss sg13_lv_nmos w=1u l=1u     ; pulls the PMOS gates low until released
+XRK   kick  vss   vss rppd w=0.5u l=96u b=0           ; 50 kohm, about 20 uA at most
 
 * WIRE LOADS
 Cw_sense sense vss 1f    ; wire load
 Cw_su    su    vss 1f    ; wire load
+Cw_kick  kick  vss 2f    ; wire load
 .ends

@@ -9,7 +9,7 @@ Xpowerdown vdd_powerdown vss pd on off nb_powerdown
 Xreference vdd_reference vss ng pg pc nc ibm ibs on off nb_reference
 Xstartup   vdd_startup vss nc pg off nb_startup
 Xmirror    vdd_mirror ibm ibs pc out1 out2 out3 out4 lvf on nb_mirror
-Xlevel     vdd_mirror vss ibs lvf on off nb_level
+Xlevel     lvf vss off nb_level
 Xfollower  vdd_follower vss ibs pc in line on off nb_ssf
 
 * WIRE LOADS BETWEEN BLOCKS

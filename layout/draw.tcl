@@ -178,16 +178,6 @@ proc diode {labels x} {
     vwire m1 $x [middle $labels] [gate $labels] 0.3
 }
 
-# A via to Metal2 at x on a bar from the gate, far enough out for its Metal2
-# to clear the ends of the columns' Metal2. Returns the via's height.
-proc gate_via {labels x} {
-    set gate_x [lindex [dict get $labels G] 0]
-    gate_bar $labels [expr {min($gate_x, $x) - 0.15}] [expr {max($gate_x, $x) + 0.15}]
-    set y [expr {[gate $labels] + ([middle $labels] < [gate $labels] ? 0.14 : -0.14)}]
-    via 1 $x $y
-    return $y
-}
-
 # Metal2 from y1 to a via onto a Metal3 track at y2.
 proc riser {x y1 y2} {
     vwire m2 $x $y1 $y2 0.2
