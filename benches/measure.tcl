@@ -672,7 +672,7 @@ proc measure::wake {time signals edge first last} {
             continue
         }
         if {$outside == $last} {
-            error "$name is still outside its band at [format %.6g [expr {[lindex $time $last] * 1e6}]] us, never settles after the edge at [format %.6g [expr {$edge * 1e6}]] us"
+            error [unsettled $time [list $signal] $edge $last]
         }
         set t0 [lindex $time $outside]
         set t1 [lindex $time $outside+1]
@@ -685,4 +685,22 @@ proc measure::wake {time signals edge first last} {
         }
     }
     return [dict create settle $latest signal $slowest]
+}
+
+# Why the signals of a wake search never settle: the first of them still
+# outside its band at sample last, or empty when all end inside.
+proc measure::unsettled {time signals edge last} {
+    foreach signal $signals {
+        lassign $signal name values final band
+        if {abs([lindex $values $last] - $final) > $band} {
+            return "$name is still outside its band at [format %.6g [expr {[lindex $time $last] * 1e6}]] us, never settles after the edge at [format %.6g [expr {$edge * 1e6}]] us"
+        }
+    }
+    return ""
+}
+
+# How far a signal rises above its running value over samples first to
+# last, zero when it never passes it.
+proc measure::excess {values running first last} {
+    return [expr {max(0.0, [max [lrange $values $first $last]] - $running)}]
 }

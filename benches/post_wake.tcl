@@ -6,6 +6,41 @@ proc window_means {time table names start stop} {
     }
 }
 
+# Why the circuit gives no wake figure, or empty when it has a running
+# reference, every signal returns at the end and settles after each release.
+# Each signal is a list {name values running band}.
+proc wake_failure {time iref signals final windows} {
+    # Compare in uA with a little slack so 0.5 and 2 themselves are inside.
+    if {$iref < 0.5 * (1 - 1e-9) || $iref > 2.0 * (1 + 1e-9)} {
+        return "running iout1 is [format %.4g $iref] uA, outside 0.5-2 uA"
+    }
+
+    # An overshoot in percent needs a running output above zero.
+    foreach signal $signals {
+        lassign $signal name values running
+        if {$name ne "line" && $running <= 0} {
+            return "running $name is [format %.4g [expr {$running * 1e6}]] uA, not positive"
+        }
+    }
+
+    foreach signal $signals value $final {
+        lassign $signal name values running band
+        if {abs($value - $running) > $band} {
+            return "$name did not return to its running values:\
+                [format %.6g $value] over the last 2 us, [format %.6g $running] running"
+        }
+    }
+
+    foreach window $windows {
+        lassign $window edge first last
+        set reason [measure::unsettled $time $signals $edge $last]
+        if {$reason ne ""} {
+            return $reason
+        }
+    }
+    return ""
+}
+
 measure::main {
     set path [measure::data_path wake $argv]
     set table [measure::read_table $path {time pd vdd idd iout1 iout2 iout3 iout4 line sense} 10]
@@ -25,7 +60,7 @@ measure::main {
     }
     lassign $edges first_release power_down release glitch glitch_end
 
-    # RUNNING VALUES
+    # WINDOWS
 
     # Windows end where the next pd edge starts, ahead of its crossing, so
     # that charge kicked through by the edge is not read as unsettled.
@@ -34,51 +69,34 @@ measure::main {
     if {$running_start < [dict get $first_release time]} {
         error "less than 2 us between the first release and the power-down, no running values"
     }
-    set running [window_means $time $table $signals $running_start $running_end]
-    set bands [lmap name $signals value $running {
-        expr {$name eq "line" ? 1e-3 : 0.01 * abs($value)}
-    }]
-
-    # Compare in uA with a little slack so 0.5 and 2 themselves are inside.
-    set iref [expr {[lindex $running 0] * 1e6}]
-    if {$iref < 0.5 * (1 - 1e-9) || $iref > 2.0 * (1 + 1e-9)} {
-        error "no wake figure: running iout1 is [format %.4g $iref] uA, outside 0.5-2 uA"
-    }
-
-    # RETURN AT THE END
 
     set final_end [lindex $time end]
     set final_start [expr {$final_end - 2e-6}]
     if {$final_start < [dict get $glitch_end time]} {
         error "record ends less than 2 us after the glitch"
     }
-    set final [window_means $time $table $signals $final_start $final_end]
-    foreach name $signals value $final target $running band $bands {
-        if {abs($value - $target) > $band} {
-            error "$name did not return to its running values:\
-                [format %.6g $value] over the last 2 us, [format %.6g $target] running"
-        }
-    }
-
-    # WAKE TIMES
-
-    set wake_signals [lmap name $signals value $running band $bands {
-        list $name [dict get $table $name] $value $band
-    }]
-    set settle {}
-    foreach {edge next} [list $first_release $power_down $release $glitch $glitch_end {}] {
-        set last [expr {$next eq "" ? [llength $time] - 1 : [dict get $next start]}]
-        set wake [measure::wake $time $wake_signals [dict get $edge time] [dict get $edge after] $last]
-        lappend settle [dict get $wake settle]
-    }
-
-    # OFF CURRENT
 
     set off_end [lindex $time [dict get $release start]]
     set off_start [expr {$off_end - 5e-6}]
     if {$off_start < [dict get $power_down time]} {
         error "less than 5 us of power-down before the release, no off current"
     }
+
+    # Each release is searched from its first sample past the crossing to
+    # where the next edge starts, the last one to the end of the record.
+    set windows {}
+    foreach {edge next} [list $first_release $power_down $release $glitch $glitch_end {}] {
+        set first [dict get $edge after]
+        set last [expr {$next eq "" ? [llength $time] - 1 : [dict get $next start]}]
+        if {$last <= $first} {
+            error "no search window after the release at\
+                [format %.6g [expr {[dict get $edge time] * 1e6}]] us: the next pd edge starts at once"
+        }
+        lappend windows [list [dict get $edge time] $first $last]
+    }
+
+    # OFF CURRENT
+
     set idd_off [expr {[measure::mean_between $time [dict get $table idd] $off_start $off_end] * 1e9}]
     if {$idd_off < 0} {
         error "mean supply current while powered down is [format %.4g $idd_off] nA,\
@@ -90,12 +108,64 @@ measure::main {
     set sense [lrange [dict get $table sense] [dict get $release after] [dict get $glitch after]-1]
     set sense_peak [measure::max $sense]
 
+    # RUNNING VALUES
+
+    set running [window_means $time $table $signals $running_start $running_end]
+    set iref [expr {[lindex $running 0] * 1e6}]
+    set bands [lmap name $signals value $running {
+        expr {$name eq "line" ? 1e-3 : 0.01 * abs($value)}
+    }]
+    set wake_signals [lmap name $signals value $running band $bands {
+        list $name [dict get $table $name] $value $band
+    }]
+    set final [window_means $time $table $signals $final_start $final_end]
+    set failure [wake_failure $time $iref $wake_signals $final $windows]
+
+    # WAKE TIMES AND OVERSHOOT
+
+    # Overshoot is read in each release's search window. It is never
+    # negative, as the sign-off tool refuses a negative figure against a
+    # maximum.
+    if {$failure eq ""} {
+        set settle {}
+        set peak_pct 0.0
+        set line_peak_mv 0.0
+        foreach window $windows {
+            lassign $window edge first last
+            lappend settle [dict get [measure::wake $time $wake_signals $edge $first $last] settle]
+            foreach signal $wake_signals {
+                lassign $signal name values running_value
+                set excess [measure::excess $values $running_value $first $last]
+                if {$name eq "line"} {
+                    set line_peak_mv [expr {max($line_peak_mv, 1000.0 * $excess)}]
+                } else {
+                    set peak_pct [expr {max($peak_pct, 100.0 * $excess / $running_value)}]
+                }
+            }
+        }
+    }
+
     # FIGURES
 
+    # Withheld figures are named one by one, in the form the run checks read.
     measure::emit iref_ua $iref
-    foreach name {wake_first_us wake_us glitch_us} value $settle {
-        measure::emit $name [expr {$value * 1e6}]
+    if {$failure ne ""} {
+        foreach name {wake_first_us wake_us glitch_us} {
+            puts "$name not printed: $failure"
+        }
+    } else {
+        foreach name {wake_first_us wake_us glitch_us} value $settle {
+            measure::emit $name [expr {$value * 1e6}]
+        }
     }
     measure::emit idd_off_na $idd_off
     measure::emit wake_sense_peak_v $sense_peak
+    if {$failure ne ""} {
+        foreach name {wake_peak_pct wake_line_peak_mv} {
+            puts "$name not printed: $failure"
+        }
+    } else {
+        measure::emit wake_peak_pct $peak_pct
+        measure::emit wake_line_peak_mv $line_peak_mv
+    }
 }

@@ -266,13 +266,13 @@ as schematics. Margins come from the ``margin`` bench on the schematic
      - ``startup`` prints ``sense_peak_v`` at every corner and crossing,
        ``wake`` prints ``wake_sense_peak_v``, own row ``startup_kick``
        (at least 0.45 V). ``startup`` and ``wake`` at ff_hot and ss_hot at
-       50, 60 and 70 C (note Power-down and start-up records).
-     - Schematic runs of commit af91dfd: on the ramp the sense node peaks
-       at 0.41 to 0.53 V at the cold corners and tt, 0.38 V at ss_hot and
-       4 to 7 mV at ff_hot and ff_hot_lowv. After a release at a steady
-       supply it peaks at 0.52 to 0.73 V at every corner, and at 0.62 to
-       0.66 V at ff_hot and ss_hot from 50 to 70 C. t95 at ss_hot is
-       9.3 us against 14.2 us.
+       50, 60 and 70 C (note Power-down and start-up records). Planted
+       fault ``pullup_phase``.
+     - ``signoff sim`` runs of commit 61a6386 with the core extracted: on
+       the ramp the sense node peaks at 0.42 to 0.61 V at tt, the cold
+       corners and ss_hot, and at 4 to 7 mV at ff_hot and ff_hot_lowv.
+       After a release at a steady supply it peaks at 0.64 to 0.98 V at
+       every corner. t95 at ss_hot is 9.6 us against 14.2 us.
    * - R4-2
      - With the clamps alone the supply sits across the reference's NMOS
        devices at V_GS = 0, about 26 nA at tt and 400 nA at ff and 85 C.
@@ -283,8 +283,8 @@ as schematics. Margins come from the ``margin`` bench on the schematic
      - ``wake`` prints ``idd_off_na`` from the transient at every corner.
        Own rows ``off_current_typical`` (10 nA, tt) and ``off_current``
        (300 nA). Planted fault ``sense_clamp_phase``.
-     - Schematic runs of commit af91dfd: 5.4 nA at tt, 0.4 to 2.6 nA cold,
-       16.5 nA at ss_hot, 130 nA at ff_hot_lowv and 138 nA at ff_hot.
+     - Runs of commit 61a6386: 4.4 nA at tt, 0.35 to 1.8 nA cold, 14.4 nA
+       at ss_hot, 97 nA at ff_hot_lowv and 101 nA at ff_hot.
    * - R4-3
      - A pull-up strong enough to beat the leakage of a device on ``ng``
        draws 0.38 uA cold and releases with a margin under 2.
@@ -293,9 +293,8 @@ as schematics. Margins come from the ``margin`` bench on the schematic
        PMOS halves, the first switched by ``off``.
      - ``startup`` residual at every corner and crossing, own row
        ``startup_residual`` (0.13 uA).
-     - Schematic runs of commit af91dfd: 0.035 to 0.120 uA, the highest at
-       ff_cold and ff_slowp_cold, where the kick device carries 0.05 nA
-       after release. A 0.5 um / 8 um sense device was tried and taken
+     - Runs of commit 61a6386: 0.035 to 0.120 uA, the highest at ff_cold
+       and ff_slowp_cold. A 0.5 um / 8 um sense device was tried and taken
        back (Design failures).
    * - R4-4
      - The reference's slow pole on wake is about 1 us, and one percent
@@ -305,24 +304,22 @@ as schematics. Margins come from the ``margin`` bench on the schematic
        carries less capacitance.
      - ``wake`` at every corner and crossing, ``iout_supply`` at
        ff_hot_lowv.
-     - Schematic runs of commit af91dfd: where an output is the last to
-       settle (the cold corners) wake-up takes 3.4 to 3.9 us.
-       ``iout_supply`` reads -0.240 % at ff_hot_lowv against -0.230 %
-       before.
+     - Runs of commit 61a6386: wake-up 2.8 to 4.2 us, the slowest at
+       ss_cold, where an output settles last. ``iout_supply`` reads
+       -0.239 % at ff_hot_lowv against -0.230 % before.
    * - R4-5
      - The ``lvf`` bypass tunnels 9 to 147 nA, so it cannot hold ``lvf``
        through a power-down, and recharging it from the 1 uA feed takes 7
        to 10 us.
      - breaks the hold, the off current and the wake budget
-     - ``lvf`` is clamped to ``vss`` while powered down. The level
-       generator runs two replicas on 2 uA, and a latched boost of five MB
-       units charges ``lvf`` on wake-up (C5).
+     - ``lvf`` is clamped to ``vss`` while powered down and charged again
+       on wake-up from a feed of 2 uA into two replicas (C5).
      - ``wake`` after power-on and after 20 us at every corner and
        crossing, own rows ``wake``, ``wake_first`` and ``wake_glitch``.
        A 1 ms power-down at ff_hot in ``make modes``.
-     - Schematic runs of commit af91dfd: 3.4 to 4.2 us after 20 us and
-       after power-on, glitch 2.6 to 3.8 us. The mode changes are in the
-       note Power-down and start-up records.
+     - Runs of commit 61a6386: 2.8 to 4.2 us after 20 us and after
+       power-on, glitch 2.8 to 4.1 us. The mode changes are in the note
+       Power-down and start-up records.
    * - R4-6
      - signoff's row lines and ``values.csv`` tag figures of the extracted
        core "schematic", and no pending row said so.
@@ -381,24 +378,29 @@ as a port (``nb_mirror vdd ibm ibs pc out1 out2 out3 out4 lvf``).
 
 C5. The level generator runs two copies of its 1:5 replica on a 2 uA feed
 (two MB units in ``nb_mirror``), which halves its resistance and so the
-time constant that the 7.4 pF bypass makes with it on wake-up. A boost of
-five MB units, armed by a power-down, charges ``lvf`` until a copy of ML
-carries 75 % of the feed, then latches off and cuts its own current. The
-supply current at tt rises from 17.4 uA to 18.4 uA. ``nb_level`` takes
-``vdd``, ``ibs``, ``on`` and ``off`` (``nb_level vdd vss ibs lvf on off``).
+time constant that the 7.4 pF bypass makes with it on wake-up. The supply
+current at tt rises from 17.4 uA to 18.4 uA. A latched boost of five MB
+units was built with it and then removed, because it changed no wake time
+(RX-4).
 
 C6. The start-up's kick is shown on a release of ``pd`` at a steady supply,
 where the plan shows it on the supply ramp too. On the ramp at ff from
 about 50 C up, the NMOS pair's leakage starts the reference before either
 half of the pull-up conducts.
 
+C7. The kick device's current is set by a 50 kohm rppd resistor under it
+(RX-3).
+
 Independent reviews of the changes
 ----------------------------------
 
-C1 and C2 were reviewed together, and C3 and C4 afterwards, each by a
-reviewer who had no part in the change and who read the specification, the
-plan, its review and the netlists, and ran simulations of their own with
-fixed seeds. Their figures come from those runs.
+C1 and C2 were reviewed together, C3 and C4 afterwards, and the power-down
+change (the buffer, the clamps and footer, the start-up on ``nc``, C5 as
+first built with its boost, and C6) last, each by a reviewer who had no part
+in the change and who read the specification, the plan, its review and the
+netlists, and ran simulations of their own with fixed seeds. Their figures
+come from those runs. The power-down change was reviewed at commit ee4f596,
+and RX-1 to RX-6 below are its findings.
 
 .. list-table::
    :header-rows: 1
@@ -504,3 +506,53 @@ fixed seeds. Their figures come from those runs.
      - minor
      - Stated beside XRz. Every row runs on the extracted layout.
      - None.
+   * - RX-1
+     - The drawn ``nb_level`` did not match its new schematic at the
+       reviewed commit, so every extracted row failed in a clean clone.
+     - blocks CI
+     - ``nb_level`` redrawn, first with the boost and then without it.
+     - ``signoff run signoff/nb_level.toml`` and every extracted row in CI.
+     - SIGNOFF PASS, 1039 um2.
+   * - RX-2
+     - ``iout_supply`` read -0.317 % at ff_hot and -0.305 % at ff_hot_lowv
+       with the sense device at 0.5 um / 8 um, whose higher sense node let
+       the kick device leak 19 nA into ``pg``.
+     - breaks an own row
+     - Sense device back at 1 um / 4 um.
+     - ``op`` at every corner.
+     - -0.239 % at ff_hot_lowv and -0.193 % at ff_hot (commit 61a6386).
+   * - RX-3
+     - On every release of ``pd`` the kick drove the outputs to 2.9 to 14.4
+       times their running current and the line 13 to 82 mV high for about
+       1 us, and no row bounded it.
+     - risks the purpose
+     - Kick current set by a 50 kohm rppd under the kick device (C7), after
+       the trials in Design failures, Kick overdriving the reference on
+       wake-up. Own rows ``wake_peak`` (outputs at most four times their
+       running current) and ``wake_line_peak`` (5 mV).
+     - ``wake`` prints ``wake_peak_pct`` and ``wake_line_peak_mv`` at every
+       corner and crossing.
+     - Runs of commit 61a6386: outputs 1.1 to 3.5 times, the highest at
+       ff_slowp_cold, and the line 1.3 mV at most.
+   * - RX-4
+     - The latched boost fell with ``lvf`` 75 to 178 mV past its level,
+       disarmed itself at ff_hot and ff_hot_lowv before the reference ran,
+       and changed no wake time by more than 0.01 us.
+     - medium
+     - Boost and latch removed (C5).
+     - ``wake`` at every corner.
+     - Wake-up 2.8 to 4.2 us without it (commit 61a6386).
+   * - RX-5
+     - The mode-change benches were named in the configuration but not
+       committed.
+     - minor
+     - Committed with their measurement and tests.
+     - ``make modes`` on a clean clone.
+     - See the note Power-down and start-up records.
+   * - RX-6
+     - ``wake`` at a 20 ns step limit stopped a mismatch sample at
+       ss_fastp_cold with "timestep too small" as the latch fell.
+     - minor
+     - The bench runs at a 10 ns limit, and the latch is gone.
+     - 10 mismatch samples of ``wake`` at ss_cold and ss_hot.
+     - See the note Power-down and start-up records.

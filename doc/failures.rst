@@ -308,9 +308,8 @@ corners. ``lvf`` charges the 7.4 pF bypass from 0 V, and once near its level
 it settles with the time constant of the bypass and the stack's own
 resistance, about 1 us at ss_cold. A boost that charges faster still leaves
 that tail to reach 1 mV. Fix: two copies of the replica on a 2 uA feed,
-which halves the stack's resistance for 1 uA more supply current, and a
-latched boost of five MB units for the first part of the charge. Wake-up
-now takes 3.4 to 4.2 us over the corners.
+which halves the stack's resistance for 1 uA more supply current. A boost
+was added as well and later removed (Wake boost that changed nothing).
 
 Replica at twice the width
 --------------------------
@@ -328,11 +327,25 @@ Wake boost chattering at ss_cold
 The first boost ran while a copy of ML carried less than 60 % of the feed,
 with no latch. At ss_cold and ss_fastp_cold the line never settled in
 30 us, and it moved +1.2 mV for 50 mV less supply. Once the comparator
-flips, the copy of ML sits in triode, so its current falls and the working
-threshold creeps past the feed, where the boost can never let go. Fix: the
-comparator is a latch armed by a power-down, which falls once the stack
-takes 75 % of the feed and cuts both the boost and its own current until
-the next power-down.
+flipped, the copy of ML sat in triode, so its current fell and the working
+threshold crept past the feed, where the boost could never let go. Fix at
+the time: a latch armed by a power-down, which fell once the stack took
+75 % of the feed and cut the boost and its own current.
+
+Wake boost that changed nothing
+-------------------------------
+
+To plant a fault in the boost we wired its arming switch to the latch's
+output, so the boost never ran. Every wake time stayed within 0.04 us of the
+design's at every corner (schematic runs). The independent review of the
+change found the same with the boost switch opened, and also that the latch
+fell with ``lvf`` 75 to 178 mV past its level and disarmed itself at ff_hot
+before the reference ran (note Design review, RX-4). Below its threshold the
+MOS bypass is in depletion and holds little charge, so the 2 uA feed alone
+brings ``lvf`` up in time, and the tail that remains is set by the stack's
+resistance, which no boost shortens. Fix: the boost and its latch were
+removed. ``nb_level`` is the two replicas, the bypass and the ``lvf`` clamp,
+and the wake-up still takes 2.8 to 4.2 us over the corners.
 
 Start-up pull-up over its budget
 --------------------------------
@@ -355,3 +368,54 @@ leaked 19 nA into ``pg`` and ``iout_supply`` read -0.32 % at ff_hot. It was
 taken back. On a release of ``pd`` at a steady supply the kick acts at every
 corner (0.52 to 0.73 V), so the own row ``startup_kick`` bounds the sense
 peak there.
+
+Kick bench over the supply ramp
+-------------------------------
+
+With the line's mismatch rows at ff_hot too, the first whole CI run took
+1447 s for the main configuration's rows alone, 7256 s of it in 89 runs of
+``kick`` at about 81 s each. Its 1 ns step limit ran over the 10 us supply
+ramp and 30 us of settling before the first load step. Fix: ``kick`` starts
+from the operating point, as ``step`` does, with the same 5 us windows from
+2 us. A run takes about 17 s, and at tt, ss_cold, ff_hot and ff_slowp_cold
+the peak and settling time agree with the ramped bench within 0.01 mV and
+2 ns.
+
+Boost latch deciding on the supply ramp
+---------------------------------------
+
+The first whole CI run stopped one mismatch sample of ``op`` at
+ss_fastp_cold with "timestep too small" at 4.8 us, with the supply at
+0.52 V. The boost latch was settling its power-up state in weak inversion,
+with ``starved`` at 0.12 V and ``bg`` at 0.31 V, and the solver stalled on
+that slow regeneration. A smaller step limit ran through, but the latch had
+no defined state at power-on. A skewed inverter (PMOS 1 um / 0.5 um, NMOS
+0.3 um / 2 um) gave it one, and the same sample and 20 samples of ``op`` at
+ss_cold and ss_fastp_cold ran through. The latch then went with the boost
+(Wake boost that changed nothing).
+
+Kick overdriving the reference on wake-up
+-----------------------------------------
+
+The independent review of the power-down change found that the kick device
+(1 um / 1 um) pulled ``pg`` down to 0.2 to 0.55 V on every release of
+``pd`` and let go only after the reference had overshot: the outputs peaked
+at 2.2 to 12.3 times their running current and the line up to 27 mV above
+its value (82 mV with the boost), for about 1 us (note Design review,
+RX-3). No row saw it, since the wake time only asks when the figures settle.
+We tried, on the schematic at every corner:
+
+- a weaker kick device, 0.3 um / 4 um: outputs 1.0 to 3.9 times, line 1.7 mV
+  at most, wake-up 4.3 us at ss_cold;
+- a wider sense device (2 um / 4 um) to let go earlier: little change (3.6
+  times, 4.4 us);
+- a diode-connected device under the kick device: ss_cold then woke in 5.2
+  to 6.1 us, while ff_slowp_cold still reached 2.4 to 4.1 times, because
+  slow transistors need a strong kick and fast ones a weak one;
+- an rppd resistor under the kick device, 50 kohm (0.5 um / 96 um) and
+  100 kohm: 1.1 to 3.5 times and 4.2 us at worst with 50 kohm, 1.0 to
+  2.5 times but 4.7 us at ss_cold with 100 kohm.
+
+Fix: the 50 kohm resistor, which sets the kick's current nearly apart from
+the transistors' corner. Own rows ``wake_peak`` (the outputs at most four
+times their running current) and ``wake_line_peak`` (5 mV) bound it.

@@ -461,7 +461,7 @@ proc part_startup {} {
 
 proc part_powerdown {} {
     return [figure_table {wake.wake_first_us wake.wake_us wake.glitch_us wake.idd_off_na
-        wake.wake_sense_peak_v} $::corners]
+        wake.wake_sense_peak_v wake.wake_peak_pct wake.wake_line_peak_mv} $::corners]
 }
 
 proc part_budget {} {

@@ -24,7 +24,7 @@ set datasheet_figures {
     model.z_1khz_model_ohm model.z_1mhz_core_ohm model.z_1mhz_model_ohm
     model.overshoot_core_pct model.overshoot_model_pct model.kick_peak_core_mv
     model.kick_peak_model_mv startup.sense_peak_v wake.wake_first_us wake.wake_us
-    wake.glitch_us wake.idd_off_na wake.wake_sense_peak_v
+    wake.glitch_us wake.idd_off_na wake.wake_sense_peak_v wake.wake_peak_pct wake.wake_line_peak_mv
 }
 set budget_values {idd_reference_ua 4.25 idd_startup_ua 0.075 idd_mirror_ua 6.5
     idd_follower_ua 7.125 idd_powerdown_ua 0.001 idd_total_ua 17.951}

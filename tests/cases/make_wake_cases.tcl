@@ -47,9 +47,10 @@ proc phase {ns} {
 }
 
 # After each release every signal recovers exponentially from its start
-# to its running value, with its time constant from that release's list;
-# outputs start at zero and iout4 at twice its running value, from above.
-# A drift scales a running value after the glitch.
+# to its running value, with its time constant from that release's list.
+# Starts are multiples of the running value: 0 from below, 2 from above
+# with the same settling, and between 1 and 2 a smaller overshoot. A drift
+# scales a running value after the glitch.
 proc signal_values {ns case} {
     lassign [phase $ns] release edge
     if {$release < 0} {
@@ -57,13 +58,13 @@ proc signal_values {ns case} {
     }
     set since [expr {($ns - $edge - 0.5) * 1e-3}]
     set values {}
-    foreach name $::signals tau [lindex [dict get $case taus] $release] {
+    foreach name $::signals tau [lindex [dict get $case taus] $release] \
+            start [lindex [dict get $case starts] $release] {
         set target [dict get $case running $name]
         if {$release == 2 && [dict exists $case drift $name]} {
             set target [expr {$target * [dict get $case drift $name]}]
         }
-        set start [expr {$name eq "iout4" ? 2.0 * $target : 0.0}]
-        lappend values [expr {$target + ($start - $target) * exp(-$since / $tau)}]
+        lappend values [expr {$target + ($start - 1.0) * $target * exp(-$since / $tau)}]
     }
     return $values
 }
@@ -120,23 +121,30 @@ proc wake_case {name base args} {
 
 # KNOWN ANSWERS
 
-# Time constants in us, in the order iout1 iout2 iout3 iout4 line. The
-# line is last to settle after both releases and iout2 after the glitch,
-# iout2 always later than iout3.
+# Time constants in us and starts, in the order iout1 iout2 iout3 iout4
+# line. The line is last to settle after both releases and iout2 after the
+# glitch, iout2 always later than iout3. The highest output is iout4 after
+# the first release, the highest line after the glitch.
 set line_last [dict create \
     running {iout1 1.1e-6 iout2 0.8e-6 iout3 1.2e-6 iout4 1.4e-6 line 0.3} \
     taus {{0.2 0.4 0.25 0.15 0.5} {0.1 0.3 0.2 0.1 0.35} {0.05 0.25 0.1 0.05 0.15}} \
+    starts {{1.3 0 0 2 0} {0 0 0 1.5 0} {0 0 1.6 1.2 1.1}} \
     idd {17.4e-6 50e-9} \
     sense {0.55 0.45 0.6} \
     edges $standard_edges \
     end 125000]
 wake_case wake_line_last.dat $line_last
 
-# An output is last after each release: iout3 (later than iout2), iout4
-# from above, then iout1.
+# An output is last after each release: iout3 (later than iout2), iout4,
+# then iout1 from above. The highest output is iout1 after the glitch, the
+# highest line after the release that ends the power-down.
 wake_case wake_output_last.dat $line_last \
     running {iout1 1.1e-6 iout2 0.8e-6 iout3 1.2e-6 iout4 1.4e-6 line 0.35} \
-    taus {{0.2 0.25 0.45 0.3 0.2} {0.15 0.2 0.1 0.3 0.1} {0.25 0.1 0.05 0.1 0.05}}
+    taus {{0.2 0.25 0.45 0.3 0.2} {0.15 0.2 0.1 0.3 0.1} {0.25 0.1 0.05 0.1 0.05}} \
+    starts {{0 1.5 0 1.4 1.05} {0 1.3 0 0 1.2} {2 0 1.7 1.2 1.1}}
+
+# Every signal comes up from below and never passes its running value.
+wake_case wake_from_below.dat $line_last starts [lrepeat 3 {0 0 0 0 0}]
 
 # FAILURES OF THE CIRCUIT
 
@@ -148,6 +156,12 @@ wake_case wake_high_reference.dat $line_last \
 wake_case wake_unsettled.dat $line_last \
     taus {{0.2 0.4 0.25 0.15 0.5} {0.1 0.3 20.0 0.1 0.35} {0.05 0.25 0.1 0.05 0.15}}
 wake_case wake_no_return.dat $line_last drift {iout2 0.95}
+wake_case wake_dead_output.dat $line_last \
+    running {iout1 1.1e-6 iout2 0.8e-6 iout3 0.0 iout4 1.4e-6 line 0.3}
+
+# A dead reference read with idd of the wrong sign
+wake_case wake_dead_supply_reversed.dat $line_last idd {-17.4e-6 -50e-9} \
+    running {iout1 2e-12 iout2 1e-12 iout3 2e-12 iout4 1e-12 line 1e-4}
 
 # WRONG pd SEQUENCES
 

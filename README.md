@@ -31,7 +31,7 @@ All blocks are hand-written SPICE subcircuits under `cells/`, on sg13_lv_nmos, s
 | `nb_reference` | Beta multiplier with its K = 8 NMOS pair weakly inverted and one 70 kohm rppd resistor. The sinks `ibm` and `ibs` and the pair's MN2 are cascoded from a replica of MN1, so the sinks copy MN1 at its own V_DS and the current does not follow the supply. Gives the cascode bias `pc` from a replica of the cascodes. A footer switch under the NMOS sources opens while powered down | 4 uA |
 | `nb_startup` | Senses the zero-current state on `nc`, the sink cascodes' gate, with a narrow NMOS, pulls the PMOS gates down until the reference runs, then lets go. Its pull-up is opened and its sense node clamped while powered down | 0.07 uA |
 | `nb_mirror` | Wide-swing PMOS diode MD on `ibm`, four cascoded 1 uA outputs of 8 um2 each, and a plain low-overdrive PMOS feed of two units for the level generator, copies of the follower's diode MB | 7 uA |
-| `nb_level` | Two replicas of the follower's M1 and M1C at a fifth of their width on the 2 uA feed, over two diodes that set the line, with a 7.4 pF MOS bypass on `lvf`, and a latched boost that charges `lvf` on wake-up | (in the feed) |
+| `nb_level` | Two replicas of the follower's M1 and M1C at a fifth of their width on the 2 uA feed, over two diodes that set the line, with a 7.4 pF MOS bypass on `lvf`, clamped to `vss` while powered down | (in the feed) |
 | `nb_ssf` | MB diode on `ibs`, five cascoded M3 units giving 5 uA into x, one more unit biasing the line, the self-cascode follower M1/M1C, the feedback device M2, and the Rz-Cc network Rz (24 kohm) in series with Cc (1.15 pF) on x | 7 uA |
 
 We departed from the plan in four places, each kept in `doc/design_review.rst` beside the review's findings with the independent review that followed it.
@@ -39,7 +39,7 @@ We departed from the plan in four places, each kept in `doc/design_review.rst` b
 - A plain M1 has only about 160 kohm of output resistance at 5 uA in this process, which gave 570 ohm at tt. M1 is a self-cascode: a short lower half under a wide upper half with one gate.
 - One more unit of MB sources about 1 uA into the line, so that M2 idles above M1's current. A 2 uA step out of the line otherwise cut M2's current by 60 % at ss_cold, where the constant-gm reference gives 0.7 uA, and the line took 200 ns to settle.
 - The level generator's feed copies the follower's diode MB at 0.1 V overdrive instead of the mirror's diode MD, so it keeps saturated with `lvf` close to `vdd` and the line holds against the supply. `nb_mirror` takes `ibs` for this.
-- The level generator runs two replicas on 2 uA instead of one on 1 uA. The time constant of its resistance with the bypass, about 1 us at ss_cold on 1 uA, set how long the line took to come within 1 mV after a power-down, and a boost alone could not shorten that tail.
+- The level generator runs two replicas on 2 uA instead of one on 1 uA. The time constant of its resistance with the bypass, about 1 us at ss_cold on 1 uA, set how long the line took to come within 1 mV after a power-down, and a boost of the feed on wake-up was tried and changed no wake time.
 
 `doc/failures.rst` keeps the failures met on the way, with their causes and fixes.
 
@@ -67,11 +67,11 @@ While `pd` is high every current stops. `nb_powerdown` buffers `pd` into `on` an
 | `nb_startup` | pull-up opened, sense node to `vss`, so the kick device is off |
 | `nb_mirror` | `ibm` to `vdd`, so MD and the outputs are off |
 | `nb_ssf` | `ibs` to `vdd` (MB, M3, the line bias unit and the level feed off), x and `line` to `vss` |
-| `nb_level` | `lvf` to `vss`, and the wake boost armed |
+| `nb_level` | `lvf` to `vss` |
 
 The footer lifts the NMOS sources by tens of millivolts while powered down, so the long NMOS devices above it see a negative V_GS and leak about four times less. `ng` and `nc` are clamped to `vss` itself. The `lvf` bypass is a thin-oxide MOS capacitor whose gate tunnelling (9 nA at ss_cold to 147 nA at ff_hot) would cost off current and droop 6 to 20 mV per microsecond, so `lvf` is let go to `vss` and charged again on wake-up.
 
-On wake-up `on` rises within nanoseconds, the start-up's sense node rises on its pull-up and the kick pulls `pg` down, and the reference settles in about 3 us. The boost, armed by the power-down, adds five MB units of current into `lvf` until a copy of the level generator's diode carries 75 % of the feed, then latches off and cuts its own current until the next power-down. The stack then settles `lvf` with a time constant of about 0.5 us at ss_cold. The `wake` bench holds `pd` high through the supply ramp and releases it at a steady supply, powers down for 20 us, releases again and ends with a 200 ns glitch, all in one transient, and measures the off current over the last 5 us of the power-down. Wake-up is the time from `pd` crossing half of `vdd` until every output stays within 1 % and the line within 1 mV of its running value.
+On wake-up `on` rises within nanoseconds, the start-up's sense node rises on its pull-up and the kick pulls `pg` down through a 50 kohm resistor, which holds the kick to about 20 uA at every corner, so the reference comes up without driving the outputs past four times their current. The 2 uA feed charges `lvf` again, and the two replicas settle it with a time constant of about 0.5 us at ss_cold. The `wake` bench holds `pd` high through the supply ramp and releases it at a steady supply, powers down for 20 us, releases again and ends with a 200 ns glitch, all in one transient, and measures the off current over the last 5 us of the power-down. Wake-up is the time from `pd` crossing half of `vdd` until every output stays within 1 % and the line within 1 mV of its running value. The bench also prints how far the outputs and the line overshoot on the way.
 
 ## Results
 
@@ -181,7 +181,7 @@ A tt-only row that misses at another corner is therefore not a failure of `make 
 | `model` | command bench (`model/bench.tcl`): fits the line model to the core at the corner, then prints the model's bandwidth error against the core, and each view's line impedance at 1 kHz and 1 MHz, overshoot and 2 uA kick peak, with the fitted parameters |
 | `block_ssf`, `block_level` | the drawn cells alone, extracted, in their own configurations |
 
-The line exists so that kickback from the peripherals' switched-capacitor loads settles fast, so `ac` and `kick` judge it at those frequencies and time scales as well as at 1 kHz. `ac` writes the impedance from 1 kHz to 1 GHz at 40 points a decade to `zout.dat`. `z_500_khz` is interpolated on log scales, and when the impedance does not pass 500 ohm within the sweep the post script says so and prints no value. In `kick` the load current steps from rest to 2 uA into the line at 40 us, back to rest at 45 us and to 2 uA out of the line at 47 us, with 1 ns edges and a 1 ns step limit. The peak is the largest deviation from the line's value at the edge. The settling time runs from the edge until the line stays within 0.5 mV of its final value, the mean over the last tenth of the step's window. A line that has not settled by half the window fails the post script rather than give a number. A load that swings from 2 uA in straight to 2 uA out, a 4 uA step, is not a case of the benches. The first independent review measured it at 10.2 mV and 206 to 208 ns at ss_cold and ff_slowp_cold, on the revision before the level feed moved to MB.
+The line exists so that kickback from the peripherals' switched-capacitor loads settles fast, so `ac` and `kick` judge it at those frequencies and time scales as well as at 1 kHz. `ac` writes the impedance from 1 kHz to 1 GHz at 40 points a decade to `zout.dat`. `z_500_khz` is interpolated on log scales, and when the impedance does not pass 500 ohm within the sweep the post script says so and prints no value. In `kick` the load current steps from rest to 2 uA into the line at 2 us, back to rest at 7 us and to 2 uA out of the line at 9 us, with 1 ns edges and a 1 ns step limit, in a transient that starts from the operating point. The peak is the largest deviation from the line's value at the edge. The settling time runs from the edge until the line stays within 0.5 mV of its final value, the mean over the last tenth of the step's window. A line that has not settled by half the window fails the post script rather than give a number. A load that swings from 2 uA in straight to 2 uA out, a 4 uA step, is not a case of the benches. The first independent review measured it at 10.2 mV and 206 to 208 ns at ss_cold and ff_slowp_cold, on the revision before the level feed moved to MB.
 
 `step`, `ac` and `kick` read only nets, such as `v(xdut.xfollower.x)`, and the currents of the bench's own sources, because the core's devices are renumbered once it is extracted. Every bench that starts from an operating point also prints the reference copy (`iref_ua`), so a reference left at zero current shows. Every bench drives `pd` through 1 kohm, held low unless the bench is about power-down, and idle and off currents come from a transient. The post-processing scripts (`benches/post_*.tcl`, `benches/measure.tcl`) and the scripts that `make sim` and `make mc` use have their tests in `tests/`, with their inputs in `tests/cases/`.
 
@@ -191,7 +191,9 @@ The line exists so that kickback from the peripherals' switched-capacitor loads 
 
 ## Drawn core
 
-`layout/nb_ssf.tcl` and `layout/nb_level.tcl` are short Magic Tcl scripts that place the kit's device generators and wire them by hand, with each device's size in a table at the top. `layout/draw.tcl` holds their shared drawing procedures. In `nb_ssf`, MB, the five M3 units and the line bias unit are split into two fingers each and placed in one mirror-symmetric row (dummy, f, a to e, MB, MB, e to a, f, dummy), so MB shares the centroid of the units it copies, with each cascode finger under its unit. M1C is two 10 um fingers that share their drain on x. Rz is five straight rppd segments in series beside the NMOS row, and Cc sits beside the array. Substrate ties ring the NMOS devices, Rz and Cc, and the PMOS well has its own ring of n+ ties. The ports and the nets x and z are labelled on metal in the top cell.
+`layout/nb_ssf.tcl` and `layout/nb_level.tcl` are short Magic Tcl scripts that place the kit's device generators and wire them by hand, with each device's size in a table at the top. `layout/draw.tcl` holds their shared drawing procedures. In `nb_ssf`, MB, the five M3 units and the line bias unit are split into two fingers each and placed in one mirror-symmetric row (dummy, f, a to e, MB, MB, e to a, f, dummy), so MB shares the centroid of the units it copies, with each cascode finger under its unit. M1C is two 10 um fingers that share their drain on x. Rz is five straight rppd segments in series beside the NMOS row, and Cc sits beside the array. Substrate ties ring the NMOS devices, Rz and Cc, and the PMOS well has its own ring of n+ ties. The power-down switches sit in spare room: the x and line clamps between M1 and M1C under their tracks, and the `ibs` clamp in the well above the mirror row's centre. The ports and the nets x and z are labelled on metal in the top cell.
+
+In `nb_level` the NMOS devices stand in one row beside the MOS bypass: the `lvf` clamp, then the two copies of each replica device and the two ML diodes, each pair side by side on a shared gate bar, with `mu` and `mid` on Metal3 tracks. Substrate ties ring the cell. The ports and the net `mid` are labelled on metal in the top cell.
 
 ![nb_ssf](doc/nb_ssf.png)
 ![nb_level](doc/nb_level.png)
@@ -235,10 +237,10 @@ Planted faults in `tests/faults/` are applied to a copy by `signoff run`, each a
 | `weak_release.patch`: start-up release device drawn at minimum width | `nipper_bias` | `main_typical` |
 | `cc_four_units.patch`: Cc split into four units in parallel, each left at the single unit's size (4.6 pF), schematic and layout | `nipper_bias` | `line_impedance_1mhz`; it also moves the model (`make fault-model`) |
 | `pc_bar_short.patch`: the pc bar over the cascode gates stops one finger short | `nb_ssf` | `lvs` |
-| `pullup_phase.patch`: the start-up's pull-up switch driven by `on` instead of `off`, so the pull-up is open while the chip runs | `nipper_bias` | `wake` |
+| `pullup_phase.patch`: the start-up's pull-up switch driven by `on` instead of `off`, so the pull-up is open while the chip runs | `nipper_bias` | `startup_kick` |
 | `sense_clamp_phase.patch`: the start-up's sense clamp driven by `on` instead of `off` | `nipper_bias` | `off_current` |
 
-With the pull-up open the kick never acts, and after a release of `pd` the reference stays at zero current at ss_cold and takes 6.4 us at ff_hot, where leakage starts it late. A sense clamp on the wrong phase does not stop the wake-up, since the sense node then floats up while powered down and the kick device turns on against the `pg` clamp. That draws 98 nA at tt and 29 uA at ss_cold while powered down (schematic runs of the wake bench), so the fault is aimed at the off current.
+With the pull-up open the kick never acts, and after a release of `pd` the reference stays at zero current at ss_cold and comes back late at ff_hot, where leakage starts it. The `wake` bench then withholds its wake figures, which signoff counts as a run with no value rather than a failed figure, so the fault is aimed at the sense node's peak, which the bench prints in any case. A sense clamp on the wrong phase does not stop the wake-up, since the sense node then floats up while powered down and the kick device turns on against the `pg` clamp. That draws 10.2 nA at tt and 3.9 uA at ss_cold while powered down, against 4.4 nA and 0.35 nA without the fault (schematic runs of the wake bench on commit 61a6386), so the fault is aimed at the off current. With the pull-up open the sense node stays below 1 mV after the release at tt, ss_cold and ff_hot, and at ff_hot the wake-up takes 6.4 us.
 
 The power-down pin is driven by two inverters, which are circuits like the rest and have no logic description, so there is no logic bench, no OpenROAD flow and no logic fault.
 
