@@ -284,7 +284,9 @@ as schematics. Margins come from the ``margin`` bench on the schematic
        Own rows ``off_current_typical`` (10 nA, tt) and ``off_current``
        (300 nA). Planted fault ``sense_clamp_phase``.
      - Runs of commit 61a6386: 4.4 nA at tt, 0.35 to 1.8 nA cold, 14.4 nA
-       at ss_hot, 97 nA at ff_hot_lowv and 101 nA at ff_hot.
+       at ss_hot, 97 nA at ff_hot_lowv and 101 nA at ff_hot. With the
+       footer held on (a schematic run of commit 0512e1b) 33.7 nA at tt
+       and 502 nA at ff_hot.
    * - R4-3
      - A pull-up strong enough to beat the leakage of a device on ``ng``
        draws 0.38 uA cold and releases with a margin under 2.

@@ -1,6 +1,6 @@
 # NIPPER-BIAS
 
-NIPPER-BIAS is a bias generator for the analog peripherals of a microcontroller on IHP SG13G2 at 1.2 V. It sources four cascoded 1 uA currents into the peripherals' NMOS mirrors and holds their shared low-reference line near 0.3 V at well under 500 ohm, on about 17 uA in all. The line is the low reference of the peripherals' switched-capacitor loads, so it is held low-ohmic up to the kickback's frequencies (about 1 kohm at 1 MHz at the slow corners) and recovers from a 2 uA load step within 200 ns. It is driven by a super source follower (Gray, Hurst, Lewis and Meyer, *Analysis and Design of Analog Integrated Circuits*, 5th ed., section 3.4.4) biased at 5 uA, whose local loop divides the follower's output resistance by its loop gain. Its input comes from a diode-stack level generator that replicates the follower, so the line tracks the follower's own V_GS over process and temperature.
+NIPPER-BIAS is a bias generator for the analog peripherals of a microcontroller on IHP SG13G2 at 1.2 V. It sources four cascoded 1 uA currents into the peripherals' NMOS mirrors and holds their shared low-reference line near 0.3 V at well under 500 ohm, on about 18.5 uA in all, and a power-down pin stops every current for the microcontroller's stop modes. The line is the low reference of the peripherals' switched-capacitor loads, so it is held low-ohmic up to the kickback's frequencies (about 1 kohm at 1 MHz at the slow corners) and recovers from a 2 uA load step within 200 ns. It is driven by a super source follower (Gray, Hurst, Lewis and Meyer, *Analysis and Design of Analog Integrated Circuits*, 5th ed., section 3.4.4) biased at 5 uA, whose local loop divides the follower's output resistance by its loop gain. Its input comes from a diode-stack level generator that replicates the follower, so the line tracks the follower's own V_GS over process and temperature.
 
 ```
    pd --> nb_powerdown --> on, off (to every block)
@@ -69,48 +69,57 @@ While `pd` is high every current stops. `nb_powerdown` buffers `pd` into `on` an
 | `nb_ssf` | `ibs` to `vdd` (MB, M3, the line bias unit and the level feed off), x and `line` to `vss` |
 | `nb_level` | `lvf` to `vss` |
 
-The footer lifts the NMOS sources by tens of millivolts while powered down, so the long NMOS devices above it see a negative V_GS and leak about four times less. `ng` and `nc` are clamped to `vss` itself. The `lvf` bypass is a thin-oxide MOS capacitor whose gate tunnelling (9 nA at ss_cold to 147 nA at ff_hot) would cost off current and droop 6 to 20 mV per microsecond, so `lvf` is let go to `vss` and charged again on wake-up.
+The footer lifts the NMOS sources by tens of millivolts while powered down, so the long NMOS devices above it see a negative V_GS. With the footer held on, the off current read 33.7 nA at tt and 502 nA at ff_hot against 4.4 nA and 101 nA with it (schematic runs of the `wake` bench on commit 0512e1b). `ng` and `nc` are clamped to `vss` itself. The `lvf` bypass is a thin-oxide MOS capacitor whose gate tunnelling (9 nA at ss_cold to 147 nA at ff_hot) would cost off current and droop 6 to 20 mV per microsecond, so `lvf` is let go to `vss` and charged again on wake-up.
 
-On wake-up `on` rises within nanoseconds, the start-up's sense node rises on its pull-up and the kick pulls `pg` down through a 50 kohm resistor, which holds the kick to about 20 uA at every corner, so the reference comes up without driving the outputs past four times their current. The 2 uA feed charges `lvf` again, and the two replicas settle it with a time constant of about 0.5 us at ss_cold. The `wake` bench holds `pd` high through the supply ramp and releases it at a steady supply, powers down for 20 us, releases again and ends with a 200 ns glitch, all in one transient, and measures the off current over the last 5 us of the power-down. Wake-up is the time from `pd` crossing half of `vdd` until every output stays within 1 % and the line within 1 mV of its running value. The bench also prints how far the outputs and the line overshoot on the way.
+On wake-up `on` rises within nanoseconds, the start-up's sense node rises on its pull-up and the kick pulls `pg` down through a 50 kohm resistor, which holds the kick to about 20 uA at every corner, so the reference comes up without driving the outputs past four times their current. The 2 uA feed charges `lvf` again, and the two replicas settle it with a time constant of about 0.5 us at ss_cold. The `wake` bench holds `pd` high through the supply ramp and releases it at a steady supply, powers down for 20 us, releases again and ends with a 200 ns glitch, all in one transient, and measures the off current over the last 5 us of the power-down. Wake-up is the time from `pd` crossing half of `vdd` until every output stays within 1 % and the line within 1 mV of its running value. The bench also prints how far the outputs and the line overshoot on the way. In the CI run below, wake-up took 2.8 to 4.2 us after 20 us powered down and after power-on, the glitch recovery 2.8 to 4.1 us, and the off current was 4.4 nA at tt and at most 101 nA at ff_hot. On wake-up the outputs peaked at 1.1 to 3.5 times their running current and the line at most 1.3 mV above its value. The mode changes that the bench leaves out (glitches of 20 ns and 2 us, slow edges, a release on the ramp, 1 ms at ff_hot) are recorded, with their figures, in the note Power-down and start-up records (`doc/power_down.rst`).
 
 ## Results
 
-Every row at every corner, from the CI run of commit f5b15f6 on a clean clone with an empty HOME (`signoff run signoff/nipper_bias.toml` inside `.ci/run`), whose last line was SIGNOFF PASS for all three configurations. The table was made from that run's `build/signoff/nipper_bias/spec/values.csv` by `tclsh scripts/results.tcl values.csv signoff/nipper_bias.limits.toml signoff/nipper_bias.toml`, which reads each figure's view from the run folders beside it. Besides the five locked corners, the configuration adds four crossings: slow transistors with fast passives at 1.08 V, cold and hot (`ss_fastp_cold`, `ss_fastp_hot`), fast transistors at 85 C and 1.08 V (`ff_hot_lowv`) and fast transistors with slow passives at -40 C and 1.32 V (`ff_slowp_cold`). The rows from `line_impedance_1mhz` down are our own: the line at the kickback's frequencies and time scales, against the supply, the outputs' compliance, and the line under mismatch.
+Every row at every corner, from the CI run of commit 0512e1b on a clean clone with an empty HOME (`signoff run signoff/nipper_bias.toml` inside `.ci/run`), whose last line was SIGNOFF PASS for all three configurations. The table was made from that run's `build/signoff/nipper_bias/spec/values.csv` by `tclsh scripts/results.tcl values.csv signoff/nipper_bias.limits.toml signoff/nipper_bias.toml`, which reads each figure's view from the run folders beside it. Besides the five locked corners, the configuration adds four crossings: slow transistors with fast passives at 1.08 V, cold and hot (`ss_fastp_cold`, `ss_fastp_hot`), fast transistors at 85 C and 1.08 V (`ff_hot_lowv`) and fast transistors with slow passives at -40 C and 1.32 V (`ff_slowp_cold`). The rows from `line_impedance_1mhz` down are our own: the line at the kickback's frequencies and time scales, against the supply, the outputs' compliance, and the line under mismatch.
 
-"extracted" means the whole circuit with `nb_ssf` and `nb_level` extracted from their layout and the other three blocks as schematics. signoff says so in its notes ("nb_reference, nb_startup, nb_mirror: simulated from the SPICE netlist, with no layout extracted"), while its `values.csv` and its row lines label every figure "schematic". `model_bandwidth` compares the Verilog-A model, fitted at each corner, with that circuit. A mismatch row shows mean minus and plus 3 sigma of its 20 fixed-seed samples (50 at tt for the output mismatch rows). The stretch rows are printed and gate nothing.
+"extracted" means the whole circuit with `nb_ssf` and `nb_level` extracted from their layout and the other four blocks as schematics. signoff says so in its notes ("nb_powerdown, nb_reference, nb_startup, nb_mirror: simulated from the SPICE netlist, with no layout extracted"), while its `values.csv` and its row lines label every figure "schematic". `model_bandwidth` compares the Verilog-A model, fitted at each corner, with that circuit. A mismatch row shows mean minus and plus 3 sigma of its 20 fixed-seed samples (50 at tt for the output mismatch rows). The stretch rows are printed and gate nothing.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_fastp_cold | ss_fastp_hot | ff_hot_lowv | ff_slowp_cold | View |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| supply_current | at most 30 | uA | 17.34 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
-| output_resistance | at most 500 | ohm | 64.58 | 43.51 | 84.06 | 43.99 | 85.68 | 38.84 | 75.23 | 86.55 | 49.31 | extracted |
-| bandwidth | at least 5 | MHz | 67.73 | 50.95 | 62.13 | 71.93 | 87.82 | 72.51 | 87.64 | 86.3 | 50.32 | extracted |
-| peaking | at most 1 | dB | 0.2855 | 0.3456 | 0.2502 | 0.3435 | 0.1994 | 0.3735 | 0.2814 | 0.2027 | 0.3178 | extracted |
-| overshoot | at most 10 | % | 5.365 | 6.471 | 4.795 | 6.287 | 4.498 | 6.775 | 5.59 | 4.538 | 6.095 | extracted |
-| low_resistance_span | at least 200 | mV | 419.6 | 481.2 | 422.6 | 412.4 | 334.8 | 490.3 | 436.6 | 329.6 | 399.8 | extracted |
-| startup | at most 20 | us | 6.762 | 7.437 | 14.18 | 5.197 | 7.01 | 7.438 | 13.76 | 7.345 | 5.193 | extracted |
-| mismatch_12 | at least -5, at most 5 | % | -3.29 to 3.184 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
-| mismatch_23 | at least -5, at most 5 | % | -2.966 to 2.776 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
-| mismatch_34 | at least -5, at most 5 | % | -2.798 to 3.024 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
-| main_typical | at least 0.9, at most 1.1 | uA | 1.012 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
-| main_corners | at least 0.15, at most 0.55 | V | 0.298 | 0.3904 | 0.3098 | 0.2902 | 0.2141 | 0.3967 | 0.3202 | 0.2133 | 0.2836 | extracted |
-| model_bandwidth | at least -15, at most 15 | % | -2.883 | -0.8857 | -3.338 | -2.208 | -5.401 | -2.29 | -5.158 | -5 | -0.6997 | model |
-| supply_current_stretch | at most 20 (stretch) | uA | 17.34 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
-| output_resistance_stretch | at most 200 (stretch) | ohm | 64.58 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
-| line_impedance_1mhz | at most 1500 | ohm | 756.3 | 1089 | 882.8 | 665.1 | 535.3 | 662 | 538.3 | 544.3 | 1098 | extracted |
-| kick_peak | at most 10 | mV | 5.186 | 6.092 | 5.267 | 5.301 | 4.534 | 5.334 | 4.652 | 4.594 | 6.081 | extracted |
-| kick_settle | at most 200 | ns | 119.6 | 172.1 | 138.7 | 105.6 | 86.44 | 105.3 | 86.64 | 87.31 | 173 | extracted |
-| overshoot_design | at most 8 | % | 5.365 | 6.471 | 4.795 | 6.287 | 4.498 | 6.775 | 5.59 | 4.538 | 6.095 | extracted |
-| iout_supply | at least -0.25, at most 0.25 | % | -0.1637 | -0.2179 | -0.2011 | -0.1384 | -0.1805 | -0.2178 | -0.2044 | -0.2302 | -0.1378 | extracted |
-| line_supply | at least -0.5, at most 0.5 | mV | -0.1589 | -0.3407 | -0.2301 | -0.1201 | -0.1417 | -0.3947 | -0.2583 | -0.189 | -0.1126 | extracted |
-| out1_headroom | at most 0.6 | V | 0.2476 | 0.1879 | 0.2812 | 0.2079 | 0.3064 | 0.2026 | 0.3047 | 0.3014 | 0.1927 | extracted |
-| output_resistance_mismatch | at most 500 | ohm | not bound | 39.52 to 48.49 | 72.55 to 98.11 | not bound | not bound | not bound | not bound | not bound | not bound | extracted |
-| overshoot_mismatch | at most 8 | % | not bound | 5.95 to 6.93 | 4.595 to 4.966 | not bound | not bound | 6.307 to 7.248 | 5.339 to 5.891 | not bound | not bound | extracted |
-| line_impedance_1mhz_mismatch | at most 1500 | ohm | not bound | 882.6 to 1275 | 779.9 to 976.7 | not bound | not bound | not bound | not bound | not bound | not bound | extracted |
-| kick_settle_mismatch | at most 200 | ns | not bound | 148.5 to 193.8 | 128.8 to 147.6 | not bound | not bound | not bound | not bound | not bound | 148.8 to 195.2 | extracted |
-| line_level_mismatch | at least 0.15, at most 0.55 | V | not bound | 0.3655 to 0.4171 | 0.2861 to 0.3351 | not bound | not bound | not bound | not bound | not bound | not bound | extracted |
-| line_supply_mismatch | at least -0.5, at most 0.5 | mV | not bound | -0.3921 to -0.293 | not bound | not bound | not bound | -0.4642 to -0.3305 | not bound | not bound | not bound | extracted |
+| supply_current | at most 30 | uA | 18.45 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
+| output_resistance | at most 500 | ohm | 64.54 | 43.48 | 83.99 | 43.97 | 85.74 | 38.81 | 75.18 | 86.64 | 49.28 | extracted |
+| bandwidth | at least 5 | MHz | 67.9 | 51.05 | 62.29 | 72.09 | 87.89 | 72.59 | 87.73 | 86.3 | 50.47 | extracted |
+| peaking | at most 1 | dB | 0.2865 | 0.3468 | 0.2513 | 0.3448 | 0.2013 | 0.3748 | 0.2829 | 0.2047 | 0.3188 | extracted |
+| overshoot | at most 10 | % | 5.404 | 6.504 | 4.84 | 6.404 | 4.574 | 6.822 | 5.685 | 4.615 | 6.125 | extracted |
+| low_resistance_span | at least 200 | mV | 418 | 481.2 | 422.6 | 414 | 334.5 | 490.3 | 438.2 | 328 | 401.5 | extracted |
+| startup | at most 20 | us | 7.661 | 7.61 | 9.585 | 6 | 6.043 | 8.086 | 9.598 | 6.671 | 5.534 | extracted |
+| mismatch_12 | at least -5, at most 5 | % | -3.037 to 2.903 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
+| mismatch_23 | at least -5, at most 5 | % | -2.642 to 2.76 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
+| mismatch_34 | at least -5, at most 5 | % | -3.124 to 3.291 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
+| main_typical | at least 0.9, at most 1.1 | uA | 1.015 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
+| main_corners | at least 0.15, at most 0.55 | V | 0.2984 | 0.3906 | 0.3101 | 0.2909 | 0.2146 | 0.3969 | 0.3205 | 0.2138 | 0.2842 | extracted |
+| model_bandwidth | at least -15, at most 15 | % | -2.979 | -0.9558 | -3.44 | -2.264 | -5.467 | -2.339 | -5.191 | -5.039 | -0.7495 | model |
+| supply_current_stretch | at most 20 (stretch) | uA | 18.45 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
+| output_resistance_stretch | at most 200 (stretch) | ohm | 64.54 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
+| line_impedance_1mhz | at most 1500 | ohm | 755.7 | 1089 | 881.8 | 664.8 | 535.4 | 662.4 | 538 | 544.9 | 1097 | extracted |
+| kick_peak | at most 10 | mV | 5.181 | 6.087 | 5.263 | 5.295 | 4.534 | 5.332 | 4.65 | 4.597 | 6.07 | extracted |
+| kick_settle | at most 200 | ns | 118.5 | 170.2 | 137.3 | 104.7 | 85.83 | 104.4 | 85.99 | 86.74 | 170.9 | extracted |
+| overshoot_design | at most 8 | % | 5.404 | 6.504 | 4.84 | 6.404 | 4.574 | 6.822 | 5.685 | 4.615 | 6.125 | extracted |
+| iout_supply | at least -0.25, at most 0.25 | % | -0.1667 | -0.2224 | -0.2057 | -0.1405 | -0.1935 | -0.2226 | -0.2116 | -0.2391 | -0.1398 | extracted |
+| line_supply | at least -0.5, at most 0.5 | mV | -0.1599 | -0.3419 | -0.232 | -0.1204 | -0.1483 | -0.3962 | -0.2612 | -0.1939 | -0.1129 | extracted |
+| startup_kick | at least 0.45 | V | 0.8683 | 0.8853 | 0.7742 | 0.95 | 0.7787 | 0.8705 | 0.7609 | 0.641 | 0.9751 | extracted |
+| startup_residual | at most 0.13 | uA | 0.06543 | 0.05136 | 0.03476 | 0.1197 | 0.09206 | 0.05136 | 0.03474 | 0.06039 | 0.1197 | extracted |
+| off_current_typical | at most 10 | nA | 4.437 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
+| off_current | at most 300 | nA | 4.437 | 0.3467 | 14.39 | 1.811 | 100.8 | 0.3839 | 14.39 | 96.85 | 1.807 | extracted |
+| wake | at most 5 | us | 3.507 | 4.203 | 3.629 | 3.366 | 2.989 | 3.626 | 3.329 | 2.773 | 3.718 | extracted |
+| wake_first | at most 10 | us | 3.507 | 4.2 | 3.628 | 3.366 | 2.988 | 3.627 | 3.329 | 2.773 | 3.719 | extracted |
+| wake_peak | at most 300 | % | 106.2 | 179.3 | 43.23 | 208.1 | 45.14 | 145 | 24.54 | 14.25 | 248.1 | extracted |
+| wake_line_peak | at most 5 | mV | 0.6988 | 0.03496 | 0.1851 | 1.271 | 1.193 | 0.0684 | 0.123 | 0.1488 | 1.052 | extracted |
+| wake_glitch | at most 5 | us | 3.278 | 4.125 | 3.618 | 3.333 | 2.781 | 3.55 | 3.322 | 3.112 | 3.688 | extracted |
+| out1_headroom | at most 0.6 | V | 0.2477 | 0.1879 | 0.2814 | 0.208 | 0.3065 | 0.2026 | 0.3048 | 0.3014 | 0.1928 | extracted |
+| output_resistance_mismatch | at most 500 | ohm | not bound | 39.47 to 47.97 | 74.49 to 94.64 | not bound | 74.93 to 97.8 | not bound | not bound | not bound | not bound | extracted |
+| overshoot_mismatch | at most 8 | % | not bound | 5.89 to 7.137 | 4.652 to 5.035 | not bound | not bound | 6.422 to 7.289 | 5.411 to 5.998 | not bound | not bound | extracted |
+| line_impedance_1mhz_mismatch | at most 1500 | ohm | not bound | 847.2 to 1342 | 763.9 to 1005 | not bound | 470.7 to 603.8 | not bound | not bound | not bound | not bound | extracted |
+| kick_settle_mismatch | at most 200 | ns | not bound | 143.5 to 198.6 | 126.2 to 148.9 | not bound | 79.47 to 92.61 | not bound | not bound | not bound | 143.7 to 200 | extracted |
+| line_level_mismatch | at least 0.15, at most 0.55 | V | not bound | 0.3724 to 0.4065 | 0.2926 to 0.3254 | not bound | not bound | not bound | not bound | not bound | not bound | extracted |
+| line_supply_mismatch | at least -0.5, at most 0.5 | mV | not bound | -0.3726 to -0.3068 | not bound | not bound | not bound | -0.437 to -0.3494 | not bound | not bound | not bound | extracted |
 
-No row is open. `signoff/pending` holds only the power-down pin, which the specification leaves for later, and the stack devices that keep less than the plan's 50 mV beyond saturation while every row holds. The planted faults all failed their checks in the same run (four in the main configuration, one in `nb_ssf`'s). `doc/datasheet.rst` carries the same figures with the benches' other figures, plots and the model against the core, generated by `make datasheet` from the CI run of commit efa22d7, whose `values.csv` is identical to this run's.
+No row is open. `signoff/pending` holds the stack devices that keep less than the plan's 50 mV beyond saturation while every row holds, and a `tool:` row for signoff's view tags. The six planted faults of the main configuration and the one of `nb_ssf` all failed their checks in the same run. `kick_settle_mismatch` at ff_slowp_cold reads 199.96 ns at mean plus 3 sigma, 0.04 ns inside its own 200 ns target (195.2 ns in the previous signed-off run): the nominal settling is unchanged at 171 ns, and the sigma of its 20 samples grew from 7.7 to 9.4 ns. `doc/datasheet.rst` carries the same figures with the benches' other figures, plots and the model against the core, generated by `make datasheet` from this run.
 
 ## Set-up and use
 
@@ -198,7 +207,7 @@ In `nb_level` the NMOS devices stand in one row beside the MOS bypass: the `lvf`
 ![nb_ssf](doc/nb_ssf.png)
 ![nb_level](doc/nb_level.png)
 
-The pictures are generated by `make layout-png`. In the CI run above signoff measured `nb_ssf` at 1987 um2 and `nb_level` at 935 um2. Each cell has a configuration of kind analog of its own (`signoff/nb_ssf.toml`, `signoff/nb_level.toml`) with a typical and two extreme corners, where DRC, LVS and C extraction run and one row judges the extracted cell alone (`block_ssf.rout_ohm` at most 500 ohm, `block_level.lvf_v` within its window). In the main configuration both cells are simulated from their layout, with `parasitics = "c"`, and a run without `build/gds/CELL.gds` gives no figure for any row, so it fails. signoff extracts the GDS afresh in every run and keeps no extracted netlist between runs, and CI and `make sim` rebuild the GDS from the scripts first.
+The pictures are generated by `make layout-png`. In the CI run above signoff measured `nb_ssf` at 1987 um2 and `nb_level` at 1039 um2. Each cell has a configuration of kind analog of its own (`signoff/nb_ssf.toml`, `signoff/nb_level.toml`) with a typical and two extreme corners, where DRC, LVS and C extraction run and one row judges the extracted cell alone (`block_ssf.rout_ohm` at most 500 ohm, `block_level.lvf_v` within its window). In the main configuration both cells are simulated from their layout, with `parasitics = "c"`, and a run without `build/gds/CELL.gds` gives no figure for any row, so it fails. signoff extracts the GDS afresh in every run and keeps no extracted netlist between runs, and CI and `make sim` rebuild the GDS from the scripts first.
 
 ## Own rule checks
 
@@ -246,4 +255,4 @@ The power-down pin is driven by two inverters, which are circuits like the rest 
 
 ## CI
 
-A whole `.ci/run` took 1115 s on a clean clone with an empty HOME, in the run above, on this 8-core machine. In that run the main configuration's rows took 909 s, most of it the 20-sample mismatch rows of the line, whose step runs at a 0.5 ns limit, and its four planted faults 115 s. Each drawn cell's configuration took under 20 s. CI compiles the line model from source in every run of the `model` bench. The long record (`make record`) and the datasheet (`make datasheet`) are not part of CI.
+A whole `.ci/run` took 919 s on a clean clone with an empty HOME, in the run above, on this 8-core machine. In that run the main configuration's rows took 652 s, most of it the 20-sample mismatch rows of the line, whose step runs at a 0.5 ns limit, and its six planted faults 195 s. Each drawn cell's configuration took under 20 s. CI compiles the line model from source in every run of the `model` bench. The long record (`make record`), the mode changes (`make modes`) and the datasheet (`make datasheet`) are not part of CI.
