@@ -28,3 +28,17 @@ proc cases::log_sweep {start stop per_decade} {
     }
     return $values
 }
+
+# Replaces one field of one line of a written case, for a garbled number.
+proc cases::garble {name line field text} {
+    variable directory
+    set path [file join $directory $name]
+    set channel [open $path r]
+    set lines [split [read -nonewline $channel] \n]
+    close $channel
+    set fields [regexp -all -inline {\S+} [lindex $lines $line]]
+    set lines [lreplace $lines $line $line " [join [lreplace $fields $field $field $text] {  }]"]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}

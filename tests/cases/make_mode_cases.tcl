@@ -1,6 +1,5 @@
 source [file join [file dirname [info script]] case_files.tcl]
 cases::from [info script]
-set directory $cases::directory
 
 set columns {time pd vdd idd iout1 iout2 iout3 iout4 line sense}
 set signals {iout1 iout2 iout3 iout4 line}
@@ -237,12 +236,4 @@ cases::write mode_empty.dat {} {}
 
 # A letter in the running iout1 of one row
 cases::write mode_garbled.dat $columns $rows
-set path [file join $directory mode_garbled.dat]
-set channel [open $path r]
-set lines [split [read -nonewline $channel] \n]
-close $channel
-set fields [regexp -all -inline {\S+} [lindex $lines 20]]
-set lines [lreplace $lines 20 20 " [join [lreplace $fields 4 4 1.10000x0000e-06] {  }]"]
-set channel [open $path w]
-puts $channel [join $lines \n]
-close $channel
+cases::garble mode_garbled.dat 20 4 1.10000x0000e-06

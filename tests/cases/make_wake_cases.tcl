@@ -1,6 +1,5 @@
 source [file join [file dirname [info script]] case_files.tcl]
 cases::from [info script]
-set directory $cases::directory
 
 set columns {time pd vdd idd iout1 iout2 iout3 iout4 line sense}
 set signals {iout1 iout2 iout3 iout4 line}
@@ -178,12 +177,4 @@ cases::write wake_empty.dat {} {}
 
 # A letter in the running iout1 of one row
 cases::write wake_garbled.dat $columns $rows
-set path [file join $directory wake_garbled.dat]
-set channel [open $path r]
-set lines [split [read -nonewline $channel] \n]
-close $channel
-set fields [regexp -all -inline {\S+} [lindex $lines 100]]
-set lines [lreplace $lines 100 100 " [join [lreplace $fields 4 4 1.10000x0000e-06] {  }]"]
-set channel [open $path w]
-puts $channel [join $lines \n]
-close $channel
+cases::garble wake_garbled.dat 100 4 1.10000x0000e-06
