@@ -704,3 +704,52 @@ proc measure::unsettled {time signals edge last} {
 proc measure::excess {values running first last} {
     return [expr {max(0.0, [max [lrange $values $first $last]] - $running)}]
 }
+
+# POWER-DOWN RECORDS
+# Shared by the wake and mode-change benches, whose records carry the same
+# columns and are judged by the same bands.
+
+proc measure::pd_edges {time pd vdd expected} {
+    set edges [logic_edges $time $pd $vdd]
+    set directions [lmap edge $edges {dict get $edge direction}]
+    if {$directions ne $expected} {
+        set found [lmap edge $edges {
+            format "%s at %.6g us" [dict get $edge direction] [expr {[dict get $edge time] * 1e6}]
+        }]
+        error "pd edges in the record to [format %.6g [expr {[lindex $time end] * 1e6}]] us:\
+            [expr {$found eq "" ? "none" : [join $found ", "]}]; expected [join $expected ", "]"
+    }
+    return $edges
+}
+
+proc measure::window_means {time table names start stop} {
+    lmap name $names {
+        mean_between $time [dict get $table $name] $start $stop
+    }
+}
+
+# Each signal with its running value and band: 1 mV on the line, 1 % on an
+# output. A list of {name values running band}.
+proc measure::banded {table names running} {
+    lmap name $names value $running {
+        list $name [dict get $table $name] $value [expr {$name eq "line" ? 1e-3 : 0.01 * abs($value)}]
+    }
+}
+
+# Empty when the running reference copy lies within 0.5 to 2 uA, compared
+# with a little slack so that 0.5 and 2 themselves are inside.
+proc measure::reference_problem {iref} {
+    if {$iref < 0.5 * (1 - 1e-9) || $iref > 2.0 * (1 + 1e-9)} {
+        return "running iout1 is [format %.4g $iref] uA, outside 0.5-2 uA"
+    }
+    return ""
+}
+
+proc measure::off_current_na {time idd start stop} {
+    set value [expr {[mean_between $time $idd $start $stop] * 1e9}]
+    if {$value < 0} {
+        error "mean supply current while powered down is [format %.4g $value] nA,\
+            negative: idd has the wrong sign"
+    }
+    return $value
+}

@@ -39,12 +39,6 @@ proc mode_case {arguments} {
     return $found
 }
 
-proc window_means {time table names start stop} {
-    lmap name $names {
-        measure::mean_between $time [dict get $table $name] $start $stop
-    }
-}
-
 measure::main {
     lassign [mode_case $argv] case path
     set table [measure::read_table $path {time pd vdd idd iout1 iout2 iout3 iout4 line sense} 10]
@@ -54,17 +48,8 @@ measure::main {
 
     # POWER-DOWN EDGES
 
-    set edges [measure::logic_edges $time [dict get $table pd] [dict get $table vdd]]
-    set directions [lmap edge $edges {dict get $edge direction}]
-    set expected [dict get $sequences $case]
-    if {$directions ne $expected} {
-        set found [lmap edge $edges {
-            format "%s at %.6g us" [dict get $edge direction] [expr {[dict get $edge time] * 1e6}]
-        }]
-        error "pd edges in the record to [format %.6g [expr {[lindex $time end] * 1e6}]] us:\
-            [expr {$found eq "" ? "none" : [join $found ", "]}]; expected [join $expected ", "]"
-    }
-    set releases [lsearch -all -exact $directions fall]
+    set edges [measure::pd_edges $time [dict get $table pd] [dict get $table vdd] [dict get $sequences $case]]
+    set releases [lsearch -all -exact [dict get $sequences $case] fall]
 
     # RUNNING VALUES
 
@@ -73,15 +58,12 @@ measure::main {
     if {$final_start <= [dict get [lindex $edges end] time]} {
         error "record ends less than 2 us after the last pd edge, no running values"
     }
-    set running [window_means $time $table $signals $final_start $final_end]
-    set bands [lmap name $signals value $running {
-        expr {$name eq "line" ? 1e-3 : 0.01 * abs($value)}
-    }]
-
-    # Compare in uA with a little slack so 0.5 and 2 themselves are inside.
+    set running [measure::window_means $time $table $signals $final_start $final_end]
+    set recovery_signals [measure::banded $table $signals $running]
     set iref [expr {[lindex $running 0] * 1e6}]
-    if {$iref < 0.5 * (1 - 1e-9) || $iref > 2.0 * (1 + 1e-9)} {
-        error "no mode figure: running iout1 is [format %.4g $iref] uA, outside 0.5-2 uA"
+    set problem [measure::reference_problem $iref]
+    if {$problem ne ""} {
+        error "no mode figure: $problem"
     }
 
     # RUNNING BEFORE THE FIRST EDGE
@@ -95,8 +77,9 @@ measure::main {
         if {$before_start < [lindex $time 0]} {
             error "less than 2 us before the first pd edge, no running values to come back to"
         }
-        set before [window_means $time $table $signals $before_start $before_end]
-        foreach name $signals value $before target $running band $bands {
+        set before [measure::window_means $time $table $signals $before_start $before_end]
+        foreach signal $recovery_signals value $before {
+            lassign $signal name values target band
             if {abs($value - $target) > $band} {
                 error "$name did not come back to its running values: [format %.6g $value]\
                     over the 2 us before the first pd edge, [format %.6g $target] over the last 2 us"
@@ -109,9 +92,6 @@ measure::main {
     # Each search ends where the next edge starts, the last one at the end
     # of the record, and the last recovery must be over before the window
     # that gave the running values.
-    set recovery_signals [lmap name $signals value $running band $bands {
-        list $name [dict get $table $name] $value $band
-    }]
     set recoveries {}
     foreach index $releases {
         set edge [lindex $edges $index]
@@ -136,11 +116,7 @@ measure::main {
         if {$off_start < [dict get $power_down time]} {
             error "less than 5 us of power-down before the release, no off current"
         }
-        set idd_off [expr {[measure::mean_between $time [dict get $table idd] $off_start $off_end] * 1e9}]
-        if {$idd_off < 0} {
-            error "mean supply current while powered down is [format %.4g $idd_off] nA,\
-                negative: idd has the wrong sign"
-        }
+        set idd_off [measure::off_current_na $time [dict get $table idd] $off_start $off_end]
     }
 
     # FIGURES

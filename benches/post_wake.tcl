@@ -1,18 +1,12 @@
 source [file join [file dirname [info script]] measure.tcl]
 
-proc window_means {time table names start stop} {
-    lmap name $names {
-        measure::mean_between $time [dict get $table $name] $start $stop
-    }
-}
-
 # Why the circuit gives no wake figure, or empty when it has a running
 # reference, every signal returns at the end and settles after each release.
 # Each signal is a list {name values running band}.
 proc wake_failure {time iref signals final windows} {
-    # Compare in uA with a little slack so 0.5 and 2 themselves are inside.
-    if {$iref < 0.5 * (1 - 1e-9) || $iref > 2.0 * (1 + 1e-9)} {
-        return "running iout1 is [format %.4g $iref] uA, outside 0.5-2 uA"
+    set problem [measure::reference_problem $iref]
+    if {$problem ne ""} {
+        return $problem
     }
 
     # An overshoot in percent needs a running output above zero.
@@ -49,15 +43,7 @@ measure::main {
 
     # POWER-DOWN EDGES
 
-    set edges [measure::logic_edges $time [dict get $table pd] [dict get $table vdd]]
-    set directions [lmap edge $edges {dict get $edge direction}]
-    if {$directions ne {fall rise fall rise fall}} {
-        set found [lmap edge $edges {
-            format "%s at %.6g us" [dict get $edge direction] [expr {[dict get $edge time] * 1e6}]
-        }]
-        error "pd edges in the record to [format %.6g [expr {[lindex $time end] * 1e6}]] us:\
-            [expr {$found eq "" ? "none" : [join $found ", "]}]; expected fall, rise, fall, rise, fall"
-    }
+    set edges [measure::pd_edges $time [dict get $table pd] [dict get $table vdd] {fall rise fall rise fall}]
     lassign $edges first_release power_down release glitch glitch_end
 
     # WINDOWS
@@ -97,11 +83,7 @@ measure::main {
 
     # OFF CURRENT
 
-    set idd_off [expr {[measure::mean_between $time [dict get $table idd] $off_start $off_end] * 1e9}]
-    if {$idd_off < 0} {
-        error "mean supply current while powered down is [format %.4g $idd_off] nA,\
-            negative: idd has the wrong sign"
-    }
+    set idd_off [measure::off_current_na $time [dict get $table idd] $off_start $off_end]
 
     # START-UP AT A STEADY SUPPLY
 
@@ -110,15 +92,10 @@ measure::main {
 
     # RUNNING VALUES
 
-    set running [window_means $time $table $signals $running_start $running_end]
+    set running [measure::window_means $time $table $signals $running_start $running_end]
     set iref [expr {[lindex $running 0] * 1e6}]
-    set bands [lmap name $signals value $running {
-        expr {$name eq "line" ? 1e-3 : 0.01 * abs($value)}
-    }]
-    set wake_signals [lmap name $signals value $running band $bands {
-        list $name [dict get $table $name] $value $band
-    }]
-    set final [window_means $time $table $signals $final_start $final_end]
+    set wake_signals [measure::banded $table $signals $running]
+    set final [measure::window_means $time $table $signals $final_start $final_end]
     set failure [wake_failure $time $iref $wake_signals $final $windows]
 
     # WAKE TIMES AND OVERSHOOT

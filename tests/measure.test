@@ -503,4 +503,21 @@ test input-11 {garbled field reported with its line} -body {
     measure::read_table [case ac_garbled.dat] {frequency gain gate}
 } -returnCodes error -match glob -result {*ac_garbled.dat:4: not a number*}
 
+# POWER-DOWN RECORDS
+
+test powerdown-1 {reference copy at the window's ends is inside, just past them outside} {
+    lmap iref {0.5 2.0 0.499 2.001 1.0} {expr {[measure::reference_problem $iref] eq ""}}
+} {1 1 0 0 1}
+
+test powerdown-2 {off current in nA, a record of the wrong sign fails} -body {
+    list [near [measure::off_current_na {0 1 2 3} {4e-9 4e-9 6e-9 6e-9} 0 3] 5.0 1e-9] \
+        [catch {measure::off_current_na {0 1 2 3} {-4e-9 -4e-9 -6e-9 -6e-9} 0 3} message] $message
+} -match glob -result {ok 1 {*-5 nA*wrong sign*}}
+
+test powerdown-3 {bands are 1 mV on the line and 1 % of each output} {
+    lmap signal [measure::banded {iout1 {1 2} line {3 4}} {iout1 line} {2e-6 0.3}] {
+        near [lindex $signal 3] [expr {[lindex $signal 0] eq "line" ? 1e-3 : 2e-8}] 1e-15
+    }
+} {ok ok}
+
 cleanupTests
