@@ -23,7 +23,7 @@ MC_SAMPLES := 20
 corner_tt := tt
 corner_ss := ss_cold
 corner_ff := ff_cold
-corners   := tt ss_cold ss_hot ff_cold ff_hot ss_fastp_cold ss_fastp_hot ff_hot_lowv ff_slowp_cold
+corners   := tt ss_cold ss_hot ff_cold ff_hot ss_fastp_cold ss_fastp_hot ff_hot_lowv ff_slowp_hot_lowv ff_slowp_cold
 SIGNOFF_CORNER := $(or $(corner_$(CORNER)),$(filter $(CORNER),$(corners)))
 AT := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
 CORNER_CHECK = test -n "$(SIGNOFF_CORNER)" || { echo "error: unknown corner '$(CORNER)'; use tt, ss, ff or one of: $(corners)" >&2; exit 2; }
@@ -67,9 +67,9 @@ mc: layout
 	tclsh scripts/mc_summary.tcl build/mc_line $(MC_SAMPLES) $(MC_FIGURES) || failed=1; \
 	exit $$failed
 
-# Recovery from pd glitches, slow pd edges and a release on the supply ramp at
+# Recovery from pd glitches and short pulses, slow pd edges and a release on the supply ramp at
 # every corner, and from 1 ms powered down at ff_hot. Outside CI; fails like sim.
-MODE_BENCHES := mode_glitch mode_slow mode_ramp
+MODE_BENCHES := mode_glitch mode_slow mode_ramp mode_spike
 
 modes: layout
 	@rm -rf build/modes && mkdir -p build/modes

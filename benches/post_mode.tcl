@@ -3,6 +3,7 @@ source [file join [file dirname [info script]] measure.tcl]
 # pd edges each case's deck drives, after the supply has risen
 set sequences {
     glitch {rise fall rise fall}
+    spike  {rise fall rise fall}
     slow   {rise fall}
     ramp   {fall}
     long   {rise fall}
@@ -66,6 +67,14 @@ measure::main {
         error "no mode figure: $problem"
     }
 
+    # An overshoot in percent needs a running output above zero.
+    foreach signal $recovery_signals {
+        lassign $signal name values value
+        if {$name ne "line" && $value <= 0} {
+            error "no mode figure: running $name is [format %.4g [expr {$value * 1e6}]] uA, not positive"
+        }
+    }
+
     # RUNNING BEFORE THE FIRST EDGE
 
     # A circuit that runs from power-on must come back to the values it had
@@ -87,19 +96,34 @@ measure::main {
         }
     }
 
-    # RECOVERY AFTER EACH RELEASE
+    # RECOVERY AND OVERSHOOT AFTER EACH RELEASE
 
-    # Each search ends where the next edge starts, the last one at the end
-    # of the record, and the last recovery must be over before the window
-    # that gave the running values.
+    # Each search ends at the sample before the one where the next edge
+    # starts, the last one at the end of the record, and the last recovery
+    # must be over before the window that gave the running values. On the
+    # 0.2 ns edges of the spike bench that sample already lies inside the
+    # edge, where the charge it kicks through lifts the outputs 1 % at tt.
+    # Overshoot is never negative, as the sign-off tool refuses a negative
+    # figure against a maximum.
     set recoveries {}
+    set peak_pct 0.0
+    set line_peak_mv 0.0
     foreach index $releases {
         set edge [lindex $edges $index]
         set next [lindex $edges $index+1]
-        set stop [expr {$next eq "" ? $last_sample : [dict get $next start]}]
-        set recovery [measure::wake $time $recovery_signals [dict get $edge time] \
-            [dict get $edge after] $stop]
+        set first [dict get $edge after]
+        set stop [expr {$next eq "" ? $last_sample : [dict get $next start] - 1}]
+        set recovery [measure::wake $time $recovery_signals [dict get $edge time] $first $stop]
         lappend recoveries [dict get $recovery settle]
+        foreach signal $recovery_signals {
+            lassign $signal name values value
+            set excess [measure::excess $values $value $first $stop]
+            if {$name eq "line"} {
+                set line_peak_mv [expr {max($line_peak_mv, 1000.0 * $excess)}]
+            } else {
+                set peak_pct [expr {max($peak_pct, 100.0 * $excess / $value)}]
+            }
+        }
     }
     set settled [expr {[dict get [lindex $edges end] time] + [lindex $recoveries end]}]
     if {$settled > $final_start} {
@@ -129,4 +153,6 @@ measure::main {
     if {$case eq "long"} {
         measure::emit idd_off_na $idd_off
     }
+    measure::emit peak_pct $peak_pct
+    measure::emit line_peak_mv $line_peak_mv
 }

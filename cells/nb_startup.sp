@@ -15,7 +15,7 @@ XMSC  sense off   vss vss sg13_lv_nmos w=0.5u l=0.13u ; sense clamp, so the kick
 * The resistor sets the kick's current instead of the device, so the kick is
 * about as strong at ss_cold, where the reference needs it, as at ff cold,
 * where a strong device drove the outputs to twelve times their current.
-XMK   pg    sense kick vss sg13_lv_nmos w=1u l=1u     ; pulls the PMOS gates low until released
+XMK   pg    sense kick vss sg13_lv_nmos w=2u l=0.13u  ; short, so it leaks little into pg at ff_hot, where that follows the supply
 XRK   kick  vss   vss rppd w=0.5u l=96u b=0           ; 50 kohm, about 20 uA at most
 
 * WIRE LOADS

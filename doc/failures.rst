@@ -366,7 +366,8 @@ pull-up. A weaker sense device (0.5 um / 8 um) raised the peak only to
 25 mV, and it left the sense node higher after start, so the kick device
 leaked 19 nA into ``pg`` and ``iout_supply`` read -0.32 % at ff_hot. It was
 taken back. On a release of ``pd`` at a steady supply the kick acts at every
-corner (0.52 to 0.73 V), so the own row ``startup_kick`` bounds the sense
+corner (0.52 to 0.73 V in those runs, 0.64 to 0.98 V once the kick ran
+through its resistor), so the own row ``startup_kick`` bounds the sense
 peak there.
 
 Kick bench over the supply ramp
@@ -419,3 +420,44 @@ We tried, on the schematic at every corner:
 Fix: the 50 kohm resistor, which sets the kick's current nearly apart from
 the transistors' corner. Own rows ``wake_peak`` (the outputs at most four
 times their running current) and ``wake_line_peak`` (5 mV) bound it.
+
+Short glitches on pd lifting the line
+-------------------------------------
+
+The second independent review drove ``pd`` high for 2 to 10 ns. That was
+long enough for the clamps to reset the reference, x and the line, but the
+0.5 um / 0.13 um clamp took only 25 to 110 mV off the 7.4 pF on ``lvf``.
+The kick then drove the 2 uA feed to three times its current and pumped
+``lvf``, and the line, up to 53 mV high for about 1 us (2 ns at ff_hot_lowv),
+with 5 to 14 mV at every corner for 5 ns, past the 5 mV of
+``wake_line_peak`` (note Design review, RY-1). From 20 ns on, ``lvf`` is
+cleared and the peak stays under 3 mV. Fix: the power-down buffer filters
+``pd`` with a slow first stage (0.3 um / 10 um and 0.3 um / 20 um) on a MOS
+capacitor, followed by a Schmitt trigger. Pulses up to 20 ns never reach
+``on`` and ``off`` at any corner, and the hysteresis makes any pulse that
+does get through at least 33 ns long. The buffer adds 31 to 85 ns to each
+edge of ``pd`` (standalone runs of the buffer at ff_hot, ff_cold, tt,
+ss_hot and ss_cold).
+
+Kick device leaking at fast transistors, slow passives, hot
+-----------------------------------------------------------
+
+The same review ran ``op`` at ff with slow passives, 85 C and 1.08 V, a
+crossing the configuration lacked, and read ``iout_supply`` -0.264 %,
+against its 0.25 % bound. About a quarter of it was the 1 um / 1 um kick
+device, which leaked 10 nA into ``pg`` after release, and the leakage fell
+with the supply. A 1 um / 0.13 um device read -0.214 % but slowed the
+wake-up at ss_cold from 4.24 to 4.46 us. Fix: 2 um / 0.13 um, which reads
+-0.229 % there and wakes in 4.37 us at ss_cold (schematic runs), and the
+crossing is a corner of the configuration (``ff_slowp_hot_lowv``).
+
+Planted faults on a net the cell lacks
+--------------------------------------
+
+The first power-down faults drove the start-up's pull-up switch and sense
+clamp from ``on``, which ``nb_startup`` has no port for, so the patched gate
+was a floating net of its own. The faults were still caught, but not as the
+slips their first lines described, and the sense clamp's patch applied only
+with fuzz. Fix: ``pullup_open`` wires the pull-up switch's gate to ``vdd``
+and ``sense_clamp_open`` wires the sense clamp's gate to ``vss``, both nets
+the cell has, and each patch applies without fuzz.

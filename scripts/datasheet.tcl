@@ -195,7 +195,7 @@ proc figure_table {figures corners} {
 
 # PLOTS
 # gnuplot draws each plot from data blocks that were read and checked here.
-set colours {#1f77b4 #d62728 #ff7f0e #2ca02c #9467bd #8c564b #e377c2 #7f7f7f #17becf}
+set colours {#1f77b4 #d62728 #ff7f0e #2ca02c #9467bd #8c564b #e377c2 #7f7f7f #bcbd22 #17becf}
 
 proc terminal {} {
     if {[auto_execok gnuplot] eq ""} {
@@ -220,6 +220,9 @@ proc panel {settings curves} {
     set blocks ""
     set plots {}
     set i 0
+    if {[llength $curves] / 2 > [llength $::colours]} {
+        error "[expr {[llength $curves] / 2}] corners to draw and only [llength $::colours] colours"
+    }
     foreach {corner points} $curves {
         set name "[dict get $settings name]_$i"
         append blocks [data_block $name $points]

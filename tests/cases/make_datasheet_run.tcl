@@ -11,7 +11,7 @@ proc write_text {path text} {
 # Row i of the configurations reads i + 1 + (j + 1) / 10 at corner j, and
 # figure k of the benches 10 (k + 1) + (j + 1) / 10, so every cell differs
 # and keeps all its digits at four significant figures.
-set datasheet_corners {tt ss_cold ss_hot ff_cold ff_hot ss_fastp_cold ss_fastp_hot ff_hot_lowv ff_slowp_cold}
+set datasheet_corners {tt ss_cold ss_hot ff_cold ff_hot ss_fastp_cold ss_fastp_hot ff_hot_lowv ff_slowp_hot_lowv ff_slowp_cold}
 set datasheet_figures {
     ac.rout_ohm ac.bw_mhz ac.peaking_db ac.z_1mhz_ohm ac.z_500_khz
     step.overshoot_up_pct step.overshoot_down_pct step.x_line_min_up_mv step.x_line_min_down_mv

@@ -70,9 +70,12 @@ proc target {name ns case} {
 }
 
 # After each release every signal recovers exponentially to its running
-# value with its time constant in us from that release's list; outputs
-# start at zero and iout4 at twice its running value, from above. The
-# line rings by a few mV from the time given in ring on.
+# value with its time constant in us from that release's list. It starts
+# at a multiple of its running value from that release's list in starts,
+# or else outputs start at zero and iout4 at twice its running value, from
+# above. The line rings by a few mV from the time given in ring on. At the
+# times given in kicks every signal reads 1.5 % high, as at the first
+# sample inside a fast pd edge.
 proc signal_values {ns case} {
     lassign [phase $ns $case] state release since
     set values {}
@@ -82,11 +85,22 @@ proc signal_values {ns case} {
             set value 0.0
         } elseif {$state eq "on"} {
             set tau [lindex [dict get $case taus] $release $index]
-            set start [expr {$name eq "iout4" ? 2.0 * $value : 0.0}]
+            set multiple [expr {$name eq "iout4" ? 2.0 : 0.0}]
+            if {[dict exists $case starts]} {
+                set multiple [lindex [dict get $case starts] $release $index]
+            }
+            set start [expr {$multiple * $value}]
             set value [expr {$value + ($start - $value) * exp(-$since * 1e-3 / $tau)}]
         }
         if {$name eq "line" && [dict exists $case ring] && $ns > [dict get $case ring]} {
             set value [expr {$value + 5e-3 * cos(2.0 * acos(-1) * ($ns - [dict get $case end]) / 1000.0)}]
+        }
+        if {[dict exists $case kicks]} {
+            foreach time [dict get $case kicks] {
+                if {$ns == $time} {
+                    set value [expr {1.015 * $value}]
+                }
+            }
         }
         lappend values $value
     }
@@ -157,6 +171,14 @@ set glitch [dict create \
     pd {0 0 40000 0 40001 1 40020 1 40021 0 80000 0 80001 1 82000 1 82001 0} \
     running $running drift {} idd {17.4e-6 50e-9} grid 1000 end 122000]
 
+# Pulses of 2 ns at 40 us and 5 ns at 60 us with 0.2 ns edges. A rising
+# edge is also sampled 20 ps in, as the simulator steps past a corner of
+# the source, so that the edge starts at that sample.
+set spike [dict create \
+    pd {0 0 40000 0 40000.02 0.03 40000.2 1 40002.2 1 40002.4 0
+        60000 0 60000.02 0.03 60000.2 1 60005.2 1 60005.4 0} \
+    running $running drift {} idd {17.4e-6 50e-9} grid 1000 end 90000]
+
 # The release edge is offset from the grid so that its crossing, at
 # 74.6 us, lies between samples.
 set slow [dict create \
@@ -182,6 +204,37 @@ mode_case mode_glitch_output_then_line.dat $glitch \
     running {iout1 1.1e-6 iout2 0.8e-6 iout3 1.2e-6 iout4 1.4e-6 line 0.35} \
     taus {{0.2 0.25 0.3 0.45 0.2} {0.15 0.2 0.1 0.3 0.4}}
 
+# Each release of a spike crosses 0.1 ns before the next sample, where
+# each signal is at its highest. The highest output is iout2 after the first
+# release and the highest line after the second; then the highest line
+# after the first and iout4 after the second. iout4 is higher than iout2
+# in amperes after the first release of the first case.
+mode_case mode_spike_output_first.dat $spike \
+    starts {{1.2 1.5 1.1 1.35 1.05} {1.1 1.3 1.25 1.2 1.15}} \
+    taus {{0.2 0.3 0.25 0.15 0.35} {0.1 0.2 0.3 0.25 0.4}}
+mode_case mode_spike_line_first.dat $spike \
+    running {iout1 1.1e-6 iout2 0.8e-6 iout3 1.2e-6 iout4 1.4e-6 line 0.35} \
+    starts {{1.25 1.1 1.3 1.2 1.12} {1.15 1.2 1.1 1.4 1.04}} \
+    taus {{0.15 0.2 0.3 0.25 0.3} {0.2 0.25 0.15 0.35 0.2}}
+
+# Every signal comes up from below and never passes its running value.
+mode_case mode_spike_from_below.dat $spike \
+    starts {{0 0 0 0 0} {0 0 0 0 0}} \
+    taus {{0.2 0.3 0.25 0.15 0.35} {0.1 0.2 0.3 0.25 0.4}}
+
+# The pulses are filtered: every signal is at its running value after
+# each release.
+mode_case mode_spike_filtered.dat $spike \
+    starts {{1 1 1 1 1} {1 1 1 1 1}} \
+    taus {{0.2 0.3 0.25 0.15 0.35} {0.1 0.2 0.3 0.25 0.4}}
+
+# The first sample of each rising edge reads high, that of the second
+# pulse at the end of the first release's search.
+mode_case mode_spike_kicked.dat $spike \
+    starts {{1.2 1.5 1.1 1.35 1.05} {1.1 1.3 1.25 1.2 1.15}} \
+    taus {{0.2 0.3 0.25 0.15 0.35} {0.1 0.2 0.3 0.25 0.4}} \
+    kicks {40000.02 60000.02}
+
 # iout1, first in the list, is last.
 mode_case mode_slow.dat $slow taus {{0.5 0.2 0.3 0.1 0.2}}
 
@@ -197,6 +250,10 @@ mode_case mode_glitch_dead.dat $glitch \
     taus {{0.2 0.4 0.25 0.15 0.5} {0.1 0.3 0.45 0.2 0.3}}
 mode_case mode_glitch_high_reference.dat $glitch \
     running {iout1 2.5e-6 iout2 0.8e-6 iout3 1.2e-6 iout4 1.4e-6 line 0.3} \
+    taus {{0.2 0.4 0.25 0.15 0.5} {0.1 0.3 0.45 0.2 0.3}}
+
+mode_case mode_glitch_dead_output.dat $glitch \
+    running {iout1 1.1e-6 iout2 0.8e-6 iout3 0.0 iout4 1.4e-6 line 0.3} \
     taus {{0.2 0.4 0.25 0.15 0.5} {0.1 0.3 0.45 0.2 0.3}}
 
 # iout3 still 13 % short when the second glitch starts
