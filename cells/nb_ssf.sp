@@ -40,7 +40,7 @@ XM2   line x   vss  vss sg13_lv_nmos w=0.7u l=0.13u ; short, x near 0.6 V for M1
 * The Rz-Cc network raises the loop's slow pole by about 1 + g_m2 Rz at the
 * same damping, so the line stays low-ohmic up to the kickback's frequencies.
 XRz   x    z    vss rppd w=0.5u l=47u b=0       ; 24 kohm (2 % more as drawn in five pieces), its pole with x's own capacitance stays above the loop
-XCc   z    vss  cap_cmim w=27.7u l=27.7u        ; 1.15 pF, sized on the step at ss_fastp_cold and ss_fastp_hot
+XCc   z    vss  cap_cmim w=27u l=27u            ; 1.09 pF, set between overshoot and kick settling under mismatch at the slow cold corners
 
 * POWER-DOWN
 * ibs to vdd turns off MB, the M3 and line bias units and the level feed.

@@ -267,7 +267,7 @@ as schematics. Margins come from the ``margin`` bench on the schematic
        ``wake`` prints ``wake_sense_peak_v``, own row ``startup_kick``
        (at least 0.45 V). ``startup`` and ``wake`` at ff_hot and ss_hot at
        50, 60 and 70 C (note Power-down and start-up records). Planted
-       fault ``pullup_phase``.
+       fault ``pullup_open``.
      - ``signoff sim`` runs of commit 61a6386 with the core extracted: on
        the ramp the sense node peaks at 0.42 to 0.61 V at tt, the cold
        corners and ss_hot, and at 4 to 7 mV at ff_hot and ff_hot_lowv.
@@ -282,7 +282,7 @@ as schematics. Margins come from the ``margin`` bench on the schematic
        clamped to ``vss`` itself.
      - ``wake`` prints ``idd_off_na`` from the transient at every corner.
        Own rows ``off_current_typical`` (10 nA, tt) and ``off_current``
-       (300 nA). Planted fault ``sense_clamp_phase``.
+       (300 nA). Planted fault ``sense_clamp_open``.
      - Runs of commit 61a6386: 4.4 nA at tt, 0.35 to 1.8 nA cold, 14.4 nA
        at ss_hot, 97 nA at ff_hot_lowv and 101 nA at ff_hot. With the
        footer held on (a schematic run of commit 0512e1b) 33.7 nA at tt
@@ -307,7 +307,7 @@ as schematics. Margins come from the ``margin`` bench on the schematic
      - ``wake`` at every corner and crossing, ``iout_supply`` at
        ff_hot_lowv.
      - Runs of commit 61a6386: wake-up 2.8 to 4.2 us, the slowest at
-       ss_cold, where an output settles last. ``iout_supply`` reads
+       ss_cold, where the line settles last and the outputs at 3.8 us. ``iout_supply`` reads
        -0.239 % at ff_hot_lowv against -0.230 % before.
    * - R4-5
      - The ``lvf`` bypass tunnels 9 to 147 nA, so it cannot hold ``lvf``
@@ -393,6 +393,14 @@ half of the pull-up conducts.
 C7. The kick device's current is set by a 50 kohm rppd resistor under it
 (RX-3).
 
+C8. The power-down buffer filters ``pd``: a slow first stage on a MOS
+capacitor and a Schmitt trigger keep pulses up to 20 ns from the clamps
+(RY-1).
+
+C9. The kick device is short (2 um / 0.13 um) so that it leaks less into
+``pg``, and the crossing of fast transistors with slow passives at 85 C and
+1.08 V is a corner of the configuration (RY-2).
+
 Independent reviews of the changes
 ----------------------------------
 
@@ -402,7 +410,9 @@ first built with its boost, and C6) last, each by a reviewer who had no part
 in the change and who read the specification, the plan, its review and the
 netlists, and ran simulations of their own with fixed seeds. Their figures
 come from those runs. The power-down change was reviewed at commit ee4f596,
-and RX-1 to RX-6 below are its findings.
+and RX-1 to RX-6 below are its findings. C5 to C7 in their final form were
+reviewed again at commit 0512e1b by another reviewer with no part in them,
+and RY-1 to RY-5 are that review's findings.
 
 .. list-table::
    :header-rows: 1
@@ -558,3 +568,51 @@ and RX-1 to RX-6 below are its findings.
      - The bench runs at a 10 ns limit, and the latch is gone.
      - 10 mismatch samples of ``wake`` at ss_cold and ss_hot.
      - See the note Power-down and start-up records.
+   * - RY-1
+     - A pulse of 2 to 10 ns on ``pd`` reset the reference, x and the line
+       but took only 25 to 110 mV off ``lvf``, and the kick then lifted the
+       line 5 to 14 mV for 5 ns and up to 53 mV for 2 ns, past
+       ``wake_line_peak`` at every corner. The wake bench's 200 ns glitch
+       never showed it.
+     - risks the purpose
+     - Glitch filter in ``nb_powerdown`` (C8). Bench ``mode_spike`` with
+       pulses of 2 ns and 5 ns, and own rows ``spike_line_peak`` (5 mV) and
+       ``spike_peak`` (300 %).
+     - ``mode_spike`` at every corner and crossing in CI.
+     - See the README's results table. Standalone runs of the buffer: no
+       pulse up to 20 ns passes, and any that does is at least 18 ns long.
+   * - RY-2
+     - ``iout_supply`` read -0.264 % at ff with slow passives, 85 C and
+       1.08 V, a crossing not in the configuration. The kick device leaked
+       10 nA into ``pg`` there.
+     - breaks an own row at a crossing
+     - Kick device 2 um / 0.13 um, and the crossing added as
+       ``ff_slowp_hot_lowv`` (C9).
+     - Every row at the new corner in CI.
+     - -0.229 % there on the schematic. See the README's results table.
+   * - RY-3
+     - The planted faults on the start-up drove a gate from ``on``, which
+       ``nb_startup`` has no port for, so they planted a floating gate, and
+       one patch applied only with fuzz.
+     - minor, test integrity
+     - ``pullup_open`` and ``sense_clamp_open`` wire the gates to ``vdd``
+       and ``vss``.
+     - The faults in CI.
+     - Both caught: the sense peak stays under 6 mV at every corner tried,
+       and the off current reads 8 to 12 uA at tt and the cold corners.
+   * - RY-4
+     - signoff read ``wake_line_peak`` as "not measured" at corners where it
+       is under a thirtieth of its bound, as if a unit prefix were missing.
+     - minor
+     - The wake bench and the short-pulse bench list such figures in
+       ``as_printed``.
+     - ``make sim`` at ss_cold.
+     - Read as printed.
+   * - RY-5
+     - Design failures gave the kick at a steady supply as 0.52 to 0.73 V,
+       and R4-4 gave an output as the last to settle at ss_cold.
+     - minor, docs
+     - Corrected: 0.64 to 0.98 V once the kick ran through its resistor,
+       and at ss_cold the line settles last.
+     - None.
+     - Corrected.

@@ -434,10 +434,15 @@ with 5 to 14 mV at every corner for 5 ns, past the 5 mV of
 cleared and the peak stays under 3 mV. Fix: the power-down buffer filters
 ``pd`` with a slow first stage (0.3 um / 10 um and 0.3 um / 20 um) on a MOS
 capacitor, followed by a Schmitt trigger. Pulses up to 20 ns never reach
-``on`` and ``off`` at any corner, and the hysteresis makes any pulse that
-does get through at least 33 ns long. The buffer adds 31 to 85 ns to each
-edge of ``pd`` (standalone runs of the buffer at ff_hot, ff_cold, tt,
-ss_hot and ss_cold).
+``on`` and ``off`` at any corner, and the hysteresis keeps any pulse that
+does get through at least 18 ns long. The buffer adds 31 to 77 ns to each
+edge of ``pd`` (standalone runs of the buffer at ff_hot, ff_hot_lowv,
+ff_cold, tt, ss_hot and ss_cold). The trigger's first feedback devices
+(0.5 um / 0.3 um) snapped so fast that the solver stopped the ``wake`` run
+at tt with "timestep too small" as ``pd`` rose, and the ``kick`` run at
+ff_cold found no operating point for its transient. With feedback devices
+of 0.3 um / 2 um both run through, and the shortest pulse let through went
+from 33 to 18 ns.
 
 Kick device leaking at fast transistors, slow passives, hot
 -----------------------------------------------------------

@@ -7,7 +7,7 @@ set m1_w 6;        set m1_l 0.3       ;# XM1
 set m1c_w 20;      set m1c_l 1        ;# XM1C, two fingers
 set m2_w 0.7;      set m2_l 0.13      ;# XM2
 set rz_w 0.5;      set rz_l 47        ;# XRz, whole body length, in straight segments
-set cc_w 27.7;     set cc_l 27.7      ;# XCc, each unit
+set cc_w 27;       set cc_l 27        ;# XCc, each unit
 set cc_units 1                        ;# XCc, units in parallel
 set sb_w 0.5;      set sb_l 0.13      ;# XSB
 set sx_w 0.5;      set sx_l 0.13      ;# XSX

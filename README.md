@@ -27,7 +27,7 @@ All blocks are hand-written SPICE subcircuits under `cells/`, on sg13_lv_nmos, s
 
 | Block | Function | Current at tt |
 |---|---|---|
-| `nb_powerdown` | Two inverters on `pd`. `off` is high and `on` low while powered down | leakage only |
+| `nb_powerdown` | A glitch filter on `pd` (a slow stage on a MOS capacitor, then a Schmitt trigger) and two inverters. `off` is high and `on` low while powered down, and pulses on `pd` shorter than about 20 ns do not pass | leakage only |
 | `nb_reference` | Beta multiplier with its K = 8 NMOS pair weakly inverted and one 70 kohm rppd resistor. The sinks `ibm` and `ibs` and the pair's MN2 are cascoded from a replica of MN1, so the sinks copy MN1 at its own V_DS and the current does not follow the supply. Gives the cascode bias `pc` from a replica of the cascodes. A footer switch under the NMOS sources opens while powered down | 4 uA |
 | `nb_startup` | Senses the zero-current state on `nc`, the sink cascodes' gate, with a narrow NMOS, pulls the PMOS gates down until the reference runs, then lets go. Its pull-up is opened and its sense node clamped while powered down | 0.07 uA |
 | `nb_mirror` | Wide-swing PMOS diode MD on `ibm`, four cascoded 1 uA outputs of 8 um2 each, and a plain low-overdrive PMOS feed of two units for the level generator, copies of the follower's diode MB | 7 uA |
@@ -59,7 +59,7 @@ The reference is a constant-gm design, so its current follows temperature: the o
 
 ## Power-down
 
-While `pd` is high every current stops. `nb_powerdown` buffers `pd` into `on` and `off`, which drive PMOS clamps to `vdd` and NMOS clamps to `vss`:
+While `pd` is high every current stops. `nb_powerdown` filters `pd` and buffers it into `on` and `off`, which drive PMOS clamps to `vdd` and NMOS clamps to `vss`. The filter adds 31 to 77 ns to each edge of `pd` and keeps pulses up to 20 ns from the clamps, because a clamp pulse of a few nanoseconds resets the reference but not `lvf`, and the kick then lifts the line 5 to 50 mV for about a microsecond. Any pulse that does pass leaves the Schmitt trigger at least 18 ns long.
 
 | Block | Held while powered down |
 |---|---|
@@ -75,7 +75,7 @@ On wake-up `on` rises within nanoseconds, the start-up's sense node rises on its
 
 ## Results
 
-Every row at every corner, from the CI run of commit 0512e1b on a clean clone with an empty HOME (`signoff run signoff/nipper_bias.toml` inside `.ci/run`), whose last line was SIGNOFF PASS for all three configurations. The table was made from that run's `build/signoff/nipper_bias/spec/values.csv` by `tclsh scripts/results.tcl values.csv signoff/nipper_bias.limits.toml signoff/nipper_bias.toml`, which reads each figure's view from the run folders beside it. Besides the five locked corners, the configuration adds four crossings: slow transistors with fast passives at 1.08 V, cold and hot (`ss_fastp_cold`, `ss_fastp_hot`), fast transistors at 85 C and 1.08 V (`ff_hot_lowv`) and fast transistors with slow passives at -40 C and 1.32 V (`ff_slowp_cold`). The rows from `line_impedance_1mhz` down are our own: the line at the kickback's frequencies and time scales, against the supply, the outputs' compliance, and the line under mismatch.
+Every row at every corner, from the CI run of commit 0512e1b on a clean clone with an empty HOME (`signoff run signoff/nipper_bias.toml` inside `.ci/run`), whose last line was SIGNOFF PASS for all three configurations. The table was made from that run's `build/signoff/nipper_bias/spec/values.csv` by `tclsh scripts/results.tcl values.csv signoff/nipper_bias.limits.toml signoff/nipper_bias.toml`, which reads each figure's view from the run folders beside it. Besides the five locked corners, the configuration adds five crossings: slow transistors with fast passives at 1.08 V, cold and hot (`ss_fastp_cold`, `ss_fastp_hot`), fast transistors at 85 C and 1.08 V (`ff_hot_lowv`), and fast transistors with slow passives at 85 C and 1.08 V (`ff_slowp_hot_lowv`) and at -40 C and 1.32 V (`ff_slowp_cold`). The rows from `line_impedance_1mhz` down are our own: the line at the kickback's frequencies and time scales, against the supply, the start-up, power-down and wake-up, the outputs' compliance, and the line under mismatch.
 
 "extracted" means the whole circuit with `nb_ssf` and `nb_level` extracted from their layout and the other four blocks as schematics. signoff says so in its notes ("nb_powerdown, nb_reference, nb_startup, nb_mirror: simulated from the SPICE netlist, with no layout extracted"), while its `values.csv` and its row lines label every figure "schematic". `model_bandwidth` compares the Verilog-A model, fitted at each corner, with that circuit. A mismatch row shows mean minus and plus 3 sigma of its 20 fixed-seed samples (50 at tt for the output mismatch rows). The stretch rows are printed and gate nothing.
 
@@ -181,7 +181,8 @@ A tt-only row that misses at another corner is therefore not a failure of `make 
 | `span` | span of line voltage with output resistance at 500 ohm or less |
 | `startup` | t95 from the start of a 10 us supply ramp, start-up residual current, peak of the start-up's sense node on the ramp |
 | `wake` | wake-up with `pd` held high through the supply ramp (`wake_first_us`), after 20 us powered down (`wake_us`) and after a 200 ns glitch (`glitch_us`), the off current (`idd_off_na`) and the start-up's sense peak after the release at a steady supply |
-| `mode_glitch`, `mode_slow`, `mode_ramp`, `mode_long` | recovery after each release of `pd` in the mode changes of `make modes` (and the off current after 1 ms at ff_hot); no row uses them |
+| `mode_spike` | pulses of 2 ns and 5 ns on `pd`: recovery after each, and how far the outputs and the line rise over their running values (rows `spike_peak` and `spike_line_peak`) |
+| `mode_glitch`, `mode_slow`, `mode_ramp`, `mode_long` | recovery and overshoot after each release of `pd` in the mode changes of `make modes` (and the off current after 1 ms at ff_hot); no row uses them |
 | `mismatch` | signed difference of neighbouring outputs |
 | `kick` | peak, settling time and shift of the line for 2 uA load steps into and out of the line, each step and the worse of the two |
 | `margin` | V_DS - V_DSAT of every stack device |
@@ -246,12 +247,12 @@ Planted faults in `tests/faults/` are applied to a copy by `signoff run`, each a
 | `weak_release.patch`: start-up release device drawn at minimum width | `nipper_bias` | `main_typical` |
 | `cc_four_units.patch`: Cc split into four units in parallel, each left at the single unit's size (4.6 pF), schematic and layout | `nipper_bias` | `line_impedance_1mhz`; it also moves the model (`make fault-model`) |
 | `pc_bar_short.patch`: the pc bar over the cascode gates stops one finger short | `nb_ssf` | `lvs` |
-| `pullup_phase.patch`: the start-up's pull-up switch driven by `on` instead of `off`, so the pull-up is open while the chip runs | `nipper_bias` | `startup_kick` |
-| `sense_clamp_phase.patch`: the start-up's sense clamp driven by `on` instead of `off` | `nipper_bias` | `off_current` |
+| `pullup_open.patch`: the gate of the start-up's pull-up switch wired to `vdd` instead of `off`, so the pull-up is open while the chip runs | `nipper_bias` | `startup_kick` |
+| `sense_clamp_open.patch`: the gate of the start-up's sense clamp wired to `vss` instead of `off`, so the clamp never closes | `nipper_bias` | `off_current` |
 
-With the pull-up open the kick never acts, and after a release of `pd` the reference stays at zero current at ss_cold and comes back late at ff_hot, where leakage starts it. The `wake` bench then withholds its wake figures, which signoff counts as a run with no value rather than a failed figure, so the fault is aimed at the sense node's peak, which the bench prints in any case. A sense clamp on the wrong phase does not stop the wake-up, since the sense node then floats up while powered down and the kick device turns on against the `pg` clamp. That draws 10.2 nA at tt and 3.9 uA at ss_cold while powered down, against 4.4 nA and 0.35 nA without the fault (schematic runs of the wake bench on commit 61a6386), so the fault is aimed at the off current. With the pull-up open the sense node stays below 1 mV after the release at tt, ss_cold and ff_hot, and at ff_hot the wake-up takes 6.4 us.
+With the pull-up open the kick never acts, and after a release of `pd` the reference stays at zero current at tt and the cold corners and comes back in 6.5 us at ff_hot, where leakage starts it. The `wake` bench then withholds its wake figures, which signoff counts as a run with no value rather than a failed figure, so the fault is aimed at the sense node's peak, which the bench prints in any case (below 6 mV at every corner tried). With the sense clamp open the sense node floats up while powered down, the kick device turns on against the `pg` clamp, and the chip draws 8 to 12 uA while off at tt and the cold corners (schematic runs of the wake bench).
 
-The power-down pin is driven by two inverters, which are circuits like the rest and have no logic description, so there is no logic bench, no OpenROAD flow and no logic fault.
+The power-down pin is driven by a filter and inverters, which are circuits like the rest and have no logic description, so there is no logic bench, no OpenROAD flow and no logic fault.
 
 ## CI
 
