@@ -36,8 +36,9 @@ as schematics. Margins come from the ``margin`` bench on the schematic
      - ``ac`` and ``step`` (both edges) at every corner. Planted fault
        ``cc_damping_one`` (Cc 1.5 pF) must fail the overshoot and peaking
        rows.
-     - With the Rz-Cc network (R3-1) Cc is 1.15 pF with Rz 24 kohm, a damping
-       near 1.9 on the two-pole estimate at ss_cold. Overshoot 7.47 % and
+     - With the Rz-Cc network (R3-1) Cc was 1.15 pF with Rz 24 kohm, a
+       damping near 1.9 on the two-pole estimate at ss_cold, and it is now
+       1.09 pF (C10). Overshoot 7.47 % and
        peaking 0.37 dB at worst (ss_fastp_cold). The fault is regenerated as
        0.32 pF in the schematic and the layout and fails both rows in the CI
        run. Its 0.3 pF version against the 1.08 pF design read 19 to 22 %
@@ -172,7 +173,8 @@ as schematics. Margins come from the ``margin`` bench on the schematic
        3.6 to 6.0 kohm at 1 MHz, and a 2 uA load step peaked 13.7 to
        19.9 mV and took 245 to 339 ns to come within 0.5 mV.
      - misses the purpose
-     - Rz-Cc network on x, Rz (rppd, 24 kohm) in series with Cc (1.15 pF),
+     - Rz-Cc network on x, Rz (rppd, 24 kohm) in series with Cc (1.15 pF,
+       now 1.09 pF, C10),
        follower current unchanged at 5 uA. M2 widened to 0.7 um for g_m2,
        and one more MB unit biases the line so that M2 keeps current on a
        step out of the line (C3).
@@ -268,11 +270,11 @@ as schematics. Margins come from the ``margin`` bench on the schematic
        (at least 0.45 V). ``startup`` and ``wake`` at ff_hot and ss_hot at
        50, 60 and 70 C (note Power-down and start-up records). Planted
        fault ``pullup_open``.
-     - ``signoff sim`` runs of commit 61a6386 with the core extracted: on
-       the ramp the sense node peaks at 0.42 to 0.61 V at tt, the cold
-       corners and ss_hot, and at 4 to 7 mV at ff_hot and ff_hot_lowv.
-       After a release at a steady supply it peaks at 0.64 to 0.98 V at
-       every corner. t95 at ss_hot is 9.6 us against 14.2 us.
+     - CI run of commit 6cb69b0: on the ramp the sense node peaks at 0.54
+       to 0.68 V at tt, the cold corners and ss_hot, and at 13 to 26 mV at
+       ff_hot, ff_hot_lowv and ff_slowp_hot_lowv. After a release at a
+       steady supply it peaks at 0.65 to 0.99 V at every corner. t95 at
+       ss_hot is 9.3 us against 14.2 us.
    * - R4-2
      - With the clamps alone the supply sits across the reference's NMOS
        devices at V_GS = 0, about 26 nA at tt and 400 nA at ff and 85 C.
@@ -283,8 +285,8 @@ as schematics. Margins come from the ``margin`` bench on the schematic
      - ``wake`` prints ``idd_off_na`` from the transient at every corner.
        Own rows ``off_current_typical`` (10 nA, tt) and ``off_current``
        (300 nA). Planted fault ``sense_clamp_open``.
-     - Runs of commit 61a6386: 4.4 nA at tt, 0.35 to 1.8 nA cold, 14.4 nA
-       at ss_hot, 97 nA at ff_hot_lowv and 101 nA at ff_hot. With the
+     - CI run of commit 6cb69b0: 5.2 nA at tt, 0.3 to 4.6 nA cold, 14 nA
+       at ss_hot, 94 nA at ff_hot_lowv and 103 nA at ff_hot. With the
        footer held on (a schematic run of commit 0512e1b) 33.7 nA at tt
        and 502 nA at ff_hot.
    * - R4-3
@@ -295,7 +297,7 @@ as schematics. Margins come from the ``margin`` bench on the schematic
        PMOS halves, the first switched by ``off``.
      - ``startup`` residual at every corner and crossing, own row
        ``startup_residual`` (0.13 uA).
-     - Runs of commit 61a6386: 0.035 to 0.120 uA, the highest at ff_cold
+     - CI run of commit 6cb69b0: 0.034 to 0.120 uA, the highest at ff_cold
        and ff_slowp_cold. A 0.5 um / 8 um sense device was tried and taken
        back (Design failures).
    * - R4-4
@@ -306,9 +308,10 @@ as schematics. Margins come from the ``margin`` bench on the schematic
        carries less capacitance.
      - ``wake`` at every corner and crossing, ``iout_supply`` at
        ff_hot_lowv.
-     - Runs of commit 61a6386: wake-up 2.8 to 4.2 us, the slowest at
-       ss_cold, where the line settles last and the outputs at 3.8 us. ``iout_supply`` reads
-       -0.239 % at ff_hot_lowv against -0.230 % before.
+     - CI run of commit 6cb69b0: wake-up 2.9 to 4.5 us, the slowest at
+       ss_cold, where the line settles last. ``iout_supply`` reads -0.212 %
+       at ff_hot_lowv against -0.230 % before, and -0.229 % at the crossing
+       ff_slowp_hot_lowv.
    * - R4-5
      - The ``lvf`` bypass tunnels 9 to 147 nA, so it cannot hold ``lvf``
        through a power-down, and recharging it from the 1 uA feed takes 7
@@ -319,8 +322,8 @@ as schematics. Margins come from the ``margin`` bench on the schematic
      - ``wake`` after power-on and after 20 us at every corner and
        crossing, own rows ``wake``, ``wake_first`` and ``wake_glitch``.
        A 1 ms power-down at ff_hot in ``make modes``.
-     - Runs of commit 61a6386: 2.8 to 4.2 us after 20 us and after
-       power-on, glitch 2.8 to 4.1 us. The mode changes are in the note
+     - CI run of commit 6cb69b0: 2.9 to 4.5 us after 20 us and after
+       power-on, glitch 2.8 to 4.4 us. The mode changes are in the note
        Power-down and start-up records.
    * - R4-6
      - signoff's row lines and ``values.csv`` tag figures of the extracted
@@ -400,6 +403,11 @@ capacitor and a Schmitt trigger keep pulses up to 20 ns from the clamps
 C9. The kick device is short (2 um / 0.13 um) so that it leaks less into
 ``pg``, and the crossing of fast transistors with slow passives at 85 C and
 1.08 V is a corner of the configuration (RY-2).
+
+C10. Cc is 1.09 pF (27 um square) in place of 1.15 pF, so that the line
+settles from a 2 uA step out of it about 8 ns sooner at the slow cold
+corners, for about 0.4 points more overshoot (Design failures, Kick
+settling under mismatch at its bound).
 
 Independent reviews of the changes
 ----------------------------------
@@ -532,7 +540,8 @@ and RY-1 to RY-5 are that review's findings.
      - breaks an own row
      - Sense device back at 1 um / 4 um.
      - ``op`` at every corner.
-     - -0.239 % at ff_hot_lowv and -0.193 % at ff_hot (commit 61a6386).
+     - -0.212 % at ff_hot_lowv and -0.165 % at ff_hot (CI run of commit
+       6cb69b0).
    * - RX-3
      - On every release of ``pd`` the kick drove the outputs to 2.9 to 14.4
        times their running current and the line 13 to 82 mV high for about
@@ -544,8 +553,8 @@ and RY-1 to RY-5 are that review's findings.
        running current) and ``wake_line_peak`` (5 mV).
      - ``wake`` prints ``wake_peak_pct`` and ``wake_line_peak_mv`` at every
        corner and crossing.
-     - Runs of commit 61a6386: outputs 1.1 to 3.5 times, the highest at
-       ff_slowp_cold, and the line 1.3 mV at most.
+     - CI run of commit 6cb69b0: outputs 1.15 to 3.4 times their running
+       current, the highest at ff_slowp_cold, and the line 1.5 mV at most.
    * - RX-4
      - The latched boost fell with ``lvf`` 75 to 178 mV past its level,
        disarmed itself at ff_hot and ff_hot_lowv before the reference ran,
@@ -553,7 +562,7 @@ and RY-1 to RY-5 are that review's findings.
      - medium
      - Boost and latch removed (C5).
      - ``wake`` at every corner.
-     - Wake-up 2.8 to 4.2 us without it (commit 61a6386).
+     - Wake-up 2.9 to 4.5 us without it (CI run of commit 6cb69b0).
    * - RX-5
      - The mode-change benches were named in the configuration but not
        committed.
@@ -579,8 +588,10 @@ and RY-1 to RY-5 are that review's findings.
        pulses of 2 ns and 5 ns, and own rows ``spike_line_peak`` (5 mV) and
        ``spike_peak`` (300 %).
      - ``mode_spike`` at every corner and crossing in CI.
-     - See the README's results table. Standalone runs of the buffer: no
-       pulse up to 20 ns passes, and any that does is at least 18 ns long.
+     - CI run of commit 6cb69b0: the line moves under 0.001 mV and the
+       outputs under 2.4 % at every corner. Standalone runs of the buffer:
+       no pulse up to 20 ns passes, and any that does is at least 18 ns
+       long.
    * - RY-2
      - ``iout_supply`` read -0.264 % at ff with slow passives, 85 C and
        1.08 V, a crossing not in the configuration. The kick device leaked
@@ -589,7 +600,7 @@ and RY-1 to RY-5 are that review's findings.
      - Kick device 2 um / 0.13 um, and the crossing added as
        ``ff_slowp_hot_lowv`` (C9).
      - Every row at the new corner in CI.
-     - -0.229 % there on the schematic. See the README's results table.
+     - -0.229 % there in the CI run of commit 6cb69b0.
    * - RY-3
      - The planted faults on the start-up drove a gate from ``on``, which
        ``nb_startup`` has no port for, so they planted a floating gate, and

@@ -466,3 +466,22 @@ slips their first lines described, and the sense clamp's patch applied only
 with fuzz. Fix: ``pullup_open`` wires the pull-up switch's gate to ``vdd``
 and ``sense_clamp_open`` wires the sense clamp's gate to ``vss``, both nets
 the cell has, and each patch applies without fuzz.
+
+
+Kick settling under mismatch at its bound
+-----------------------------------------
+
+``kick_settle_mismatch`` at ff_slowp_cold read 195.2 ns at mean plus 3 sigma
+in the last signed-off design, 199.96 ns in the CI run of commit 0512e1b and
+200.94 ns in that of d2fe84b, against its own 200 ns target. The nominal
+settling stayed at 171 ns. The step out of the line sets it, with a sigma of
+10 ns over the 20 samples against 4 ns for the step into it, and every
+device added anywhere in the netlist draws the samples afresh, so the row
+had no margin. The ramped ``kick`` bench gives the same figure on the same
+samples. Fix: Cc 1.09 pF (27 um square) in place of 1.15 pF. On the
+schematic the step out of the line then settles 8 ns sooner at ff_slowp_cold
+and ss_cold, and the overshoot at ss_fastp_cold rises from 6.72 to 7.11 %,
+which trades between this row and ``overshoot_mismatch`` (8 % at 3 sigma
+at ss_fastp_cold, 7.35 % in the run of d2fe84b). Rz moves both the other
+way: 52 um of rppd in place of 47 um gave 6 ns slower settling and 0.37
+points less overshoot.

@@ -106,8 +106,9 @@ A planted fault that moves the model
 ------------------------------------
 
 The fault ``cc_four_units`` splits Cc into four units in parallel and
-leaves each at the single unit's size, so Cc is 4.6 pF in place of 1.15 pF
-in the schematic and the layout. It fails the row ``line_impedance_1mhz``
+leaves each at the single unit's size, so Cc is four times its value in
+the schematic and the layout (4.6 pF in place of 1.15 pF when the figures
+below were made, 4.4 pF in place of 1.09 pF now). It fails the row ``line_impedance_1mhz``
 in the sign-off run. ``make fault-model CORNER=tt`` runs the model bench on
 a copy of the tree with the fault applied. At commit 8420f62 it read:
 

@@ -32,7 +32,7 @@ All blocks are hand-written SPICE subcircuits under `cells/`, on sg13_lv_nmos, s
 | `nb_startup` | Senses the zero-current state on `nc`, the sink cascodes' gate, with a narrow NMOS, pulls the PMOS gates down until the reference runs, then lets go. Its pull-up is opened and its sense node clamped while powered down | 0.07 uA |
 | `nb_mirror` | Wide-swing PMOS diode MD on `ibm`, four cascoded 1 uA outputs of 8 um2 each, and a plain low-overdrive PMOS feed of two units for the level generator, copies of the follower's diode MB | 7 uA |
 | `nb_level` | Two replicas of the follower's M1 and M1C at a fifth of their width on the 2 uA feed, over two diodes that set the line, with a 7.4 pF MOS bypass on `lvf`, clamped to `vss` while powered down | (in the feed) |
-| `nb_ssf` | MB diode on `ibs`, five cascoded M3 units giving 5 uA into x, one more unit biasing the line, the self-cascode follower M1/M1C, the feedback device M2, and the Rz-Cc network Rz (24 kohm) in series with Cc (1.15 pF) on x | 7 uA |
+| `nb_ssf` | MB diode on `ibs`, five cascoded M3 units giving 5 uA into x, one more unit biasing the line, the self-cascode follower M1/M1C, the feedback device M2, and the Rz-Cc network Rz (24 kohm) in series with Cc (1.09 pF) on x | 7 uA |
 
 We departed from the plan in four places, each kept in `doc/design_review.rst` beside the review's findings with the independent review that followed it.
 
@@ -71,55 +71,57 @@ While `pd` is high every current stops. `nb_powerdown` filters `pd` and buffers 
 
 The footer lifts the NMOS sources by tens of millivolts while powered down, so the long NMOS devices above it see a negative V_GS. With the footer held on, the off current read 33.7 nA at tt and 502 nA at ff_hot against 4.4 nA and 101 nA with it (schematic runs of the `wake` bench on commit 0512e1b). `ng` and `nc` are clamped to `vss` itself. The `lvf` bypass is a thin-oxide MOS capacitor whose gate tunnelling (9 nA at ss_cold to 147 nA at ff_hot) would cost off current and droop 6 to 20 mV per microsecond, so `lvf` is let go to `vss` and charged again on wake-up.
 
-On wake-up `on` rises within nanoseconds, the start-up's sense node rises on its pull-up and the kick pulls `pg` down through a 50 kohm resistor, which holds the kick to about 20 uA at every corner, so the reference comes up without driving the outputs past four times their current. The 2 uA feed charges `lvf` again, and the two replicas settle it with a time constant of about 0.5 us at ss_cold. The `wake` bench holds `pd` high through the supply ramp and releases it at a steady supply, powers down for 20 us, releases again and ends with a 200 ns glitch, all in one transient, and measures the off current over the last 5 us of the power-down. Wake-up is the time from `pd` crossing half of `vdd` until every output stays within 1 % and the line within 1 mV of its running value. The bench also prints how far the outputs and the line overshoot on the way. In the CI run below, wake-up took 2.8 to 4.2 us after 20 us powered down and after power-on, the glitch recovery 2.8 to 4.1 us, and the off current was 4.4 nA at tt and at most 101 nA at ff_hot. On wake-up the outputs peaked at 1.1 to 3.5 times their running current and the line at most 1.3 mV above its value. The mode changes that the bench leaves out (glitches of 20 ns and 2 us, slow edges, a release on the ramp, 1 ms at ff_hot) are recorded, with their figures, in the note Power-down and start-up records (`doc/power_down.rst`).
+On wake-up `on` rises within nanoseconds, the start-up's sense node rises on its pull-up and the kick pulls `pg` down through a 50 kohm resistor, which holds the kick to about 20 uA at every corner, so the reference comes up without driving the outputs past four times their current. The 2 uA feed charges `lvf` again, and the two replicas settle it with a time constant of about 0.5 us at ss_cold. The `wake` bench holds `pd` high through the supply ramp and releases it at a steady supply, powers down for 20 us, releases again and ends with a 200 ns glitch, all in one transient, and measures the off current over the last 5 us of the power-down. Wake-up is the time from `pd` crossing half of `vdd` until every output stays within 1 % and the line within 1 mV of its running value. The bench also prints how far the outputs and the line overshoot on the way. In the CI run below, wake-up took 2.9 to 4.5 us after 20 us powered down and after power-on, the glitch recovery 2.8 to 4.4 us, and the off current was 5.2 nA at tt and at most 103 nA at ff_hot. On wake-up the outputs peaked at 1.15 to 3.4 times their running current and the line at most 1.5 mV above its value, and pulses of 2 ns and 5 ns on `pd` moved the line by under 0.001 mV. The mode changes that the bench leaves out (glitches of 20 ns and 2 us, slow edges, a release on the ramp, 1 ms at ff_hot) are recorded, with their figures, in the note Power-down and start-up records (`doc/power_down.rst`).
 
 ## Results
 
-Every row at every corner, from the CI run of commit 0512e1b on a clean clone with an empty HOME (`signoff run signoff/nipper_bias.toml` inside `.ci/run`), whose last line was SIGNOFF PASS for all three configurations. The table was made from that run's `build/signoff/nipper_bias/spec/values.csv` by `tclsh scripts/results.tcl values.csv signoff/nipper_bias.limits.toml signoff/nipper_bias.toml`, which reads each figure's view from the run folders beside it. Besides the five locked corners, the configuration adds five crossings: slow transistors with fast passives at 1.08 V, cold and hot (`ss_fastp_cold`, `ss_fastp_hot`), fast transistors at 85 C and 1.08 V (`ff_hot_lowv`), and fast transistors with slow passives at 85 C and 1.08 V (`ff_slowp_hot_lowv`) and at -40 C and 1.32 V (`ff_slowp_cold`). The rows from `line_impedance_1mhz` down are our own: the line at the kickback's frequencies and time scales, against the supply, the start-up, power-down and wake-up, the outputs' compliance, and the line under mismatch.
+Every row at every corner, from the CI run of commit 6cb69b0 on a clean clone with an empty HOME (`signoff run signoff/nipper_bias.toml` inside `.ci/run`), whose last line was SIGNOFF PASS for all three configurations. The table was made from that run's `build/signoff/nipper_bias/spec/values.csv` by `tclsh scripts/results.tcl values.csv signoff/nipper_bias.limits.toml signoff/nipper_bias.toml`, which reads each figure's view from the run folders beside it. Besides the five locked corners, the configuration adds five crossings: slow transistors with fast passives at 1.08 V, cold and hot (`ss_fastp_cold`, `ss_fastp_hot`), fast transistors at 85 C and 1.08 V (`ff_hot_lowv`), and fast transistors with slow passives at 85 C and 1.08 V (`ff_slowp_hot_lowv`) and at -40 C and 1.32 V (`ff_slowp_cold`). The rows from `line_impedance_1mhz` down are our own: the line at the kickback's frequencies and time scales, against the supply, the start-up, power-down and wake-up, the outputs' compliance, and the line under mismatch.
 
 "extracted" means the whole circuit with `nb_ssf` and `nb_level` extracted from their layout and the other four blocks as schematics. signoff says so in its notes ("nb_powerdown, nb_reference, nb_startup, nb_mirror: simulated from the SPICE netlist, with no layout extracted"), while its `values.csv` and its row lines label every figure "schematic". `model_bandwidth` compares the Verilog-A model, fitted at each corner, with that circuit. A mismatch row shows mean minus and plus 3 sigma of its 20 fixed-seed samples (50 at tt for the output mismatch rows). The stretch rows are printed and gate nothing.
 
-| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_fastp_cold | ss_fastp_hot | ff_hot_lowv | ff_slowp_cold | View |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| supply_current | at most 30 | uA | 18.45 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
-| output_resistance | at most 500 | ohm | 64.54 | 43.48 | 83.99 | 43.97 | 85.74 | 38.81 | 75.18 | 86.64 | 49.28 | extracted |
-| bandwidth | at least 5 | MHz | 67.9 | 51.05 | 62.29 | 72.09 | 87.89 | 72.59 | 87.73 | 86.3 | 50.47 | extracted |
-| peaking | at most 1 | dB | 0.2865 | 0.3468 | 0.2513 | 0.3448 | 0.2013 | 0.3748 | 0.2829 | 0.2047 | 0.3188 | extracted |
-| overshoot | at most 10 | % | 5.404 | 6.504 | 4.84 | 6.404 | 4.574 | 6.822 | 5.685 | 4.615 | 6.125 | extracted |
-| low_resistance_span | at least 200 | mV | 418 | 481.2 | 422.6 | 414 | 334.5 | 490.3 | 438.2 | 328 | 401.5 | extracted |
-| startup | at most 20 | us | 7.661 | 7.61 | 9.585 | 6 | 6.043 | 8.086 | 9.598 | 6.671 | 5.534 | extracted |
-| mismatch_12 | at least -5, at most 5 | % | -3.037 to 2.903 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
-| mismatch_23 | at least -5, at most 5 | % | -2.642 to 2.76 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
-| mismatch_34 | at least -5, at most 5 | % | -3.124 to 3.291 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
-| main_typical | at least 0.9, at most 1.1 | uA | 1.015 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
-| main_corners | at least 0.15, at most 0.55 | V | 0.2984 | 0.3906 | 0.3101 | 0.2909 | 0.2146 | 0.3969 | 0.3205 | 0.2138 | 0.2842 | extracted |
-| model_bandwidth | at least -15, at most 15 | % | -2.979 | -0.9558 | -3.44 | -2.264 | -5.467 | -2.339 | -5.191 | -5.039 | -0.7495 | model |
-| supply_current_stretch | at most 20 (stretch) | uA | 18.45 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
-| output_resistance_stretch | at most 200 (stretch) | ohm | 64.54 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
-| line_impedance_1mhz | at most 1500 | ohm | 755.7 | 1089 | 881.8 | 664.8 | 535.4 | 662.4 | 538 | 544.9 | 1097 | extracted |
-| kick_peak | at most 10 | mV | 5.181 | 6.087 | 5.263 | 5.295 | 4.534 | 5.332 | 4.65 | 4.597 | 6.07 | extracted |
-| kick_settle | at most 200 | ns | 118.5 | 170.2 | 137.3 | 104.7 | 85.83 | 104.4 | 85.99 | 86.74 | 170.9 | extracted |
-| overshoot_design | at most 8 | % | 5.404 | 6.504 | 4.84 | 6.404 | 4.574 | 6.822 | 5.685 | 4.615 | 6.125 | extracted |
-| iout_supply | at least -0.25, at most 0.25 | % | -0.1667 | -0.2224 | -0.2057 | -0.1405 | -0.1935 | -0.2226 | -0.2116 | -0.2391 | -0.1398 | extracted |
-| line_supply | at least -0.5, at most 0.5 | mV | -0.1599 | -0.3419 | -0.232 | -0.1204 | -0.1483 | -0.3962 | -0.2612 | -0.1939 | -0.1129 | extracted |
-| startup_kick | at least 0.45 | V | 0.8683 | 0.8853 | 0.7742 | 0.95 | 0.7787 | 0.8705 | 0.7609 | 0.641 | 0.9751 | extracted |
-| startup_residual | at most 0.13 | uA | 0.06543 | 0.05136 | 0.03476 | 0.1197 | 0.09206 | 0.05136 | 0.03474 | 0.06039 | 0.1197 | extracted |
-| off_current_typical | at most 10 | nA | 4.437 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
-| off_current | at most 300 | nA | 4.437 | 0.3467 | 14.39 | 1.811 | 100.8 | 0.3839 | 14.39 | 96.85 | 1.807 | extracted |
-| wake | at most 5 | us | 3.507 | 4.203 | 3.629 | 3.366 | 2.989 | 3.626 | 3.329 | 2.773 | 3.718 | extracted |
-| wake_first | at most 10 | us | 3.507 | 4.2 | 3.628 | 3.366 | 2.988 | 3.627 | 3.329 | 2.773 | 3.719 | extracted |
-| wake_peak | at most 300 | % | 106.2 | 179.3 | 43.23 | 208.1 | 45.14 | 145 | 24.54 | 14.25 | 248.1 | extracted |
-| wake_line_peak | at most 5 | mV | 0.6988 | 0.03496 | 0.1851 | 1.271 | 1.193 | 0.0684 | 0.123 | 0.1488 | 1.052 | extracted |
-| wake_glitch | at most 5 | us | 3.278 | 4.125 | 3.618 | 3.333 | 2.781 | 3.55 | 3.322 | 3.112 | 3.688 | extracted |
-| out1_headroom | at most 0.6 | V | 0.2477 | 0.1879 | 0.2814 | 0.208 | 0.3065 | 0.2026 | 0.3048 | 0.3014 | 0.1928 | extracted |
-| output_resistance_mismatch | at most 500 | ohm | not bound | 39.47 to 47.97 | 74.49 to 94.64 | not bound | 74.93 to 97.8 | not bound | not bound | not bound | not bound | extracted |
-| overshoot_mismatch | at most 8 | % | not bound | 5.89 to 7.137 | 4.652 to 5.035 | not bound | not bound | 6.422 to 7.289 | 5.411 to 5.998 | not bound | not bound | extracted |
-| line_impedance_1mhz_mismatch | at most 1500 | ohm | not bound | 847.2 to 1342 | 763.9 to 1005 | not bound | 470.7 to 603.8 | not bound | not bound | not bound | not bound | extracted |
-| kick_settle_mismatch | at most 200 | ns | not bound | 143.5 to 198.6 | 126.2 to 148.9 | not bound | 79.47 to 92.61 | not bound | not bound | not bound | 143.7 to 200 | extracted |
-| line_level_mismatch | at least 0.15, at most 0.55 | V | not bound | 0.3724 to 0.4065 | 0.2926 to 0.3254 | not bound | not bound | not bound | not bound | not bound | not bound | extracted |
-| line_supply_mismatch | at least -0.5, at most 0.5 | mV | not bound | -0.3726 to -0.3068 | not bound | not bound | not bound | -0.437 to -0.3494 | not bound | not bound | not bound | extracted |
+| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_fastp_cold | ss_fastp_hot | ff_hot_lowv | ff_slowp_hot_lowv | ff_slowp_cold | View |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| supply_current | at most 30 | uA | 18.45 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
+| output_resistance | at most 500 | ohm | 64.55 | 43.48 | 84.03 | 43.97 | 86.13 | 38.81 | 75.2 | 86.97 | 97.4 | 49.28 | extracted |
+| bandwidth | at least 5 | MHz | 67.92 | 51.12 | 62.25 | 72.15 | 86.82 | 72.65 | 87.67 | 85.43 | 60.65 | 50.53 | extracted |
+| peaking | at most 1 | dB | 0.3093 | 0.3699 | 0.2729 | 0.3691 | 0.2258 | 0.3996 | 0.3064 | 0.229 | 0.201 | 0.3416 | extracted |
+| overshoot | at most 10 | % | 5.753 | 6.883 | 5.165 | 6.785 | 4.892 | 7.213 | 6.002 | 4.929 | 4.343 | 6.494 | extracted |
+| low_resistance_span | at least 200 | mV | 418 | 481.2 | 422.6 | 414 | 333.1 | 490.3 | 438.2 | 327.9 | 313.9 | 401.5 | extracted |
+| startup | at most 20 | us | 7.723 | 7.93 | 9.267 | 6.068 | 7.764 | 8.04 | 9.33 | 8.246 | 8.429 | 5.735 | extracted |
+| mismatch_12 | at least -5, at most 5 | % | -3.14 to 2.469 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
+| mismatch_23 | at least -5, at most 5 | % | -2.579 to 3.083 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
+| mismatch_34 | at least -5, at most 5 | % | -2.731 to 2.383 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
+| main_typical | at least 0.9, at most 1.1 | uA | 1.015 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
+| main_corners | at least 0.15, at most 0.55 | V | 0.2984 | 0.3906 | 0.3101 | 0.2909 | 0.2142 | 0.3969 | 0.3205 | 0.2134 | 0.2032 | 0.2842 | extracted |
+| model_bandwidth | at least -15, at most 15 | % | -2.933 | -0.9223 | -3.383 | -2.198 | -5.18 | -2.302 | -5.128 | -4.805 | -2.969 | -0.6975 | model |
+| supply_current_stretch | at most 20 (stretch) | uA | 18.45 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
+| output_resistance_stretch | at most 200 (stretch) | ohm | 64.55 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
+| line_impedance_1mhz | at most 1500 | ohm | 722.9 | 1042 | 845 | 635.2 | 518.8 | 632.9 | 515 | 527 | 858.4 | 1050 | extracted |
+| kick_peak | at most 10 | mV | 5.175 | 6.073 | 5.26 | 5.283 | 4.569 | 5.321 | 4.646 | 4.626 | 5.242 | 6.054 | extracted |
+| kick_settle | at most 200 | ns | 112.7 | 161.8 | 130.6 | 99.58 | 82.3 | 99.28 | 81.83 | 83.07 | 132 | 162.5 | extracted |
+| overshoot_design | at most 8 | % | 5.753 | 6.883 | 5.165 | 6.785 | 4.892 | 7.213 | 6.002 | 4.929 | 4.343 | 6.494 | extracted |
+| iout_supply | at least -0.25, at most 0.25 | % | -0.1656 | -0.2224 | -0.2021 | -0.1404 | -0.1645 | -0.2226 | -0.2087 | -0.2122 | -0.2287 | -0.1396 | extracted |
+| line_supply | at least -0.5, at most 0.5 | mV | -0.1595 | -0.3419 | -0.2303 | -0.1203 | -0.1344 | -0.3962 | -0.2598 | -0.1808 | -0.1739 | -0.1127 | extracted |
+| startup_kick | at least 0.45 | V | 0.8801 | 0.9099 | 0.7882 | 0.9669 | 0.7777 | 0.8947 | 0.7737 | 0.6481 | 0.663 | 0.9911 | extracted |
+| startup_residual | at most 0.13 | uA | 0.06524 | 0.05136 | 0.03419 | 0.1197 | 0.08403 | 0.05136 | 0.03419 | 0.05356 | 0.05369 | 0.1197 | extracted |
+| off_current_typical | at most 10 | nA | 5.18 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
+| off_current | at most 300 | nA | 5.18 | 0.384 | 14.02 | 4.572 | 103.4 | 0.3247 | 14.05 | 94.6 | 94.38 | 4.622 | extracted |
+| wake | at most 5 | us | 3.595 | 4.48 | 3.819 | 3.428 | 3.171 | 3.883 | 3.494 | 2.871 | 3.335 | 3.782 | extracted |
+| wake_first | at most 10 | us | 3.595 | 4.438 | 3.82 | 3.429 | 3.168 | 3.839 | 3.497 | 2.872 | 3.334 | 3.783 | extracted |
+| wake_peak | at most 300 | % | 102.6 | 159 | 39.76 | 200.6 | 49.99 | 130.3 | 22.79 | 15.24 | 31.08 | 238.2 | extracted |
+| wake_line_peak | at most 5 | mV | 0.6485 | 0.02445 | 0.1567 | 1.166 | 1.451 | 0.05084 | 0.108 | 0.1701 | 0.3879 | 0.943 | extracted |
+| spike_line_peak | at most 5 | mV | 0.0002475 | 0.0001593 | 0.0001976 | 0.0002913 | 0.0003449 | 0.0002147 | 0.0002904 | 0.0002819 | 0.0002089 | 0.0002158 | extracted |
+| spike_peak | at most 300 | % | 0.7028 | 2.36 | 0.5334 | 0.991 | 0.4823 | 1.918 | 0.429 | 0.4877 | 0.6038 | 1.217 | extracted |
+| wake_glitch | at most 5 | us | 3.526 | 4.401 | 3.745 | 3.42 | 3.092 | 3.803 | 3.425 | 2.846 | 3.206 | 3.774 | extracted |
+| out1_headroom | at most 0.6 | V | 0.2477 | 0.1879 | 0.2813 | 0.208 | 0.3055 | 0.2026 | 0.3047 | 0.3006 | 0.278 | 0.1928 | extracted |
+| output_resistance_mismatch | at most 500 | ohm | not bound | 36.89 to 49.73 | 67.7 to 99.6 | not bound | 66.64 to 104.1 | not bound | not bound | not bound | not bound | not bound | extracted |
+| overshoot_mismatch | at most 8 | % | not bound | 6.198 to 7.553 | 4.967 to 5.382 | not bound | not bound | 6.727 to 7.766 | 5.744 to 6.39 | not bound | not bound | not bound | extracted |
+| line_impedance_1mhz_mismatch | at most 1500 | ohm | not bound | 784.7 to 1293 | 712.3 to 972.5 | not bound | 444.5 to 589.3 | not bound | not bound | not bound | not bound | not bound | extracted |
+| kick_settle_mismatch | at most 200 | ns | not bound | 133.7 to 189.9 | 118.6 to 142.5 | not bound | 75.38 to 89.01 | not bound | not bound | not bound | not bound | 133.9 to 190.9 | extracted |
+| line_level_mismatch | at least 0.15, at most 0.55 | V | not bound | 0.3752 to 0.4057 | 0.296 to 0.3241 | not bound | not bound | not bound | not bound | not bound | not bound | not bound | extracted |
+| line_supply_mismatch | at least -0.5, at most 0.5 | mV | not bound | -0.3731 to -0.3151 | not bound | not bound | not bound | -0.4375 to -0.3608 | not bound | not bound | not bound | not bound | extracted |
 
-No row is open. `signoff/pending` holds the stack devices that keep less than the plan's 50 mV beyond saturation while every row holds, and a `tool:` row for signoff's view tags. The six planted faults of the main configuration and the one of `nb_ssf` all failed their checks in the same run. `kick_settle_mismatch` at ff_slowp_cold reads 199.96 ns at mean plus 3 sigma, 0.04 ns inside its own 200 ns target (195.2 ns in the previous signed-off run): the nominal settling is unchanged at 171 ns, and the sigma of its 20 samples grew from 7.7 to 9.4 ns. The earlier `kick` bench, which ran from a supply ramp, gives the same 199.96 ns on these samples, so the spread came with the circuit and not with the bench's faster start. `doc/datasheet.rst` carries the same figures with the benches' other figures, plots and the model against the core, generated by `make datasheet` from this run.
+No row is open. `signoff/pending` holds the stack devices that keep less than the plan's 50 mV beyond saturation while every row holds, and a `tool:` row for signoff's view tags. The six planted faults of the main configuration and the one of `nb_ssf` all failed their checks in the same run. The two rows with least room are our own mismatch rows at the slow cold corners, `kick_settle_mismatch` (190.9 ns at ff_slowp_cold against 200 ns) and `overshoot_mismatch` (7.77 % at ss_fastp_cold against 8 %), which Cc trades against each other (Design failures, Kick settling under mismatch at its bound). The `wake` row is judged at the nominal point, where ss_cold reads 4.48 us; over 10 fixed-seed mismatch samples outside CI it reads 4.10 to 4.73 us there, and 5.11 us at mean plus 3 sigma, past its 5 us (note Power-down and start-up records). `doc/datasheet.rst` carries the same figures with the benches' other figures, plots and the model against the core, generated by `make datasheet` from this run.
 
 ## Set-up and use
 
@@ -208,7 +210,7 @@ In `nb_level` the NMOS devices stand in one row beside the MOS bypass: the `lvf`
 ![nb_ssf](doc/nb_ssf.png)
 ![nb_level](doc/nb_level.png)
 
-The pictures are generated by `make layout-png`. In the CI run above signoff measured `nb_ssf` at 1987 um2 and `nb_level` at 1039 um2. Each cell has a configuration of kind analog of its own (`signoff/nb_ssf.toml`, `signoff/nb_level.toml`) with a typical and two extreme corners, where DRC, LVS and C extraction run and one row judges the extracted cell alone (`block_ssf.rout_ohm` at most 500 ohm, `block_level.lvf_v` within its window). In the main configuration both cells are simulated from their layout, with `parasitics = "c"`, and a run without `build/gds/CELL.gds` gives no figure for any row, so it fails. signoff extracts the GDS afresh in every run and keeps no extracted netlist between runs, and CI and `make sim` rebuild the GDS from the scripts first.
+The pictures are generated by `make layout-png`. In the CI run above signoff measured `nb_ssf` at 1921 um2 and `nb_level` at 1039 um2. Each cell has a configuration of kind analog of its own (`signoff/nb_ssf.toml`, `signoff/nb_level.toml`) with a typical and two extreme corners, where DRC, LVS and C extraction run and one row judges the extracted cell alone (`block_ssf.rout_ohm` at most 500 ohm, `block_level.lvf_v` within its window). In the main configuration both cells are simulated from their layout, with `parasitics = "c"`, and a run without `build/gds/CELL.gds` gives no figure for any row, so it fails. signoff extracts the GDS afresh in every run and keeps no extracted netlist between runs, and CI and `make sim` rebuild the GDS from the scripts first.
 
 ## Own rule checks
 
@@ -256,4 +258,4 @@ The power-down pin is driven by a filter and inverters, which are circuits like 
 
 ## CI
 
-A whole `.ci/run` took 919 s on a clean clone with an empty HOME, in the run above, on this 8-core machine. In that run the main configuration's rows took 652 s, most of it the 20-sample mismatch rows of the line, whose step runs at a 0.5 ns limit, and its six planted faults 195 s. Each drawn cell's configuration took under 20 s. CI compiles the line model from source in every run of the `model` bench. The long record (`make record`), the mode changes (`make modes`) and the datasheet (`make datasheet`) are not part of CI.
+A whole `.ci/run` took 1192 s on a clean clone with an empty HOME, in the run above, on this 8-core machine. In that run the main configuration's rows took 850 s, most of it the 20-sample mismatch rows of the line, whose step runs at a 0.5 ns limit, and its six planted faults 274 s. Each drawn cell's configuration took under 20 s. CI compiles the line model from source in every run of the `model` bench. The long record (`make record`), the mode changes (`make modes`) and the datasheet (`make datasheet`) are not part of CI.
