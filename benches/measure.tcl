@@ -753,3 +753,24 @@ proc measure::off_current_na {time idd start stop} {
     }
     return $value
 }
+
+# Worst rise over the running values in a list of {first last} sample
+# windows: the outputs in percent of their own running value, the line in
+# mV. Each signal is {name values running band}.
+proc measure::worst_excess {signals windows} {
+    set peak_pct 0.0
+    set line_peak_mv 0.0
+    foreach window $windows {
+        lassign $window first last
+        foreach signal $signals {
+            lassign $signal name values running
+            set rise [excess $values $running $first $last]
+            if {$name eq "line"} {
+                set line_peak_mv [expr {max($line_peak_mv, 1000.0 * $rise)}]
+            } else {
+                set peak_pct [expr {max($peak_pct, 100.0 * $rise / $running)}]
+            }
+        }
+    }
+    return [list $peak_pct $line_peak_mv]
+}

@@ -106,8 +106,7 @@ measure::main {
     # Overshoot is never negative, as the sign-off tool refuses a negative
     # figure against a maximum.
     set recoveries {}
-    set peak_pct 0.0
-    set line_peak_mv 0.0
+    set windows {}
     foreach index $releases {
         set edge [lindex $edges $index]
         set next [lindex $edges $index+1]
@@ -115,16 +114,9 @@ measure::main {
         set stop [expr {$next eq "" ? $last_sample : [dict get $next start] - 1}]
         set recovery [measure::wake $time $recovery_signals [dict get $edge time] $first $stop]
         lappend recoveries [dict get $recovery settle]
-        foreach signal $recovery_signals {
-            lassign $signal name values value
-            set excess [measure::excess $values $value $first $stop]
-            if {$name eq "line"} {
-                set line_peak_mv [expr {max($line_peak_mv, 1000.0 * $excess)}]
-            } else {
-                set peak_pct [expr {max($peak_pct, 100.0 * $excess / $value)}]
-            }
-        }
+        lappend windows [list $first $stop]
     }
+    lassign [measure::worst_excess $recovery_signals $windows] peak_pct line_peak_mv
     set settled [expr {[dict get [lindex $edges end] time] + [lindex $recoveries end]}]
     if {$settled > $final_start} {
         error "last release settles at [format %.6g [expr {$settled * 1e6}]] us, inside the last\

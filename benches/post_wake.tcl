@@ -105,21 +105,12 @@ measure::main {
     # maximum.
     if {$failure eq ""} {
         set settle {}
-        set peak_pct 0.0
-        set line_peak_mv 0.0
         foreach window $windows {
             lassign $window edge first last
             lappend settle [dict get [measure::wake $time $wake_signals $edge $first $last] settle]
-            foreach signal $wake_signals {
-                lassign $signal name values running_value
-                set excess [measure::excess $values $running_value $first $last]
-                if {$name eq "line"} {
-                    set line_peak_mv [expr {max($line_peak_mv, 1000.0 * $excess)}]
-                } else {
-                    set peak_pct [expr {max($peak_pct, 100.0 * $excess / $running_value)}]
-                }
-            }
         }
+        lassign [measure::worst_excess $wake_signals [lmap window $windows {lrange $window 1 2}]] \
+            peak_pct line_peak_mv
     }
 
     # FIGURES

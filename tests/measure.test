@@ -520,4 +520,14 @@ test powerdown-3 {bands are 1 mV on the line and 1 % of each output} {
     }
 } {ok ok}
 
+test powerdown-4 {worst rise: outputs in percent of each running value, line in mV, over every window} {
+    set signals [list {iout1 {1.0 1.5 1.0 1.2} 1.0 0.01} {iout2 {2.0 2.0 2.0 2.6} 2.0 0.02} \
+        {line {0.3 0.3 0.302 0.3} 0.3 0.001}]
+    lmap value [measure::worst_excess $signals {{0 1} {2 3}}] {format %.6g $value}
+} {50 2}
+
+test powerdown-5 {worst rise is never below zero} {
+    measure::worst_excess [list {iout1 {0.5 0.9} 1.0 0.01} {line {0.1 0.2} 0.3 0.001}] {{0 1}}
+} {0.0 0.0}
+
 cleanupTests
