@@ -213,6 +213,15 @@ middle of the edge. A release on the ramp settles 0.1 to 2.1 us after the
 ramp ends at 10 us. No case failed its recovery, so none was added as a row
 beyond the short pulses.
 
+Two transients come on the way into power-down, which no row bounds. As
+``pd`` rises the output current spikes for a few nanoseconds, to 3.8 times
+its value at most (the 2 us glitch at ff_slowp_cold). We take it to be the
+clamps' switching coupled into the mirrors' gates and did not trace it
+further. With the slow 10 us edge the line rises by up to 31 mV
+(ss_fastp_hot) before it falls to ``vss``, as ``off`` passes the clamps'
+threshold: the x clamp stops M2 a little before the line clamp takes the
+line. Both happen while the chip is being stopped.
+
 Wake-up under mismatch
 ----------------------
 
