@@ -47,7 +47,8 @@ XMPX  pcs  pc  vdd vdd sg13_lv_pmos w=1u l=4u    ; sets the room below the casco
 * POWER-DOWN
 * The footer opens under every source on the foot node, which then floats up
 * by tens of millivolts, so the long NMOS devices above it see a negative V_GS
-* and their leakage falls about fourfold. ng and nc are clamped to vss itself.
+* and the off current falls five to seven times. ng and nc are clamped to vss
+* itself.
 XMF   foot on  vss vss sg13_lv_nmos w=2u l=0.13u   ; footer, about 2 mV at 6 uA, common to MN1, the resistor and every copy
 XSPG  pg   on  vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; clamps
 XSPC  pc   on  vdd vdd sg13_lv_pmos w=0.5u l=0.13u
