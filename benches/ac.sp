@@ -4,12 +4,17 @@ NIPPER-BIAS line response to its input and to a load current
 
 Vsupply supply 0 {vdd}
 Rsupply supply vdd 1
-Xdut vdd vdd vdd vdd vdd 0 line out1 out2 out3 out4 pd lvf in nipper_bias_blocks
+Xdut vdd vdd vdd vdd vdd 0 line out1 out2 out3 out4 pd hs lvf in nipper_bias_blocks
 Xload line out1 out2 out3 out4 0 periphery
 
 * POWER-DOWN PIN, HELD LOW
 Vpd pd_drive 0 0
 Rpd pd_drive pd 1k   ; logic driver
+
+* MODE PIN
+.param hs=0
+Vhs hs_drive 0 {hs*vdd}
+Rhs hs_drive hs 1k   ; logic driver
 
 * STIMULI
 * The input source sits in series between the level generator and the

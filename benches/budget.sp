@@ -9,13 +9,19 @@ Vstartup   vdd vdd_startup 0      ; ammeter
 Vmirror    vdd vdd_mirror 0       ; ammeter
 Vfollower  vdd vdd_follower 0     ; ammeter
 Vpowerdown vdd vdd_powerdown 0    ; ammeter
-Xdut vdd_reference vdd_startup vdd_mirror vdd_follower vdd_powerdown 0 line out1 out2 out3 out4 pd lvf lvf
+Xdut vdd_reference vdd_startup vdd_mirror vdd_follower vdd_powerdown 0 line out1 out2 out3 out4 pd hs lvf lvf
 + nipper_bias_blocks
 Xload line out1 out2 out3 out4 0 periphery
 
 * POWER-DOWN PIN, HELD LOW
 Vpd pd_drive 0 0
 Rpd pd_drive pd 1k   ; logic driver
+
+* MODE PIN
+* hs follows the supply up when the bench runs in high-speed mode.
+.param hs=0
+Vhs hs_drive 0 PWL(0 0 10u {hs*vdd})
+Rhs hs_drive hs 1k   ; logic driver
 
 .option method=gear reltol=1e-4
 .control

@@ -4,11 +4,17 @@ NIPPER-BIAS output compliance of out1 on a slow voltage ramp
 
 Vsupply supply 0 PWL(0 0 10u {vdd})
 Rsupply supply vdd 1
-Xdut vdd 0 line out1 out2 out3 out4 pd nipper_bias
+Xdut vdd 0 line out1 out2 out3 out4 pd hs nipper_bias
 
 * POWER-DOWN PIN, HELD LOW
 Vpd pd_drive 0 0
 Rpd pd_drive pd 1k   ; logic driver
+
+* MODE PIN
+* hs follows the supply up when the bench runs in high-speed mode.
+.param hs=0
+Vhs hs_drive 0 PWL(0 0 10u {hs*vdd})
+Rhs hs_drive hs 1k   ; logic driver
 
 * LOADS
 * The line and outputs 2 to 4 keep their loads. Out2's diode carries the same

@@ -4,12 +4,17 @@ NIPPER-BIAS line recovery from load-side current steps
 
 Vsupply supply 0 {vdd}
 Rsupply supply vdd 1
-Xdut vdd 0 line out1 out2 out3 out4 pd nipper_bias
+Xdut vdd 0 line out1 out2 out3 out4 pd hs nipper_bias
 Xload line out1 out2 out3 out4 0 periphery
 
 * POWER-DOWN PIN, HELD LOW
 Vpd pd_drive 0 0
 Rpd pd_drive pd 1k   ; logic driver
+
+* MODE PIN
+.param hs=0
+Vhs hs_drive 0 {hs*vdd}
+Rhs hs_drive hs 1k   ; logic driver
 
 * LOAD STEPS
 * 2 uA into the line at 2 us, back to rest at 7 us, then 2 uA out of it at

@@ -4,7 +4,7 @@ NIPPER-BIAS recovery from a 20 ns and a 2 us glitch on pd
 
 Vsupply supply 0 PWL(0 0 10u {vdd})
 Rsupply supply vdd 1
-Xdut vdd 0 line out1 out2 out3 out4 pd nipper_bias
+Xdut vdd 0 line out1 out2 out3 out4 pd hs nipper_bias
 Xload line out1 out2 out3 out4 0 periphery
 
 * POWER-DOWN SEQUENCE
@@ -13,6 +13,12 @@ Xload line out1 out2 out3 out4 0 periphery
 Vpd pd_drive 0 PWL(0 0 40u 0 40.001u {vdd} 40.02u {vdd} 40.021u 0
 + 80u 0 80.001u {vdd} 82u {vdd} 82.001u 0)
 Rpd pd_drive pd 1k   ; logic driver
+
+* MODE PIN
+* hs follows the supply up when the bench runs in high-speed mode.
+.param hs=0
+Vhs hs_drive 0 PWL(0 0 10u {hs*vdd})
+Rhs hs_drive hs 1k   ; logic driver
 
 .option method=gear reltol=1e-4
 .control

@@ -5,12 +5,18 @@ NIPPER-BIAS idle operating point after a supply ramp
 * Ramp, then 50 mV down at 50 us for the line's supply sensitivity.
 Vsupply supply 0 PWL(0 0 10u {vdd} 50u {vdd} 50.01u {vdd-0.05})
 Rsupply supply vdd 1
-Xdut vdd 0 line out1 out2 out3 out4 pd nipper_bias
+Xdut vdd 0 line out1 out2 out3 out4 pd hs nipper_bias
 Xload line out1 out2 out3 out4 0 periphery
 
 * POWER-DOWN PIN, HELD LOW
 Vpd pd_drive 0 0
 Rpd pd_drive pd 1k   ; logic driver
+
+* MODE PIN
+* hs follows the supply up when the bench runs in high-speed mode.
+.param hs=0
+Vhs hs_drive 0 PWL(0 0 10u {hs*vdd})
+Rhs hs_drive hs 1k   ; logic driver
 
 .option method=gear reltol=1e-4
 .control

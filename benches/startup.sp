@@ -4,12 +4,18 @@ NIPPER-BIAS start-up on a 10 us supply ramp
 
 Vsupply supply 0 PWL(0 0 10u {vdd})
 Rsupply supply vdd 1
-Xdut vdd 0 line out1 out2 out3 out4 pd nipper_bias
+Xdut vdd 0 line out1 out2 out3 out4 pd hs nipper_bias
 Xload line out1 out2 out3 out4 0 periphery
 
 * POWER-DOWN PIN, HELD LOW
 Vpd pd_drive 0 0
 Rpd pd_drive pd 1k   ; logic driver
+
+* MODE PIN
+* hs follows the supply up when the bench runs in high-speed mode.
+.param hs=0
+Vhs hs_drive 0 PWL(0 0 10u {hs*vdd})
+Rhs hs_drive hs 1k   ; logic driver
 
 .option method=gear reltol=1e-4
 .control

@@ -4,7 +4,7 @@ NIPPER-BIAS wake-up from power-down, off current and a glitch on pd
 
 Vsupply supply 0 PWL(0 0 10u {vdd})
 Rsupply supply vdd 1
-Xdut vdd 0 line out1 out2 out3 out4 pd nipper_bias
+Xdut vdd 0 line out1 out2 out3 out4 pd hs nipper_bias
 Xload line out1 out2 out3 out4 0 periphery
 
 * POWER-DOWN SEQUENCE
@@ -13,6 +13,12 @@ Xload line out1 out2 out3 out4 0 periphery
 Vpd pd_drive 0 PWL(0 0 10u {vdd} 15u {vdd} 15.001u 0 45u 0 45.001u {vdd}
 + 65u {vdd} 65.001u 0 95u 0 95.001u {vdd} 95.2u {vdd} 95.201u 0)
 Rpd pd_drive pd 1k   ; logic driver
+
+* MODE PIN
+* hs follows the supply up when the bench runs in high-speed mode.
+.param hs=0
+Vhs hs_drive 0 PWL(0 0 10u {hs*vdd})
+Rhs hs_drive hs 1k   ; logic driver
 
 .option method=gear reltol=1e-4
 .control

@@ -1,10 +1,14 @@
 * Super source follower
-.subckt nb_ssf vdd vss ibs pc in line on off
+.subckt nb_ssf vdd vss ibs pc in line on off fast
 
 * REFERENCE DIODE
 * MB is a plain diode. A cascoded one could not keep its cascode saturated at
 * ff_hot, and the few percent that MB's larger V_SD costs only moves M1's current.
-XMB   ibs  ibs vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ; 0.1 V overdrive, leaves headroom for x
+* In high-speed mode the second half is switched out in its drain, so every
+* copy on ibs doubles its current and no gate on ibs is switched.
+XMBa  ibs  ibs vdd vdd sg13_lv_pmos w=2u l=1u    ; half of MB, 0.1 V overdrive, leaves headroom for x
+XMBb  mbd  ibs vdd vdd sg13_lv_pmos w=2u l=1u    ; other half
+XSMB  ibs  fast mbd vdd sg13_lv_pmos w=2u l=0.13u ; mode switch, a few mV in low-power mode
 
 * FOLLOWER CURRENT
 * Five units of MB, 5 uA into x.
@@ -34,13 +38,21 @@ XM1   d1   in  line vss sg13_lv_nmos w=6u l=0.3u   ; short, its halo threshold s
 XM1C  x    in  d1   vss sg13_lv_nmos w=20u l=1u ng=2 ; weakly inverted at 5 uA, two fingers share one drain on x
 
 * FEEDBACK
+* The second M2 is switched in at its source, so in high-speed mode M2 keeps
+* its current density, g_m2 doubles and x stays where it is.
 XM2   line x   vss  vss sg13_lv_nmos w=0.7u l=0.13u ; short, x near 0.6 V for M1's headroom and vdd - x for M3's
+XM2b  line x   s2   vss sg13_lv_nmos w=0.7u l=0.13u ; copy of M2, its gate is all the mode adds to x
+XS2   s2   fast vss  vss sg13_lv_nmos w=2u l=0.13u   ; mode switch, full gate drive
 
 * COMPENSATION
 * The Rz-Cc network raises the loop's slow pole by about 1 + g_m2 Rz at the
 * same damping, so the line stays low-ohmic up to the kickback's frequencies.
-XRz   x    z    vss rppd w=0.5u l=47u b=0       ; 24 kohm (2 % more as drawn in five pieces), its pole with x's own capacitance stays above the loop
-XCc   z    vss  cap_cmim w=27u l=27u            ; 1.09 pF, set between overshoot and kick settling under mismatch at the slow cold corners
+* Cc sits on x and Rz below it, so the bypass that halves Rz in high-speed
+* mode, where g_m2 doubles, is an NMOS to vss with full gate drive.
+XCc   x    z    cap_cmim w=27u l=27u            ; 1.09 pF, set between overshoot and kick settling under mismatch at the slow cold corners
+XRz1  z    r    vss rppd w=0.5u l=23.5u b=0     ; upper half of Rz, 24 kohm in all, its pole with x's own capacitance stays above the loop
+XRz2  r    vss  vss rppd w=0.5u l=23.5u b=0     ; lower half, bypassed in high-speed mode
+XSR   r    fast vss vss sg13_lv_nmos w=4u l=0.13u  ; mode switch, about 0.2 kohm
 
 * POWER-DOWN
 * ibs to vdd turns off MB, the M3 and line bias units and the level feed.
