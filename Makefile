@@ -19,16 +19,24 @@ MC_FIGURES := ac.rout_ohm step.overshoot_pct ac.z_1mhz_ohm kick.kick_settle_ns o
 MC_CORNERS := ss_cold,ss_hot,ff_hot
 MC_SAMPLES := 20
 
+# The same with hs high at ss_cold, and the line's step between modes.
+MC_HS_BENCHES := ac step kick
+MC_HS_FIGURES := ac.rout_ohm step.overshoot_pct ac.z_1mhz_ohm kick.kick_settle_ns
+
 # Short names map onto the locked corners; TEMP and VDD move the corner's own.
 corner_tt := tt
 corner_ss := ss_cold
 corner_ff := ff_cold
 corners   := tt ss_cold ss_hot ff_cold ff_hot ss_fastp_cold ss_fastp_hot ff_hot_lowv ff_slowp_hot_lowv ff_slowp_cold
 SIGNOFF_CORNER := $(or $(corner_$(CORNER)),$(filter $(CORNER),$(corners)))
-AT := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
+AT := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD)) $(if $(HS),--at hs=$(HS))
 CORNER_CHECK = test -n "$(SIGNOFF_CORNER)" || { echo "error: unknown corner '$(CORNER)'; use tt, ss, ff or one of: $(corners)" >&2; exit 2; }
 
 SHELL := bash
+
+# HS=1 runs the benches in high-speed mode. The model is fitted in low-power
+# mode and mode_hs drives hs itself, so neither takes the parameter.
+SIM_BENCHES := $(if $(HS),$(filter-out model,$(BENCHES)),$(BENCHES) mode_hs)
 
 .PHONY: all sim mc modes record test signoff rules layout layout-png drc lvs pex model fault-model datasheet clean
 
@@ -40,10 +48,10 @@ sim: layout
 	@$(CORNER_CHECK)
 	@rm -rf $(OUT) $(OUT).log $(OUT)_margin $(OUT)_margin.log && mkdir -p $(dir $(OUT))
 	@set -o pipefail; failed=0; \
-	signoff sim $(CONFIG) $(BENCHES) --corner $(SIGNOFF_CORNER) --samples 0 $(AT) --out $(OUT) 2>&1 | tee $(OUT).log; \
+	signoff sim $(CONFIG) $(SIM_BENCHES) --corner $(SIGNOFF_CORNER) --samples 0 $(AT) --out $(OUT) 2>&1 | tee $(OUT).log; \
 	status=$$?; \
 	tclsh scripts/figures.tcl $(OUT) $(CONFIG) || failed=1; \
-	tclsh scripts/check_runs.tcl $(OUT) $(OUT).log $$status $(CONFIG) $(BENCHES) || failed=1; \
+	tclsh scripts/check_runs.tcl $(OUT) $(OUT).log $$status $(CONFIG) $(SIM_BENCHES) || failed=1; \
 	signoff sim $(CONFIG) margin --schematic --corner $(SIGNOFF_CORNER) --samples 0 $(AT) --out $(OUT)_margin 2>&1 \
 	    | tee $(OUT)_margin.log; \
 	status=$$?; \
@@ -54,7 +62,8 @@ sim: layout
 # Output mismatch at tt over the rows' own samples, then the line figures.
 # Like sim, the exit status says whether every run ran and printed.
 mc: layout
-	@rm -rf build/mc build/mc.log build/mc_line build/mc_line.log && mkdir -p build
+	@rm -rf build/mc build/mc.log build/mc_line build/mc_line.log build/mc_hs build/mc_hs.log build/mc_mode build/mc_mode.log
+	@mkdir -p build
 	@set -o pipefail; failed=0; \
 	signoff sim $(CONFIG) mismatch --corner tt --out build/mc 2>&1 | tee build/mc.log; \
 	status=$$?; \
@@ -65,11 +74,23 @@ mc: layout
 	status=$$?; \
 	tclsh scripts/check_runs.tcl build/mc_line build/mc_line.log $$status $(CONFIG) $(MC_BENCHES) || failed=1; \
 	tclsh scripts/mc_summary.tcl build/mc_line $(MC_SAMPLES) $(MC_FIGURES) || failed=1; \
+	signoff sim $(CONFIG) $(MC_HS_BENCHES) --corner ss_cold --samples $(MC_SAMPLES) --at hs=1 --out build/mc_hs 2>&1 \
+	    | tee build/mc_hs.log; \
+	status=$$?; \
+	tclsh scripts/check_runs.tcl build/mc_hs build/mc_hs.log $$status $(CONFIG) $(MC_HS_BENCHES) || failed=1; \
+	tclsh scripts/mc_summary.tcl build/mc_hs $(MC_SAMPLES) $(MC_HS_FIGURES) || failed=1; \
+	signoff sim $(CONFIG) mode_hs --corner ss_cold --samples $(MC_SAMPLES) --out build/mc_mode 2>&1 | tee build/mc_mode.log; \
+	status=$$?; \
+	tclsh scripts/check_runs.tcl build/mc_mode build/mc_mode.log $$status $(CONFIG) mode_hs || failed=1; \
+	tclsh scripts/mc_summary.tcl build/mc_mode $(MC_SAMPLES) mode_hs.line_step_mv || failed=1; \
 	exit $$failed
 
 # Recovery from pd glitches and short pulses, slow pd edges and a release on the supply ramp at
-# every corner, and from 1 ms powered down at ff_hot. Outside CI; fails like sim.
-MODE_BENCHES := mode_glitch mode_slow mode_ramp mode_spike
+# every corner, and from 1 ms powered down at ff_hot. Then pulses on hs, hs
+# changed while the line carries 2 uA either way, and the start-up and a
+# release of pd with hs held high from power-on. Outside CI; fails like sim.
+MODE_BENCHES := mode_glitch mode_slow mode_ramp mode_spike mode_hs_pulse
+MODE_HS_BENCHES := startup mode_glitch mode_ramp
 
 modes: layout
 	@rm -rf build/modes && mkdir -p build/modes
@@ -83,6 +104,18 @@ modes: layout
 	status=$$?; \
 	tclsh scripts/figures.tcl build/modes/long $(CONFIG) || failed=1; \
 	tclsh scripts/check_runs.tcl build/modes/long build/modes/long.log $$status $(CONFIG) mode_long || failed=1; \
+	for load in 2u -2u; do \
+	    signoff sim $(CONFIG) mode_hs --corner $(subst $(space),$(comma),$(corners)) --samples 0 -j 4 --at iload=$$load \
+	        --out build/modes/load$$load 2>&1 | tee build/modes/load$$load.log; \
+	    status=$$?; \
+	    tclsh scripts/figures.tcl build/modes/load$$load $(CONFIG) || failed=1; \
+	    tclsh scripts/check_runs.tcl build/modes/load$$load build/modes/load$$load.log $$status $(CONFIG) mode_hs || failed=1; \
+	done; \
+	signoff sim $(CONFIG) $(MODE_HS_BENCHES) --corner $(subst $(space),$(comma),$(corners)) --samples 0 -j 4 --at hs=1 \
+	    --out build/modes/high 2>&1 | tee build/modes/high.log; \
+	status=$$?; \
+	tclsh scripts/figures.tcl build/modes/high $(CONFIG) || failed=1; \
+	tclsh scripts/check_runs.tcl build/modes/high build/modes/high.log $$status $(CONFIG) $(MODE_HS_BENCHES) || failed=1; \
 	exit $$failed
 
 # Line under switched-capacitor kickback at tt and ss_cold: the model fit,

@@ -1,7 +1,7 @@
 NIPPER-BIAS level generator alone, output level
 Vsupply supply 0 {vdd}
 Rsupply supply vdd 1
-Xdut lvf 0 0 nb_level
+Xdut lvf 0 0 0 nb_level  ; fast low, low-power mode
 
 * FEED AS IN THE CHIP
 * A PMOS copy of the follower's diode MB, as the mirror's two feed devices

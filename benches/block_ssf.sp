@@ -4,7 +4,7 @@ NIPPER-BIAS follower core alone, line output resistance
 
 Vsupply supply 0 {vdd}
 Rsupply supply vdd 1
-Xdut vdd 0 ibs pc in line vdd 0 nb_ssf
+Xdut vdd 0 ibs pc in line vdd 0 0 nb_ssf  ; fast low, low-power mode
 Xload line 0 line_load
 
 * BIAS AS IN THE CHIP
@@ -16,7 +16,7 @@ XMPC  pc   pc  pcs vdd sg13_lv_pmos w=4u l=1u   ; replica of the follower's casc
 XMPX  pcs  pc  vdd vdd sg13_lv_pmos w=1u l=4u   ; sets the room below them
 XMF   in   ibs vdd vdd sg13_lv_pmos w=16u l=4u  ; the mirror's level feed
 XMF2  in   ibs vdd vdd sg13_lv_pmos w=16u l=4u
-Xlevel in 0 0 nb_level
+Xlevel in 0 0 0 nb_level
 
 * TEST CURRENT
 Itest 0 line dc 0 ac 1

@@ -710,16 +710,7 @@ proc measure::excess {values running first last} {
 # columns and are judged by the same bands.
 
 proc measure::pd_edges {time pd vdd expected} {
-    set edges [logic_edges $time $pd $vdd]
-    set directions [lmap edge $edges {dict get $edge direction}]
-    if {$directions ne $expected} {
-        set found [lmap edge $edges {
-            format "%s at %.6g us" [dict get $edge direction] [expr {[dict get $edge time] * 1e6}]
-        }]
-        error "pd edges in the record to [format %.6g [expr {[lindex $time end] * 1e6}]] us:\
-            [expr {$found eq "" ? "none" : [join $found ", "]}]; expected [join $expected ", "]"
-    }
-    return $edges
+    return [edge_sequence pd $time $pd $vdd $expected]
 }
 
 proc measure::window_means {time table names start stop} {
@@ -773,4 +764,67 @@ proc measure::worst_excess {signals windows} {
         }
     }
     return [list $peak_pct $line_peak_mv]
+}
+
+# MODE RECORDS
+# Shared by the mode-change scripts, which serve several decks and check the
+# edges of the pin that each deck drives.
+
+# Edges of the logic input name, which must come in the expected
+# directions, as from logic_edges.
+proc measure::edge_sequence {name time logic supply expected} {
+    set edges [logic_edges $time $logic $supply]
+    set directions [lmap edge $edges {dict get $edge direction}]
+    if {$directions ne $expected} {
+        set found [lmap edge $edges {
+            format "%s at %.6g us" [dict get $edge direction] [expr {[dict get $edge time] * 1e6}]
+        }]
+        error "$name edges in the record to [format %.6g [expr {[lindex $time end] * 1e6}]] us:\
+            [expr {$found eq "" ? "none" : [join $found ", "]}]; expected [join $expected ", "]"
+    }
+    return $edges
+}
+
+# The case and its data file: CASE FILE as arguments, or the one file
+# PREFIXCASE.dat of the given cases that the bench wrote into SIGNOFF_DIR.
+proc measure::case_path {prefix cases arguments} {
+    if {[llength $arguments] == 2} {
+        lassign $arguments case path
+        if {$case ni $cases} {
+            error "unknown case $case; expected one of: [join $cases {, }]"
+        }
+        return $arguments
+    }
+    if {[llength $arguments] != 0} {
+        error "usage: [file tail $::argv0] ?CASE FILE?"
+    }
+    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+        error "no data file given and SIGNOFF_DIR is not set"
+    }
+    set found {}
+    foreach case $cases {
+        set path [file join $::env(SIGNOFF_DIR) $prefix$case.dat]
+        if {[file exists $path]} {
+            lappend found $case $path
+        }
+    }
+    if {[llength $found] != 2} {
+        set names [lmap {case path} $found {file tail $path}]
+        error "expected one of [join [lmap case $cases {string cat $prefix $case .dat}] {, }] in\
+            $::env(SIGNOFF_DIR), found [expr {$names eq "" ? "none" : [join $names {, }]}]"
+    }
+    return $found
+}
+
+# Largest distance of a signal from a reference over samples first to
+# last, whichever way it moves.
+proc measure::deviation {values reference first last} {
+    if {$first < 0 || $last >= [llength $values] || $last < $first} {
+        error "no samples from $first to $last in [llength $values]"
+    }
+    set largest 0.0
+    foreach value [lrange $values $first $last] {
+        set largest [expr {max($largest, abs($value - $reference))}]
+    }
+    return $largest
 }

@@ -47,11 +47,11 @@ XS2   s2   fast vss  vss sg13_lv_nmos w=2u l=0.13u   ; mode switch, full gate dr
 * COMPENSATION
 * The Rz-Cc network raises the loop's slow pole by about 1 + g_m2 Rz at the
 * same damping, so the line stays low-ohmic up to the kickback's frequencies.
-* Cc sits on x and Rz below it, so the bypass that halves Rz in high-speed
+* Cc sits on x and Rz below it, so the bypass that shortens Rz in high-speed
 * mode, where g_m2 doubles, is an NMOS to vss with full gate drive.
 XCc   x    z    cap_cmim w=27u l=27u            ; 1.09 pF, set between overshoot and kick settling under mismatch at the slow cold corners
-XRz1  z    r    vss rppd w=0.5u l=23.5u b=0     ; upper half of Rz, 24 kohm in all, its pole with x's own capacitance stays above the loop
-XRz2  r    vss  vss rppd w=0.5u l=23.5u b=0     ; lower half, bypassed in high-speed mode
+XRz1  z    r    vss rppd w=0.5u l=29.375u b=0 ; upper part of Rz, 24 kohm in all, its pole with x's own capacitance stays above the loop; 15 kohm alone in high-speed mode, set on overshoot under mismatch at ss_cold
+XRz2  r    vss  vss rppd w=0.5u l=17.625u b=0 ; lower part, bypassed in high-speed mode; both are whole segments of one drawn string
 XSR   r    fast vss vss sg13_lv_nmos w=4u l=0.13u  ; mode switch, about 0.2 kohm
 
 * POWER-DOWN

@@ -1,17 +1,21 @@
 source [file join [file dirname [info script]] draw.tcl]
 
 # SIZES
-set mirror_w 4;    set mirror_l 1     ;# XMB, XM3a..e and XM4, two fingers each
+set mirror_w 4;    set mirror_l 1     ;# XM3a..e and XM4, two fingers each; XMBa and XMBb, one finger each
 set cascode_w 2;   set cascode_l 1    ;# XM3Ca..e and XM4C, two fingers each
 set m1_w 6;        set m1_l 0.3       ;# XM1
 set m1c_w 20;      set m1c_l 1        ;# XM1C, two fingers
-set m2_w 0.7;      set m2_l 0.13      ;# XM2
-set rz_w 0.5;      set rz_l 47        ;# XRz, whole body length, in straight segments
+set m2_w 0.7;      set m2_l 0.13      ;# XM2 and XM2b, one finger each
+set rz_w 0.5;      set rz_seg 5.875   ;# XRz1 and XRz2, body length of each straight segment
+set rz_low 3;      set rz_high 5      ;# segments of XRz2 (17.625 um) and of XRz1 (29.375 um), odd
 set cc_w 27;       set cc_l 27        ;# XCc, each unit
 set cc_units 1                        ;# XCc, units in parallel
 set sb_w 0.5;      set sb_l 0.13      ;# XSB
+set smb_w 2;       set smb_l 0.13     ;# XSMB
 set sx_w 0.5;      set sx_l 0.13      ;# XSX
 set sl_w 1;        set sl_l 0.13      ;# XSL
+set s2_w 2;        set s2_l 0.13      ;# XS2
+set sr_w 4;        set sr_l 0.13      ;# XSR, two fingers
 
 load nb_ssf
 units microns
@@ -22,8 +26,9 @@ set track 0.6                         ;# pitch of Metal3 tracks
 # Fingers from left to right, in pairs that share a source. Each unit has one
 # finger in each half, so every unit's centroid is the row's centre. The end
 # dummies share a source with their neighbours and are tied to vdd. Units a to
-# e feed x, and f is the line's bias.
-set fingers {dummy f a b c d e mb mb e d c b a f dummy}
+# e feed x, and f is the line's bias. MB's two halves, XMBa on ibs and XMBb on
+# mbd, are the two fingers at the centre.
+set fingers {dummy f a b c d e mba mbb e d c b a f dummy}
 set units {a b c d e f}
 set line_units {f}
 
@@ -60,7 +65,7 @@ set mirror_pad [gate [lindex $mirror_cells 0]]
 
 # CASCODE ROW
 # Each unit finger has its cascode finger below it. The pairs at the ends and
-# the one under MB hold a single cascode finger or none, and a dummy closes
+# the ones under MB hold a single cascode finger or none, and a dummy closes
 # each end.
 set cascode_cells {}
 for {set k 0} {$k < $pairs} {incr k} {
@@ -112,7 +117,8 @@ set vdd_low [expr {$lower_tie + $tie / 2.0}]
 set vdd_high [expr {$upper_tie + $tie / 2.0}]
 
 # IBS
-# Gate bar over the real mirror fingers. MB's drains join it.
+# Gate bar over the real mirror fingers. XMBa's drain joins it; XMBb's drain,
+# mbd, climbs past it to the mode switch above the well.
 set gates {}
 for {set k 0} {$k < $pairs} {incr k} {
     set columns [columns [lindex $mirror_cells $k] 2]
@@ -124,9 +130,13 @@ for {set k 0} {$k < $pairs} {incr k} {
         } else {
             lappend gates $x
         }
-        if {$owner eq "mb"} {
-            set drain [lindex $columns [expr {2 * $side}]]
+        set drain [lindex $columns [expr {2 * $side}]]
+        if {$owner eq "mba"} {
             vwire m1 $drain [middle [lindex $mirror_cells $k]] $mirror_pad 0.3
+            set mba_drain $drain
+        } elseif {$owner eq "mbb"} {
+            set mbb_drain $drain
+            set mbb_middle [middle [lindex $mirror_cells $k]]
         }
     }
 }
@@ -228,7 +238,10 @@ foreach labels $cascode_dummies {
 
 # NMOS ROW
 # Under the well, gates facing down onto a bar over in. Drains and sources
-# leave upwards to three Metal3 tracks, d1, line and x.
+# leave upwards to three Metal3 tracks, d1, line and x. XM2 and XM2b are the
+# two fingers of one cell, vss, line and s2 from left to right, so that they
+# share the line drain and the mode adds to x only XM2b's gate and the short
+# bar that joins it to XM2's.
 set n_tie [expr {$lower_tie - 0.4 - 0.8 - $tie}]
 set d1_track [expr {$n_tie - 0.6}]
 set line_track [expr {$d1_track - $track}]
@@ -236,7 +249,7 @@ set x_track [expr {$line_track - $track}]
 set n_top [expr {$x_track - 0.6}]
 set n_y [expr {$n_top - max($m1c_w / 2.0, $m1_w, $m2_w)}]
 set bottom {topc 0 botc 1 viagate 0}
-set m2 [mos xm2 sg13_lv_nmos [dict merge $bottom [list w $m2_w l $m2_l]] [expr {$x0 + 1.0}] $n_y]
+set m2 [mos xm2 sg13_lv_nmos [dict merge $bottom [list w $m2_w l $m2_l nf 2]] [expr {$x0 + 1.0}] $n_y]
 set m1 [mos xm1 sg13_lv_nmos [dict merge $bottom [list w $m1_w l $m1_l]] [expr {[lindex [extent xm2] 2] + 0.8}] $n_y]
 set m1c [mos xm1c sg13_lv_nmos [dict merge $bottom [list w [expr {$m1c_w / 2.0}] l $m1c_l nf 2]] \
     [expr {[lindex [extent xm1] 2] + 0.6}] $n_y]
@@ -248,7 +261,7 @@ foreach column $x_columns {
     if {$x_riser >= $natural} break
 }
 set m1c [shift xm1c $m1c [expr {$x_riser - $natural}] 0]
-set m2_columns [columns $m2 1]
+set m2_columns [columns $m2 2]
 set m1_columns [columns $m1 1]
 set m1c_columns [columns $m1c 2]
 
@@ -283,15 +296,18 @@ hwire m4 [expr {[tcl::mathfunc::min {*}$bar_xs] - 0.15}] [expr {[tcl::mathfunc::
 vwire m4 $line_drop $bar_y $line_track 0.3
 via 3 $line_drop $line_track
 
-# M2's drain and source contacts are smaller than Metal1's minimum area
+# M2's and M2b's drain and source contacts are smaller than Metal1's minimum area
 foreach x $m2_columns {
     vwire m1 $x [middle $m2] [expr {[middle $m2] + 0.3}] 0.3
 }
 
-# M2's gate is x, brought from below the row up the left side
-set m2_gate [lindex [dict get $m2 G] 0]
+# M2's gate is x, brought from below the row up the left side; M2b's gate
+# joins it on a bar between the two pads.
+set m2_gate [lindex [dict get $m2 G0] 0]
+set m2b_gate [lindex [dict get $m2 G1] 0]
+gate_bar $m2 [expr {$m2_gate - 0.13}] [expr {$m2b_gate + 0.13}]
 set below [expr {[gate $m2] - 0.45}]
-vwire m1 $m2_gate [gate $m2] $below 0.26
+vwire m1 $m2_gate [gate $m2] $below 0.3
 via 1 $m2_gate $below
 hwire m2 $n_left $m2_gate $below 0.3
 vwire m2 $n_left $below $x_track 0.3
@@ -305,6 +321,7 @@ rect m1 $in_left [expr {[gate $m1] - 0.38}] $in_right [expr {[gate $m1] + 0.08}]
 
 # Substrate ties above and below, vss from M2's source
 set n_floor [expr {$below - 0.5 - $tie}]
+set n_vss [expr {$n_floor + $tie / 2.0}]
 tie p [expr {$n_left - 1.0}] $n_tie $well_right [expr {$n_tie + $tie}]
 vwire m2 [lindex $m2_columns 0] [middle $m2] [expr {$n_tie + $tie / 2.0}] 0.2
 via 1 [lindex $m2_columns 0] [expr {$n_tie + $tie / 2.0}]
@@ -312,32 +329,71 @@ via 1 [lindex $m2_columns 0] [expr {$n_tie + $tie / 2.0}]
 tie p [expr {$n_left - 1.0}] $n_floor $well_right [expr {$n_floor + $tie}]
 tie p [expr {$n_left - 1.0}] $n_floor [expr {$n_left - 1.0 + $tie}] [expr {$n_tie + $tie}]
 
+# MODE SWITCHES XS2 AND XSR
+# Beside M1C, gates down on one bar over fast, which leaves to the right on
+# a Metal2 channel along the bottom of the row. s2 comes from M2b's source on
+# the same channel from the left, under M1 and M1C and clear of every x wire.
+# The vss columns drop onto the substrate tie below, and XSR's r column climbs
+# to the tap between Rz's halves.
+set s2 [mos xs2 sg13_lv_nmos [dict merge $bottom [list w $s2_w l $s2_l]] [expr {[lindex [extent xm1c] 2] + 1.0}] $n_y]
+set sr [mos xsr sg13_lv_nmos [dict merge $bottom [list w [expr {$sr_w / 2.0}] l $sr_l nf 2]] \
+    [expr {[lindex [extent xs2] 2] + 0.4}] $n_y]
+lassign [columns $s2 1] s2_s2 s2_vss
+lassign [columns $sr 2] sr_vss0 sr_r sr_vss1
+set channel_y $below
+set fast_via [expr {$sr_vss1 + 0.5}]
+gate_bar $s2 [expr {[lindex [dict get $s2 G] 0] - 0.13}] [expr {$fast_via + 0.15}]
+vwire m1 $fast_via [gate $s2] $channel_y 0.3
+via 1 $fast_via $channel_y
+foreach {x labels} [list $s2_vss $s2 $sr_vss0 $sr $sr_vss1 $sr] {
+    vwire m2 $x [middle $labels] $n_vss 0.2
+    via 1 $x $n_vss
+}
+set m2_s2 [lindex $m2_columns 2]
+vwire m2 $m2_s2 [middle $m2] $channel_y 0.2
+hwire m2 [expr {$m2_s2 - 0.15}] [expr {$s2_s2 + 0.15}] $channel_y 0.3
+vwire m2 $s2_s2 $channel_y [middle $s2] 0.2
+
 # RZ
-# Straight rppd segments in series beside M1C, as many as its height needs.
-# The first segment's top end is x, and z leaves from the last one's free end.
-set rz_x [expr {[lindex [extent xm1c] 2] + 1.5}]
+# Straight rppd segments beside the switches, XRz2's three on the left and
+# XRz1's five on the right, all of one length. An odd number in each part puts
+# the vss and z ends at the bottom and the tap r between the parts at the top.
+set rz_x [expr {[lindex [extent xsr] 2] + 1.5}]
 set room [expr {$n_tie - $n_floor - $tie - 3.0}]
-set segments [expr {int(ceil($rz_l / $room))}]
-set segment [snap [expr {double($rz_l) / $segments}]]
-set rz [device xrz rppd 0 0 [list w $rz_w l $segment nx $segments guard 0 bar 0]]
+if {$rz_seg > $room} {
+    error "Rz segments of $rz_seg um do not fit the $room um beside the switches"
+}
+set segments [expr {$rz_low + $rz_high}]
+set rz [device xrz rppd 0 0 [list w $rz_w l $rz_seg nx $segments guard 0 bar 0]]
 set rz [shift xrz $rz [expr {$rz_x - [lindex [extent xrz] 0]}] \
     [expr {$n_floor + $tie + 1.5 - [lindex [extent xrz] 1]}]]
 for {set i 0} {$i < $segments - 1} {incr i} {
-    set end [expr {$i % 2 == 0 ? "R2" : "R1"}]
+    set end [expr {$i % 2 == 0 ? "R1" : "R2"}]
     lassign [dict get $rz ${end}_$i] xa ya
     lassign [dict get $rz ${end}_[expr {$i + 1}]] xb yb
     hwire m2 [expr {$xa - 0.18}] [expr {$xb + 0.18}] $ya 0.36
 }
-lassign [dict get $rz R1_0] rz_in y
-rect m2 [expr {$rz_in - 0.2}] [expr {min($y, $x_track) - 0.2}] [expr {$rz_in + 0.2}] [expr {max($y, $x_track) + 0.2}]
-via 2 $rz_in $x_track
-hwire m3 $x_riser $rz_in $x_track 0.3
-set free [expr {$segments % 2 == 0 ? "R1" : "R2"}]
-lassign [dict get $rz ${free}_[expr {$segments - 1}]] z_x z_y
+# The free ends' Metal2 pads are grown to Metal2's minimum area.
+lassign [dict get $rz R2_0] rz_vss y
+rect m2 [expr {$rz_vss - 0.18}] [expr {$y - 0.22}] [expr {$rz_vss + 0.18}] [expr {$y + 0.22}]
+vwire m1 $rz_vss $y $n_vss 0.3
+lassign [dict get $rz R1_[expr {$rz_low - 1}]] xa r_y
+lassign [dict get $rz R1_$rz_low] xb r_y
+set r_x [expr {($xa + $xb) / 2.0}]
+via 2 $r_x $r_y
+hwire m3 $sr_r $r_x $r_y 0.3
+vwire m2 $sr_r [middle $sr] $r_y 0.2
+via 2 $sr_r $r_y
+lassign [dict get $rz R2_[expr {$segments - 1}]] z_x z_y
+rect m2 [expr {$z_x - 0.18}] [expr {$z_y - 0.22}] [expr {$z_x + 0.18}] [expr {$z_y + 0.22}]
+via 2 $z_x $z_y
 
 # CC
-# Units side by side, top plates strapped on TopMetal1 to z, bottom plates
-# tabbed down to the substrate tie.
+# Units side by side in the order of the kit's terminals: the top plates, the
+# first terminal, on x, strapped on TopMetal1 to a stack from the x bus in the
+# gap beside the well; the bottom plates on Metal5, which lie nearer the
+# substrate, on z, each reached from a Metal3 track under the units by a stack
+# and a tab beside its left edge.
 set cc_x [expr {max($well_right, [lindex [extent xrz] 2]) + 3.0}]
 set plates {}
 for {set j 0} {$j < $cc_units} {incr j} {
@@ -347,25 +403,25 @@ for {set j 0} {$j < $cc_units} {incr j} {
     lappend plates $labels
     set cc_x [expr {[lindex [extent xcc$j] 2] + 1.5}]
 }
+set cc_left [lindex [extent xcc0] 0]
 set cc_right [lindex [extent xcc[expr {$cc_units - 1}]] 2]
 tie p $well_right $n_floor $cc_right [expr {$n_floor + $tie}]
-for {set j 0} {$j < $cc_units} {incr j} {
-    set plate [extent xcc$j]
-    set tab_x [expr {([lindex $plate 0] + [lindex $plate 2]) / 2.0}]
-    vwire m5 $tab_x [expr {$n_floor + $tie / 2.0}] [expr {[lindex $plate 1] + 1.0}] 2.0
-    foreach k {-0.8 0 0.8} {
-        stack 1 5 [expr {$tab_x + $k}] [expr {$n_floor + $tie / 2.0}]
-    }
-}
 
-# z on TopMetal1
-lassign [dict get [lindex $plates 0] C1] top_x top_y
-set z_pad [expr {[lindex [extent xcc0] 0] - 1.5}]
-hwire m2 $z_x $z_pad $z_y 0.36
-vwire m2 $z_pad $z_y $top_y 0.36
-stack 2 5 $z_pad $top_y
-via 5 $z_pad $top_y
-hwire m6 [expr {$z_pad - 0.82}] $cc_right $top_y 2.0
+# z under the units
+for {set j 0} {$j < $cc_units} {incr j} {
+    set edge [lindex [extent xcc$j] 0]
+    set z_stack [expr {$edge - 0.45}]
+    stack 3 5 $z_stack $z_y
+    rect m5 [expr {$z_stack - 0.15}] [expr {$z_y - 0.15}] [expr {$edge + 0.3}] [expr {$z_y + 0.15}]
+}
+hwire m3 [expr {$z_x - 0.15}] [expr {$z_stack + 0.15}] $z_y 0.3
+
+# x on TopMetal1
+set x_stack [expr {$well_right + 0.82}]
+hwire m3 $well_right $x_stack $vdd_low 0.3
+stack 3 5 $x_stack $vdd_low
+via 5 $x_stack $vdd_low
+hwire m6 [expr {$x_stack - 0.82}] $cc_right $vdd_low 2.0
 
 # POWER-DOWN
 # XSL and XSX stand between M1 and M1C under the tracks, gates down on an off
@@ -389,33 +445,55 @@ set off_left [expr {[lindex [dict get $sl G] 0] - 0.13}]
 set off_right [expr {[lindex [dict get $sx G] 0] + 0.13}]
 rect m1 $off_left [expr {$off_y - 0.22}] $off_right [expr {$off_y + 0.08}]
 
-# XSB on the mirror row's axis above the upper well tie, in a strip added to the well
-set axis [expr {$x0 + $pairs * $pitch / 2.0}]
-set sb [mos xsb sg13_lv_pmos [list w $sb_w l $sb_l nf 1 topc 1 botc 0 viagate 0] 0 [expr {$upper_tie + $tie + 0.6}]]
-set sb [shift xsb $sb [expr {$axis - [lindex [dict get $sb G] 0]}] 0]
+# XSB and XSMB above the upper well tie, in a strip added to the well. XSB's
+# drain stands over XMBa's and XSMB's mbd column over XMBb's drain, which
+# climbs to it on Metal2. Both drains land on the ibs bar above its centre
+# line.
+set strip_y [expr {$upper_tie + $tie + 0.6}]
+set sb [mos xsb sg13_lv_pmos [list w $sb_w l $sb_l nf 1 topc 1 botc 0 viagate 0] 0 $strip_y]
+set sb [shift xsb $sb [expr {$mba_drain - [lindex [columns $sb 1] 1]}] 0]
 lassign [columns $sb 1] sb_source sb_drain
-rect nwell [lindex [extent xsb] 0] $upper_tie [lindex [extent xsb] 2] [lindex [extent xsb] 3]
+set smb [mos xsmb sg13_lv_pmos [list w $smb_w l $smb_l nf 1 topc 1 botc 0 viagate 0] 0 $strip_y]
+set smb [shift xsmb $smb [expr {$mbb_drain - [lindex [columns $smb 1] 0]}] 0]
+lassign [columns $smb 1] smb_mbd smb_ibs
+rect nwell [lindex [extent xsb] 0] $upper_tie [lindex [extent xsmb] 2] \
+    [expr {max([lindex [extent xsb] 3], [lindex [extent xsmb] 3])}]
 vwire m2 $sb_source [middle $sb] $vdd_high 0.2
 via 1 $sb_source $vdd_high
-# The drain's via lands above the bar's centre line, which keeps its Metal2
-# clear of MB's drain strip just below.
 set ibs_landing [expr {$mirror_pad + 0.2}]
-vwire m2 $sb_drain [middle $sb] $ibs_landing 0.2
-via 1 $sb_drain $ibs_landing
+foreach {x labels} [list $sb_drain $sb $smb_ibs $smb] {
+    vwire m2 $x [middle $labels] $ibs_landing 0.2
+    via 1 $x $ibs_landing
+}
+vwire m2 $mbb_drain $mbb_middle [middle $smb] 0.2
 set on_y [expr {[gate $sb] + 0.3}]
 vwire m1 [lindex [dict get $sb G] 0] [gate $sb] [expr {$on_y + 0.1}] 0.26
 
+# FAST
+# From XSMB's gate along the top, down the gap between the well and Cc, and
+# along the channel at the bottom of the row to the switches' gate bar.
+set smb_gate [lindex [dict get $smb G] 0]
+set fast_top [expr {[gate $smb] + 0.45}]
+set fast_x [expr {[lindex [extent xcc0] 0] - 0.7}]
+vwire m1 $smb_gate [gate $smb] $fast_top 0.26
+via 1 $smb_gate $fast_top
+hwire m2 [expr {$smb_gate - 0.15}] [expr {$fast_x + 0.15}] $fast_top 0.3
+vwire m2 $fast_x $channel_y $fast_top 0.3
+hwire m2 [expr {$fast_via - 0.15}] [expr {$fast_x + 0.15}] $channel_y 0.3
+
 # LABELS
 pin vdd m1 [expr {$well_left + 1.0}] $vdd_high
-pin vss m1 [expr {$n_left + 1.0}] [expr {$n_floor + $tie / 2.0}]
+pin vss m1 [expr {$n_left + 1.0}] $n_vss
 pin ibs m1 [expr {$ibs_left + 0.2}] [expr {$mirror_pad + 0.07}]
 pin pc m1 [expr {[lindex $pc 0]}] [expr {$cascode_pad - 0.07}]
 pin in m1 [expr {$in_left + 0.2}] [expr {[gate $m1] - 0.15}]
 pin line m3 [expr {$n_right - 0.3}] $line_track
 pin on m1 [lindex [dict get $sb G] 0] $on_y
 pin off m1 [expr {($off_left + $off_right) / 2.0}] [expr {$off_y - 0.07}]
+pin fast m2 [expr {$smb_gate + 1.0}] $fast_top
 pin x m3 [expr {$well_left + 0.5}] $vdd_low 0
-pin z m2 $z_pad $z_y 0
+pin z m3 [expr {$z_x + 1.0}] $z_y 0
+pin r m3 [expr {$r_x - 1.0}] $r_y 0
 
 # OUTPUT
 file mkdir build/gds

@@ -73,6 +73,17 @@ proc scratch_directory {} {
     return $path
 }
 
+# A scratch folder holding empty files of the given names, set as
+# SIGNOFF_DIR
+proc case_directory {names} {
+    set directory [scratch_directory]
+    foreach name $names {
+        close [open [file join $directory $name] w]
+    }
+    set ::env(SIGNOFF_DIR) $directory
+    return $directory
+}
+
 # FREQUENCY RESPONSE
 
 test ac-1 {first-order response gives its 8 MHz corner} {
@@ -529,5 +540,94 @@ test powerdown-4 {worst rise: outputs in percent of each running value, line in 
 test powerdown-5 {worst rise is never below zero} {
     measure::worst_excess [list {iout1 {0.5 0.9} 1.0 0.01} {line {0.1 0.2} 0.3 0.001}] {{0 1}}
 } {0.0 0.0}
+
+# MODE RECORDS
+
+test sequence-1 {edges in the expected directions are returned as logic_edges gives them} {
+    set time {0 1 2 3 4 5}
+    set logic {0 0 1 1 0 0}
+    set supply {1 1 1 1 1 1}
+    expr {[measure::edge_sequence hs $time $logic $supply {rise fall}]
+        eq [measure::logic_edges $time $logic $supply]}
+} 1
+
+test sequence-2 {edges in another order fail, naming the input and each edge} -body {
+    measure::edge_sequence hs {0 1e-6 2e-6 3e-6} {0 1 1 1} {1 1 1 1} {rise fall}
+} -returnCodes error -result {hs edges in the record to 3 us: rise at 0.5 us; expected rise, fall}
+
+test sequence-3 {pd edges are named pd} -body {
+    measure::pd_edges {0 1e-6 2e-6} {1 1 1} {1 1 1} fall
+} -returnCodes error -result {pd edges in the record to 2 us: none; expected fall}
+
+test case-1 {case and file on the command line} {
+    measure::case_path mode_ {hs hs_pulse} {hs_pulse /no/such/file.dat}
+} {hs_pulse /no/such/file.dat}
+
+test case-2 {unknown case fails} -body {
+    measure::case_path mode_ {hs hs_pulse} {fast data.dat}
+} -returnCodes error -result {unknown case fast; expected one of: hs, hs_pulse}
+
+test case-3 {a file without its case fails} -body {
+    measure::case_path mode_ {hs hs_pulse} data.dat
+} -returnCodes error -match glob -result {usage: * ?CASE FILE?}
+
+test case-4 {the one data file of a case is found in SIGNOFF_DIR} -setup {
+    set saved [array get ::env SIGNOFF_DIR]
+    set directory [case_directory {mode_hs_pulse.dat other.dat}]
+} -body {
+    expr {[measure::case_path mode_ {hs hs_pulse} {}] eq [list hs_pulse [file join $directory mode_hs_pulse.dat]]}
+} -cleanup {
+    file delete -force $directory
+    unset ::env(SIGNOFF_DIR)
+    array set ::env $saved
+} -result 1
+
+test case-5 {no data file of a case in SIGNOFF_DIR fails} -setup {
+    set saved [array get ::env SIGNOFF_DIR]
+    set directory [case_directory {mode_glitch.dat}]
+} -body {
+    measure::case_path mode_ {hs hs_pulse} {}
+} -cleanup {
+    file delete -force $directory
+    unset ::env(SIGNOFF_DIR)
+    array set ::env $saved
+} -returnCodes error -match glob -result {expected one of mode_hs.dat, mode_hs_pulse.dat in *, found none}
+
+test case-6 {two data files in SIGNOFF_DIR fail} -setup {
+    set saved [array get ::env SIGNOFF_DIR]
+    set directory [case_directory {mode_hs.dat mode_hs_pulse.dat}]
+} -body {
+    measure::case_path mode_ {hs hs_pulse} {}
+} -cleanup {
+    file delete -force $directory
+    unset ::env(SIGNOFF_DIR)
+    array set ::env $saved
+} -returnCodes error -match glob -result {*found mode_hs.dat, mode_hs_pulse.dat}
+
+test case-7 {no arguments and no SIGNOFF_DIR fails} -setup {
+    set saved [array get ::env SIGNOFF_DIR]
+    unset -nocomplain ::env(SIGNOFF_DIR)
+} -body {
+    measure::case_path mode_ {hs hs_pulse} {}
+} -cleanup {
+    array set ::env $saved
+} -returnCodes error -result {no data file given and SIGNOFF_DIR is not set}
+
+test deviation-1 {a dip larger than the rise} {
+    near [measure::deviation {1.0 1.2 0.7 1.1} 1.0 0 3] 0.3 1e-12
+} ok
+
+test deviation-2 {a rise larger than the dip} {
+    near [measure::deviation {1.0 0.9 1.4 1.1} 1.0 0 3] 0.4 1e-12
+} ok
+
+test deviation-3 {only samples first to last count} {
+    near [measure::deviation {5.0 1.1 0.95 -3.0} 1.0 1 2] 0.1 1e-12
+} ok
+
+test deviation-4 {a window without samples fails} -body {
+    list [catch {measure::deviation {1 2 3} 1.0 2 1} first] $first \
+        [catch {measure::deviation {1 2 3} 1.0 1 3} second] $second
+} -result {1 {no samples from 2 to 1 in 3} 1 {no samples from 1 to 3 in 3}}
 
 cleanupTests
