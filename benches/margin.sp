@@ -36,11 +36,11 @@ foreach dev md mdc mu1 muc1 mf
   let m = (abs(@n.xdut.xblocks.xmirror.x{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xblocks.xmirror.x{$dev}.nsg13_lv_pmos[vdss]))*1e3
   echo "margin_{$dev}_mv = $&m"
 end
-foreach dev mb m3a m3ca m4 m4c
+foreach dev mba m3a m3ca m4 m4c
   let m = (abs(@n.xdut.xblocks.xfollower.x{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xblocks.xfollower.x{$dev}.nsg13_lv_pmos[vdss]))*1e3
   echo "margin_{$dev}_mv = $&m"
 end
-foreach dev m1 m1c m2
+foreach dev m1 m1c m2 m2b
   let m = (abs(@n.xdut.xblocks.xfollower.x{$dev}.nsg13_lv_nmos[vds]) - abs(@n.xdut.xblocks.xfollower.x{$dev}.nsg13_lv_nmos[vdss]))*1e3
   echo "margin_{$dev}_mv = $&m"
 end
