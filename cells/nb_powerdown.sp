@@ -43,7 +43,8 @@ XMH6 hn     hclean vdd vss sg13_lv_nmos w=0.3u l=4u  ; weak feedback
 
 * MODE GATE
 * fast is high only while hs is high and the chip runs, so every mode switch
-* sits in its low-power state while powered down and on the way out of it.
+* sits in its low-power state while powered down. fast rises with on, so a
+* wake-up with hs high runs in high-speed mode from the start.
 XMG1 fastb hclean vdd vdd sg13_lv_pmos w=0.3u l=1u ; NAND of hs and on
 XMG2 fastb on     vdd vdd sg13_lv_pmos w=0.3u l=1u
 XMG3 fastb hclean gn  vss sg13_lv_nmos w=0.3u l=1u

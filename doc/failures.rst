@@ -485,3 +485,116 @@ which trades between this row and ``overshoot_mismatch`` (8 % at 3 sigma
 at ss_fastp_cold, 7.35 % in the run of d2fe84b). Rz moves both the other
 way: 52 um of rppd in place of 47 um gave 6 ns slower settling and 0.37
 points less overshoot.
+
+High-speed mode: a slow edge on the mode switches
+-------------------------------------------------
+
+The first ``mode_hs`` runs read the line's peak on the rising edge of
+``hs`` at 28.8 mV at ff_hot, close to the 30 mV budget. We tried slowing
+``fast`` with a weak driver and a MOS capacitor, so that the switches would
+hand the current over gradually. The peak rose to 37 mV at ff_hot instead
+of falling, and we did not keep it. ``fast`` keeps its sharp edge, and the
+peak stays under 30 mV at every corner (``mode_hs`` in CI).
+
+High-speed mode: damping with half of Rz bypassed
+-------------------------------------------------
+
+The plan bypasses half of Rz in high-speed mode, since g_m2 doubles. With
+two equal halves of 23.5 um of rppd the overshoot with ``hs`` high under
+mismatch at ss_cold read 8.10 % at mean plus 3 sigma over 20 fixed-seed
+samples, past the 8 % of ``overshoot_mismatch_hs``, while the 1 MHz
+impedance and the kick settling had room. The damping wants more of Rz left
+in high-speed mode. Trials, each ``signoff sim`` of ``step``, ``ac`` and
+``kick`` with ``hs`` high at ss_cold over the same 20 samples:
+
+1. 19 um kept and 28 um bypassed: 8.63 % at the nominal point and 9.32 % at
+   3 sigma, the wrong way.
+2. 28 um kept and 19 um bypassed: 6.73 % nominal and 7.20 % at 3 sigma, with
+   the kick settling at 70.7 ns at 3 sigma against 100 ns.
+3. 29.4 um kept and 17.6 um bypassed, the drawn string of eight equal
+   segments split five to three, which is what the circuit now uses.
+
+The low-power mode keeps the whole 47 um, so its rows do not move.
+
+The independent review of the mode then ran ``step`` with ``hs`` high at
+ss_fastp_cold, where the smaller load and Cc leave the loop least damped,
+and read 7.62 % at the nominal point and 8.92 % at mean plus 3 sigma over
+10 samples. More of Rz kept in high-speed mode made it worse, as the pole
+of Rz with x's own capacitance comes down (nominal, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rz kept in high-speed mode
+     - ss_cold
+     - ss_fastp_cold
+     - ss_fastp_hot
+   * - 29.4 um (15 kohm)
+     - 6.63 %
+     - 7.62 %
+     - 7.09 %
+   * - 32.9 um
+     - 6.86 %
+     - 8.35 %
+     - 8.93 %
+   * - 35.3 um
+     - 7.36 %
+     - 9.04 %
+     - 10.44 %
+   * - 41.1 um
+     - 9.05 %
+     - 10.98 %
+     - 14.32 %
+
+So 29.4 um stays, and ``overshoot_mismatch_hs`` runs at ss_fastp_cold and
+ss_fastp_hot as well as ss_cold, as the low-power row does.
+
+High-speed mode: line impedance at 1 MHz under mismatch
+-------------------------------------------------------
+
+``line_impedance_1mhz_mismatch_hs`` bounds the 1 MHz impedance with ``hs``
+high at ss_cold at 350 ohm, mean plus 3 sigma of 20 fixed-seed samples. The
+nominal figure there is 332 ohm and the samples spread with a sigma of
+21 ohm (6.3 %), so the row reads 399 ohm. At 1 MHz the impedance is about
+C_c / (G1 g_m2), and both transconductances follow the follower's current,
+so the spread is that of the current copied onto ``ibs``. Three attempts,
+each ``ac`` with ``hs`` high at ss_cold over the same 20 samples (schematic):
+
+1. The Rz split of the previous entry moved nothing (400 and 399 ohm),
+   since Rz enters only through 1 + g_m2 Rz, small against
+   g_m2 / (w C_c).
+2. MB's halves at four times the area (4 um / 2 um each): sigma 19.9 ohm,
+   no better, and the nominal figure rose to 364 ohm from the longer
+   devices' threshold. Not kept.
+3. The reference's MN1, MN2 units, replica and sinks at four times the area
+   (20 um / 8 um): sigma 16.9 ohm and 390 ohm at 3 sigma, still missed, and
+   four times the gate area on ``ng`` would slow the wake-up. Not kept.
+
+A sensitivity run on the nominal ss_cold netlist (each device's gate moved
+by 3 mV in turn, scaled by the kit's V_T mismatch for its area) puts the
+largest parts on the reference's MN1 (16 ohm of sigma), on MB's kept half
+(12.5 ohm) and on the follower's sink MSS (7.5 ohm), with the M3 units at
+1.7 ohm each, which adds up to the 21 ohm seen. No single device in the
+follower carries it, and meeting the row would take the reference and MB
+together at a much larger area. The row stays open with its best figure in
+``signoff/pending``. The nominal row ``line_impedance_1mhz_hs`` (350 ohm) is
+met at every corner and crossing.
+
+Mode devices in the drawn follower
+----------------------------------
+
+The first redraw of ``nb_ssf`` with the mode's devices failed DRC in two
+places. The gate bars now joining M2 to M2b and XS2 to XSR left a notch of
+0.08 um beside each via that takes the gate down (M1.b), because the 0.26 um
+riser was narrower than the via's 0.3 um pad, and the free ends of the Rz
+string kept Metal2 pads of 0.13 um2 (M2.d) once z left on Metal3 instead of
+a Metal2 run. Fix: risers as wide as the pads, and the two end pads grown to
+0.16 um2. ``signoff run signoff/nb_ssf.toml`` then passed DRC and LVS.
+
+Margin bench after MB was split
+-------------------------------
+
+The ``margin`` bench probed MB by its old name and stopped with "no such
+device or model name" at every corner once MB became two halves. It now
+reads MB's kept half, MBa, and the second feedback device M2b, whose figure
+means nothing in low-power mode, where its source floats.

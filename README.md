@@ -1,9 +1,10 @@
 # NIPPER-BIAS
 
-NIPPER-BIAS is a bias generator for the analog peripherals of a microcontroller on IHP SG13G2 at 1.2 V. It sources four cascoded 1 uA currents into the peripherals' NMOS mirrors and holds their shared low-reference line near 0.3 V at well under 500 ohm, on about 18.5 uA in all, and a power-down pin stops every current for the microcontroller's stop modes. The line is the low reference of the peripherals' switched-capacitor loads, so it is held low-ohmic up to the kickback's frequencies (about 1 kohm at 1 MHz at the slow corners) and recovers from a 2 uA load step within 200 ns. It is driven by a super source follower (Gray, Hurst, Lewis and Meyer, *Analysis and Design of Analog Integrated Circuits*, 5th ed., section 3.4.4) biased at 5 uA, whose local loop divides the follower's output resistance by its loop gain. Its input comes from a diode-stack level generator that replicates the follower, so the line tracks the follower's own V_GS over process and temperature.
+NIPPER-BIAS is a bias generator for the analog peripherals of a microcontroller on IHP SG13G2 at 1.2 V. It sources four cascoded 1 uA currents into the peripherals' NMOS mirrors and holds their shared low-reference line near 0.3 V at well under 500 ohm, on about 18.5 uA in all, and a power-down pin stops every current for the microcontroller's stop modes. A mode pin `hs` doubles the follower's current while the peripherals clock fast, which lowers the line's impedance at the kickback's frequencies about threefold. The line is the low reference of the peripherals' switched-capacitor loads, so it is held low-ohmic up to the kickback's frequencies (about 1 kohm at 1 MHz at the slow corners) and recovers from a 2 uA load step within 200 ns. It is driven by a super source follower (Gray, Hurst, Lewis and Meyer, *Analysis and Design of Analog Integrated Circuits*, 5th ed., section 3.4.4) biased at 5 uA, whose local loop divides the follower's output resistance by its loop gain. Its input comes from a diode-stack level generator that replicates the follower, so the line tracks the follower's own V_GS over process and temperature.
 
 ```
    pd --> nb_powerdown --> on, off (to every block)
+   hs -->              --> fast (to nb_ssf and nb_level)
 
             nb_startup
                 | nc, pg
@@ -27,12 +28,12 @@ All blocks are hand-written SPICE subcircuits under `cells/`, on sg13_lv_nmos, s
 
 | Block | Function | Current at tt |
 |---|---|---|
-| `nb_powerdown` | A glitch filter on `pd` (a slow stage on a MOS capacitor, then a Schmitt trigger) and two inverters. `off` is high and `on` low while powered down, and pulses on `pd` shorter than about 20 ns do not pass | leakage only |
+| `nb_powerdown` | A glitch filter on `pd` (a slow stage on a MOS capacitor, then a Schmitt trigger) and two inverters. `off` is high and `on` low while powered down, and pulses on `pd` shorter than about 20 ns do not pass. `hs` passes the same filter and a gate with `on`, so `fast` is high only in high-speed mode while the chip runs | leakage only |
 | `nb_reference` | Beta multiplier with its K = 8 NMOS pair weakly inverted and one 70 kohm rppd resistor. The sinks `ibm` and `ibs` and the pair's MN2 are cascoded from a replica of MN1, so the sinks copy MN1 at its own V_DS and the current does not follow the supply. Gives the cascode bias `pc` from a replica of the cascodes. A footer switch under the NMOS sources opens while powered down | 4 uA |
 | `nb_startup` | Senses the zero-current state on `nc`, the sink cascodes' gate, with a narrow NMOS, pulls the PMOS gates down until the reference runs, then lets go. Its pull-up is opened and its sense node clamped while powered down | 0.07 uA |
 | `nb_mirror` | Wide-swing PMOS diode MD on `ibm`, four cascoded 1 uA outputs of 8 um2 each, and a plain low-overdrive PMOS feed of two units for the level generator, copies of the follower's diode MB | 7 uA |
-| `nb_level` | Two replicas of the follower's M1 and M1C at a fifth of their width on the 2 uA feed, over two diodes that set the line, with a 7.4 pF MOS bypass on `lvf`, clamped to `vss` while powered down | (in the feed) |
-| `nb_ssf` | MB diode on `ibs`, five cascoded M3 units giving 5 uA into x, one more unit biasing the line, the self-cascode follower M1/M1C, the feedback device M2, and the Rz-Cc network Rz (24 kohm) in series with Cc (1.09 pF) on x | 7 uA |
+| `nb_level` | Two replicas of the follower's M1 and M1C at a fifth of their width on the 2 uA feed, over a stack of four diodes that sets the line, with a 7.4 pF MOS bypass on `lvf`, clamped to `vss` while powered down. A second stack is switched in with `fast`, so the line keeps its level when the feed doubles | (in the feed) |
+| `nb_ssf` | MB diode on `ibs` in two halves, five cascoded M3 units giving 5 uA into x, one more unit biasing the line, the self-cascode follower M1/M1C, the feedback device M2, and Cc (1.09 pF) on x over Rz (24 kohm) to `vss`. In high-speed mode one half of MB is switched out in its drain, so every copy on `ibs` doubles, a second M2 is switched in at its source, and the lower 9 kohm of Rz is bypassed | 7 uA, 14 uA with `hs` high |
 
 We departed from the plan in four places, each kept in `doc/design_review.rst` beside the review's findings with the independent review that followed it.
 
@@ -52,8 +53,9 @@ We departed from the plan in four places, each kept in `doc/design_review.rst` b
 | `line` | output | shared low reference, 0.21 to 0.40 V over the corners, for 1 pF plus the peripherals' gates, pulled to `vss` while powered down |
 | `out1` .. `out4` | output | 1 uA at tt, sourced into the peripherals' NMOS mirror diodes, no current while powered down |
 | `pd` | input | power-down, CMOS level in the `vdd` domain, high = off |
+| `hs` | input | high-speed mode, CMOS level in the `vdd` domain, high = follower at 10 uA; ignored while `pd` is high, and may change at any time |
 
-The top level's port order is `nipper_bias vdd vss line out1 out2 out3 out4 pd`. While `pd` is high the line is pulled to `vss`.
+The top level's port order is `nipper_bias vdd vss line out1 out2 out3 out4 pd hs`. While `pd` is high the line is pulled to `vss`.
 
 The reference is a constant-gm design, so its current follows temperature: the outputs give 0.70 uA at ss_cold and 1.40 uA at ff_hot (`op`). The specification bounds the output current at typical only.
 
@@ -140,9 +142,9 @@ While designing:
 
 | Command | What it does |
 |---|---|
-| `make sim CORNER=tt` | draws the core, then every bench at that corner with the row verdicts as `signoff sim` prints them and each figure tagged schematic, extracted or model (`CORNER` is tt, ss, ff or a corner name; `TEMP=` and `VDD=` move it). The margin bench runs on the schematic, since it probes devices by name |
-| `make mc` | the mismatch bench over the rows' 50 fixed-seed samples at tt, then `ac`, `step`, `kick` and `op` over 20 fixed-seed samples at ss_cold, ss_hot and ff_hot, with mean, sigma and mean plus and minus 3 sigma of the line figures |
-| `make modes` | the mode-change benches outside CI: glitches of 20 ns and 2 us on `pd`, slow 10 us edges both ways and a release during the supply ramp at every corner, and a 1 ms power-down at ff_hot, each with its recovery time |
+| `make sim CORNER=tt` | draws the core, then every bench at that corner with the row verdicts as `signoff sim` prints them and each figure tagged schematic, extracted or model (`CORNER` is tt, ss, ff or a corner name; `TEMP=` and `VDD=` move it, and `HS=1` runs the benches in high-speed mode, the model and `mode_hs` left out). The margin bench runs on the schematic, since it probes devices by name |
+| `make mc` | the mismatch bench over the rows' 50 fixed-seed samples at tt, then `ac`, `step`, `kick` and `op` over 20 fixed-seed samples at ss_cold, ss_hot and ff_hot, `ac`, `step` and `kick` with `hs` high and `mode_hs` over 20 samples at ss_cold, with mean, sigma and mean plus and minus 3 sigma of the line figures |
+| `make modes` | the mode-change benches outside CI: glitches of 20 ns and 2 us on `pd`, slow 10 us edges both ways and a release during the supply ramp at every corner, and a 1 ms power-down at ff_hot, each with its recovery time; then pulses of 20 ns and 2 us on `hs`, `hs` changed while the line carries 2 uA either way, and the start-up, the glitches and the release on the ramp with `hs` high from power-on, at every corner |
 | `make layout` | draws `nb_ssf` and `nb_level` with Magic into `build/gds/` and adds the EXTBlock layer over rppd |
 | `make drc`, `lvs`, `pex` | that group of `signoff run` on `signoff/nb_ssf.toml` and `signoff/nb_level.toml`, after `make layout` |
 | `make rules` | our own LU.b and wide-metal spacing checks on every drawn cell |
@@ -185,9 +187,11 @@ A tt-only row that misses at another corner is therefore not a failure of `make 
 | `wake` | wake-up with `pd` held high through the supply ramp (`wake_first_us`), after 20 us powered down (`wake_us`) and after a 200 ns glitch (`glitch_us`), the off current (`idd_off_na`) and the start-up's sense peak after the release at a steady supply |
 | `mode_spike` | pulses of 2 ns and 5 ns on `pd`: recovery after each, and how far the outputs and the line rise over their running values (rows `spike_peak` and `spike_line_peak`) |
 | `mode_glitch`, `mode_slow`, `mode_ramp`, `mode_long` | recovery and overshoot after each release of `pd` in the mode changes of `make modes` (and the off current after 1 ms at ff_hot); no row uses them |
+| `mode_hs` | `hs` raised at 30 us and lowered at 45 us while running: for each edge the time until the line stays within 1 mV of its new level, the line's largest move and the outputs' largest change in percent, the worst of both edges, and the settled line with `hs` high less the settled line with `hs` low (`line_step_mv`). `iload` puts a steady current on the line |
+| `mode_hs_pulse` | the same figures for a 20 ns and a 2 us pulse on `hs`; run by `make modes`, no row uses it |
 | `mismatch` | signed difference of neighbouring outputs |
 | `kick` | peak, settling time and shift of the line for 2 uA load steps into and out of the line, each step and the worse of the two |
-| `margin` | V_DS - V_DSAT of every stack device |
+| `margin` | V_DS - V_DSAT of every stack device, in either mode (`--at hs=1`) |
 | `compliance` | the highest voltage on `out1` at which its current stays within 1 % of its value at the peripheral diode's voltage, and the headroom below `vdd` that leaves |
 | `budget` | supply current of each block (the level generator's is metered with the mirror's); run by `make datasheet`, no row uses it |
 | `model` | command bench (`model/bench.tcl`): fits the line model to the core at the corner, then prints the model's bandwidth error against the core, and each view's line impedance at 1 kHz and 1 MHz, overshoot and 2 uA kick peak, with the fitted parameters |
@@ -195,7 +199,7 @@ A tt-only row that misses at another corner is therefore not a failure of `make 
 
 The line exists so that kickback from the peripherals' switched-capacitor loads settles fast, so `ac` and `kick` judge it at those frequencies and time scales as well as at 1 kHz. `ac` writes the impedance from 1 kHz to 1 GHz at 40 points a decade to `zout.dat`. `z_500_khz` is interpolated on log scales, and when the impedance does not pass 500 ohm within the sweep the post script says so and prints no value. In `kick` the load current steps from rest to 2 uA into the line at 2 us, back to rest at 7 us and to 2 uA out of the line at 9 us, with 1 ns edges and a 1 ns step limit, in a transient that starts from the operating point. The peak is the largest deviation from the line's value at the edge. The settling time runs from the edge until the line stays within 0.5 mV of its final value, the mean over the last tenth of the step's window. A line that has not settled by half the window fails the post script rather than give a number. A load that swings from 2 uA in straight to 2 uA out, a 4 uA step, is not a case of the benches. The first independent review measured it at 10.2 mV and 206 to 208 ns at ss_cold and ff_slowp_cold, on the revision before the level feed moved to MB.
 
-`step`, `ac` and `kick` read only nets, such as `v(xdut.xfollower.x)`, and the currents of the bench's own sources, because the core's devices are renumbered once it is extracted. Every bench that starts from an operating point also prints the reference copy (`iref_ua`), so a reference left at zero current shows. Every bench drives `pd` through 1 kohm, held low unless the bench is about power-down, and idle and off currents come from a transient. The post-processing scripts (`benches/post_*.tcl`, `benches/measure.tcl`) and the scripts that `make sim` and `make mc` use have their tests in `tests/`, with their inputs in `tests/cases/`.
+`step`, `ac` and `kick` read only nets, such as `v(xdut.xfollower.x)`, and the currents of the bench's own sources, because the core's devices are renumbered once it is extracted. Every bench that starts from an operating point also prints the reference copy (`iref_ua`), so a reference left at zero current shows. Every bench drives `pd` and `hs` through 1 kohm with 1 ns edges, `pd` held low unless the bench is about power-down and `hs` from the deck parameter `hs` (default 0), so a row in high-speed mode is the same bench with `at = {hs = 1}`. Idle and off currents come from a transient. The post-processing scripts (`benches/post_*.tcl`, `benches/measure.tcl`) and the scripts that `make sim` and `make mc` use have their tests in `tests/`, with their inputs in `tests/cases/`.
 
 ## Line model
 
@@ -203,9 +207,9 @@ The line exists so that kickback from the peripherals' switched-capacitor loads 
 
 ## Drawn core
 
-`layout/nb_ssf.tcl` and `layout/nb_level.tcl` are short Magic Tcl scripts that place the kit's device generators and wire them by hand, with each device's size in a table at the top. `layout/draw.tcl` holds their shared drawing procedures. In `nb_ssf`, MB, the five M3 units and the line bias unit are split into two fingers each and placed in one mirror-symmetric row (dummy, f, a to e, MB, MB, e to a, f, dummy), so MB shares the centroid of the units it copies, with each cascode finger under its unit. M1C is two 10 um fingers that share their drain on x. Rz is five straight rppd segments in series beside the NMOS row, and Cc sits beside the array. Substrate ties ring the NMOS devices, Rz and Cc, and the PMOS well has its own ring of n+ ties. The power-down switches sit in spare room: the x and line clamps between M1 and M1C under their tracks, and the `ibs` clamp in the well above the mirror row's centre. The ports and the nets x and z are labelled on metal in the top cell.
+`layout/nb_ssf.tcl` and `layout/nb_level.tcl` are short Magic Tcl scripts that place the kit's device generators and wire them by hand, with each device's size in a table at the top. `layout/draw.tcl` holds their shared drawing procedures. In `nb_ssf`, the five M3 units and the line bias unit are split into two fingers each and placed in one mirror-symmetric row (dummy, f, a to e, MBa, MBb, e to a, f, dummy), so MB's two halves, one finger each, share the centroid of the units they copy, with each cascode finger under its unit. MB's switch sits above the row over MBb's drain. M1C is two 10 um fingers that share their drain on x, and M2 and M2b are the two fingers of one device that share the line drain, so the mode adds only M2b's gate to x. Rz is eight straight rppd segments of 5.875 um in series beside the NMOS row, three for the bypassed part and five for the rest, with the tap between them at the top and the bypass switch below it. Cc sits beside the array, its top plate on x and its bottom plate on z. Substrate ties ring the NMOS devices, Rz and Cc, and the PMOS well has its own ring of n+ ties. The power-down switches sit in spare room: the x and line clamps between M1 and M1C under their tracks, and the `ibs` clamp in the well above the mirror row's centre. The ports and the nets x and z are labelled on metal in the top cell.
 
-In `nb_level` the NMOS devices stand in one row beside the MOS bypass: the `lvf` clamp, then the two copies of each replica device and the two ML diodes, each pair side by side on a shared gate bar, with `mu` and `mid` on Metal3 tracks. Substrate ties ring the cell. The ports and the net `mid` are labelled on metal in the top cell.
+In `nb_level` the NMOS devices stand in one row beside the MOS bypass: the `lvf` clamp, the two copies of each replica device side by side on a shared gate bar, and the mode switch, with `mu` and `mid` on Metal3 tracks. The two stacks of line diodes sit above them, each one strip of eight 6 um fingers on one gate bar with its columns in the order mid, a, b, c, foot, c, b, a, mid, so that every device of the stack has one finger on each side of the centre. Substrate ties ring the cell. The ports and the nets `mid` and `ml` are labelled on metal in the top cell.
 
 ![nb_ssf](doc/nb_ssf.png)
 ![nb_level](doc/nb_level.png)
@@ -251,10 +255,11 @@ Planted faults in `tests/faults/` are applied to a copy by `signoff run`, each a
 | `pc_bar_short.patch`: the pc bar over the cascode gates stops one finger short | `nb_ssf` | `lvs` |
 | `pullup_open.patch`: the gate of the start-up's pull-up switch wired to `vdd` instead of `off`, so the pull-up is open while the chip runs | `nipper_bias` | `startup_kick` |
 | `sense_clamp_open.patch`: the gate of the start-up's sense clamp wired to `vss` instead of `off`, so the clamp never closes | `nipper_bias` | `off_current` |
+| `mode_gate_off.patch`: the mode gate in the power-down buffer takes `off` instead of `on`, so `fast` never rises and the line stays in low-power mode with `hs` high | `nipper_bias` | `line_impedance_1mhz_hs` |
 
 With the pull-up open the kick never acts, and after a release of `pd` the reference stays at zero current at tt and the cold corners and comes back in 6.5 us at ff_hot, where leakage starts it. The `wake` bench then withholds its wake figures, which signoff counts as a run with no value rather than a failed figure, so the fault is aimed at the sense node's peak, which the bench prints in any case (below 6 mV at every corner tried). With the sense clamp open the sense node floats up while powered down, the kick device turns on against the `pg` clamp, and the chip draws 8 to 12 uA while off at tt and the cold corners (schematic runs of the wake bench).
 
-The power-down pin is driven by a filter and inverters, which are circuits like the rest and have no logic description, so there is no logic bench, no OpenROAD flow and no logic fault.
+The power-down and mode pins are driven by filters, inverters and one NAND gate, which are circuits like the rest and have no logic description, so there is no logic bench, no OpenROAD flow and no logic fault. `mode_gate_off` is a slip in that gate, and `ac` with `hs` high catches it at every corner.
 
 ## CI
 
