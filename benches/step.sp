@@ -17,7 +17,7 @@ Vhs hs_drive 0 {hs*vdd}
 Rhs hs_drive hs 1k   ; logic driver
 
 * STEP UP, THEN DOWN
-Vstim in lvf PWL(0 0 1u 0 1.001u 50m 3.5u 50m 3.501u 0)
+Vstim in lvf PWL(0 0 0.5u 0 0.501u 50m 2u 50m 2.001u 0)
 
 .option method=gear reltol=1e-4
 .control
@@ -27,7 +27,7 @@ echo "iref_ua = $&iref"
 
 * The step limit sets the overshoot: at tt it reads 5.99 % with 2 ns, 5.45 %
 * with 1 ns and 5.36 % with 0.5 ns and 0.25 ns alike.
-tran 1n 6u 0 0.5n
+tran 1n 3.5u 0 0.5n
 let stim = v(in) - v(lvf)
 let line = v(line)
 let xline = v(xdut.xfollower.x) - v(line)

@@ -38,20 +38,26 @@ XM1   d1   in  line vss sg13_lv_nmos w=6u l=0.3u   ; short, its halo threshold s
 XM1C  x    in  d1   vss sg13_lv_nmos w=20u l=1u ng=2 ; weakly inverted at 5 uA, two fingers share one drain on x
 
 * FEEDBACK
-* The second M2 is switched in at its source, so in high-speed mode M2 keeps
-* its current density, g_m2 doubles and x stays where it is.
+* The second M2 is switched in at its drain, so in high-speed mode M2 keeps
+* its current density, g_m2 doubles and x stays where it is. In low-power
+* mode M2b pulls its own drain to vss and is off. Switched at the source
+* instead, it floated and loaded the line enough to spoil the line model's
+* fit.
 XM2   line x   vss  vss sg13_lv_nmos w=0.7u l=0.13u ; short, x near 0.6 V for M1's headroom and vdd - x for M3's
-XM2b  line x   s2   vss sg13_lv_nmos w=0.7u l=0.13u ; copy of M2, its gate is all the mode adds to x
-XS2   s2   fast vss  vss sg13_lv_nmos w=2u l=0.13u   ; mode switch, full gate drive
+XM2b  d2   x   vss  vss sg13_lv_nmos w=0.7u l=0.13u ; copy of M2, its gate is all the mode adds to x
+XS2   line fast d2  vss sg13_lv_nmos w=4u l=0.13u   ; mode switch, a few mV at 6 uA with the line's 0.4 V at ss_cold
 
 * COMPENSATION
 * The Rz-Cc network raises the loop's slow pole by about 1 + g_m2 Rz at the
 * same damping, so the line stays low-ohmic up to the kickback's frequencies.
-* Cc sits on x and Rz below it, so the bypass that shortens Rz in high-speed
-* mode, where g_m2 doubles, is an NMOS to vss with full gate drive.
-XCc   x    z    cap_cmim w=27u l=27u            ; 1.09 pF, set between overshoot and kick settling under mismatch at the slow cold corners
-XRz1  z    r    vss rppd w=0.5u l=29.375u b=0 ; upper part of Rz, 24 kohm in all, its pole with x's own capacitance stays above the loop; 15 kohm alone in high-speed mode, set on overshoot under mismatch at ss_cold
-XRz2  r    vss  vss rppd w=0.5u l=17.625u b=0 ; lower part, bypassed in high-speed mode; both are whole segments of one drawn string
+* Cc sits between the two parts of Rz. The part below it sits at vss, so the
+* bypass that shortens Rz in high-speed mode, where g_m2 doubles, is an NMOS
+* with full gate drive. The part above it keeps Cc's bottom plate off x and
+* off the bypassed part. Drawn in the order x, Cc, z, Rz, vss, that plate's
+* capacitance to the substrate cost a point of overshoot at ss_fastp_cold.
+XRz1  x    z    vss rppd w=0.5u l=29.375u b=0 ; 15 kohm, left alone in high-speed mode, set on overshoot with hs high at ss_cold
+XCc   r    z    cap_cmim w=27u l=27u            ; 1.09 pF, set between overshoot and kick settling under mismatch at the slow cold corners; bottom plate on z
+XRz2  r    vss  vss rppd w=0.5u l=17.625u b=0 ; 9 kohm, 24 kohm with XRz1, the same string as drawn
 XSR   r    fast vss vss sg13_lv_nmos w=4u l=0.13u  ; mode switch, about 0.2 kohm
 
 * POWER-DOWN

@@ -18,6 +18,8 @@ are
   is g_m1 and G1 is g_m1 + g_mb1, since M1's body sits at ground,
 - M3, into x: I1,
 - x to ground: g_x (v_x - V_x) + C_x dv_x/dt, and Rz to z, where Cc sits,
+- x to the line: C_xl dv/dt, M2's gate-to-drain capacitance with the wiring
+  between the two nodes,
 - M2, out of the line: i2 = max(0, I2 + g_m2 (v_x - V_x)),
 - the line bias unit, into the line: I2 - I1,
 - the line's own conductance and capacitance, load excluded.
@@ -51,7 +53,7 @@ extracted, and fits every parameter from it.
    * - G1/g_in
      - The x node's admittance, which must be the same whether the input or
        a current into the line drives the loop
-   * - g_in, g_m2, C_gs, the line's g and C
+   * - g_in, g_m2, C_gs, C_xl, the line's g and C
      - Least squares on the line's current balance over both runs, from
        1 kHz to half the core's bandwidth
    * - g_x
@@ -70,7 +72,8 @@ extracted, and fits every parameter from it.
 
 The fitting code is ``model/fit.tcl``. Its tests fit responses of the
 small-signal network with known parameters (including an Rz-Cc network a
-decade faster and a feedback device of the wrong sign), and refuse missing,
+decade faster, x coupled to the line by 3 fF and a feedback device of the
+wrong sign), and refuse missing,
 garbled and incomplete files.
 
 The bench then simulates the core and the model in ``model/response.sp``

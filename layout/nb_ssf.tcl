@@ -14,7 +14,7 @@ set sb_w 0.5;      set sb_l 0.13      ;# XSB
 set smb_w 2;       set smb_l 0.13     ;# XSMB
 set sx_w 0.5;      set sx_l 0.13      ;# XSX
 set sl_w 1;        set sl_l 0.13      ;# XSL
-set s2_w 2;        set s2_l 0.13      ;# XS2
+set s2_w 4;        set s2_l 0.13      ;# XS2
 set sr_w 4;        set sr_l 0.13      ;# XSR, two fingers
 
 load nb_ssf
@@ -239,8 +239,8 @@ foreach labels $cascode_dummies {
 # NMOS ROW
 # Under the well, gates facing down onto a bar over in. Drains and sources
 # leave upwards to three Metal3 tracks, d1, line and x. XM2 and XM2b are the
-# two fingers of one cell, vss, line and s2 from left to right, so that they
-# share the line drain and the mode adds to x only XM2b's gate and the short
+# two fingers of one cell, line, vss and d2 from left to right, so that they
+# share the vss source and the mode adds to x only XM2b's gate and the short
 # bar that joins it to XM2's.
 set n_tie [expr {$lower_tie - 0.4 - 0.8 - $tie}]
 set d1_track [expr {$n_tie - 0.6}]
@@ -266,7 +266,7 @@ set m1_columns [columns $m1 1]
 set m1c_columns [columns $m1c 2]
 
 foreach {x labels y} [list \
-        [lindex $m2_columns 1] $m2 $line_track \
+        [lindex $m2_columns 0] $m2 $line_track \
         [lindex $m1_columns 0] $m1 $line_track \
         [lindex $m1_columns 1] $m1 $d1_track \
         [lindex $m1c_columns 0] $m1c $d1_track \
@@ -277,7 +277,7 @@ foreach {x labels y} [list \
 }
 set n_left [expr {[lindex $m2_columns 0] - 1.0}]
 set n_right [expr {[lindex $m1c_columns 2] + 0.15}]
-hwire m3 [lindex $m2_columns 1] $n_right $line_track 0.3
+hwire m3 [lindex $m2_columns 0] $n_right $line_track 0.3
 hwire m3 [lindex $m1_columns 1] $n_right $d1_track 0.3
 
 vwire m2 $x_riser $x_track $vdd_low 0.2
@@ -323,41 +323,45 @@ rect m1 $in_left [expr {[gate $m1] - 0.38}] $in_right [expr {[gate $m1] + 0.08}]
 set n_floor [expr {$below - 0.5 - $tie}]
 set n_vss [expr {$n_floor + $tie / 2.0}]
 tie p [expr {$n_left - 1.0}] $n_tie $well_right [expr {$n_tie + $tie}]
-vwire m2 [lindex $m2_columns 0] [middle $m2] [expr {$n_tie + $tie / 2.0}] 0.2
-via 1 [lindex $m2_columns 0] [expr {$n_tie + $tie / 2.0}]
+vwire m2 [lindex $m2_columns 1] [middle $m2] [expr {$n_tie + $tie / 2.0}] 0.2
+via 1 [lindex $m2_columns 1] [expr {$n_tie + $tie / 2.0}]
 
 tie p [expr {$n_left - 1.0}] $n_floor $well_right [expr {$n_floor + $tie}]
 tie p [expr {$n_left - 1.0}] $n_floor [expr {$n_left - 1.0 + $tie}] [expr {$n_tie + $tie}]
 
 # MODE SWITCHES XS2 AND XSR
 # Beside M1C, gates down on one bar over fast, which leaves to the right on
-# a Metal2 channel along the bottom of the row. s2 comes from M2b's source on
-# the same channel from the left, under M1 and M1C and clear of every x wire.
-# The vss columns drop onto the substrate tie below, and XSR's r column climbs
-# to the tap between Rz's halves.
+# a Metal2 channel along the bottom of the row. d2 comes from M2b's drain on
+# the same channel from the left, under M1 and M1C and clear of every x wire,
+# and XS2's other column climbs to the line track. XSR's vss columns drop
+# onto the substrate tie below, and its r column climbs to XRz2's top end.
 set s2 [mos xs2 sg13_lv_nmos [dict merge $bottom [list w $s2_w l $s2_l]] [expr {[lindex [extent xm1c] 2] + 1.0}] $n_y]
 set sr [mos xsr sg13_lv_nmos [dict merge $bottom [list w [expr {$sr_w / 2.0}] l $sr_l nf 2]] \
     [expr {[lindex [extent xs2] 2] + 0.4}] $n_y]
-lassign [columns $s2 1] s2_s2 s2_vss
+lassign [columns $s2 1] s2_d2 s2_line
 lassign [columns $sr 2] sr_vss0 sr_r sr_vss1
 set channel_y $below
 set fast_via [expr {$sr_vss1 + 0.5}]
 gate_bar $s2 [expr {[lindex [dict get $s2 G] 0] - 0.13}] [expr {$fast_via + 0.15}]
 vwire m1 $fast_via [gate $s2] $channel_y 0.3
 via 1 $fast_via $channel_y
-foreach {x labels} [list $s2_vss $s2 $sr_vss0 $sr $sr_vss1 $sr] {
+foreach {x labels} [list $sr_vss0 $sr $sr_vss1 $sr] {
     vwire m2 $x [middle $labels] $n_vss 0.2
     via 1 $x $n_vss
 }
-set m2_s2 [lindex $m2_columns 2]
-vwire m2 $m2_s2 [middle $m2] $channel_y 0.2
-hwire m2 [expr {$m2_s2 - 0.15}] [expr {$s2_s2 + 0.15}] $channel_y 0.3
-vwire m2 $s2_s2 $channel_y [middle $s2] 0.2
+set m2_d2 [lindex $m2_columns 2]
+vwire m2 $m2_d2 [middle $m2] $channel_y 0.2
+hwire m2 [expr {$m2_d2 - 0.15}] [expr {$s2_d2 + 0.15}] $channel_y 0.3
+vwire m2 $s2_d2 $channel_y [middle $s2] 0.2
+vwire m2 $s2_line [middle $s2] $line_track 0.2
+via 2 $s2_line $line_track
+hwire m3 $n_right [expr {$s2_line + 0.15}] $line_track 0.3
 
 # RZ
 # Straight rppd segments beside the switches, XRz2's three on the left and
 # XRz1's five on the right, all of one length. An odd number in each part puts
-# the vss and z ends at the bottom and the tap r between the parts at the top.
+# the vss and z ends at the bottom and the r and x ends at the top, where the
+# two parts stand apart.
 set rz_x [expr {[lindex [extent xsr] 2] + 1.5}]
 set room [expr {$n_tie - $n_floor - $tie - 3.0}]
 if {$rz_seg > $room} {
@@ -368,6 +372,7 @@ set rz [device xrz rppd 0 0 [list w $rz_w l $rz_seg nx $segments guard 0 bar 0]]
 set rz [shift xrz $rz [expr {$rz_x - [lindex [extent xrz] 0]}] \
     [expr {$n_floor + $tie + 1.5 - [lindex [extent xrz] 1]}]]
 for {set i 0} {$i < $segments - 1} {incr i} {
+    if {$i == $rz_low - 1} continue
     set end [expr {$i % 2 == 0 ? "R1" : "R2"}]
     lassign [dict get $rz ${end}_$i] xa ya
     lassign [dict get $rz ${end}_[expr {$i + 1}]] xb yb
@@ -377,23 +382,28 @@ for {set i 0} {$i < $segments - 1} {incr i} {
 lassign [dict get $rz R2_0] rz_vss y
 rect m2 [expr {$rz_vss - 0.18}] [expr {$y - 0.22}] [expr {$rz_vss + 0.18}] [expr {$y + 0.22}]
 vwire m1 $rz_vss $y $n_vss 0.3
-lassign [dict get $rz R1_[expr {$rz_low - 1}]] xa r_y
-lassign [dict get $rz R1_$rz_low] xb r_y
-set r_x [expr {($xa + $xb) / 2.0}]
+lassign [dict get $rz R1_[expr {$rz_low - 1}]] r_x r_y
+rect m2 [expr {$r_x - 0.18}] [expr {$r_y - 0.22}] [expr {$r_x + 0.18}] [expr {$r_y + 0.22}]
 via 2 $r_x $r_y
-hwire m3 $sr_r $r_x $r_y 0.3
 vwire m2 $sr_r [middle $sr] $r_y 0.2
 via 2 $sr_r $r_y
 lassign [dict get $rz R2_[expr {$segments - 1}]] z_x z_y
-rect m2 [expr {$z_x - 0.18}] [expr {$z_y - 0.22}] [expr {$z_x + 0.18}] [expr {$z_y + 0.22}]
-via 2 $z_x $z_y
+
+# x down to XRz1's top end
+lassign [dict get $rz R1_$rz_low] rz_in y
+if {abs($y - $x_track) < 0.6} {
+    error "Rz's top ends at $y um run into the x track at $x_track um"
+}
+rect m2 [expr {$rz_in - 0.2}] [expr {min($y, $x_track) - 0.2}] [expr {$rz_in + 0.2}] [expr {max($y, $x_track) + 0.2}]
+via 2 $rz_in $x_track
+hwire m3 $x_riser $rz_in $x_track 0.3
 
 # CC
-# Units side by side in the order of the kit's terminals: the top plates, the
-# first terminal, on x, strapped on TopMetal1 to a stack from the x bus in the
-# gap beside the well; the bottom plates on Metal5, which lie nearer the
-# substrate, on z, each reached from a Metal3 track under the units by a stack
-# and a tab beside its left edge.
+# Units side by side, bottom plates on z, each reached from a Metal3 track
+# under the units by a stack and a tab beside its left edge, and top plates
+# strapped on TopMetal1 to r. The bottom plate's capacitance to the
+# substrate then sits beside Cc on z, where it does no harm, and r carries
+# only the strap.
 set cc_x [expr {max($well_right, [lindex [extent xrz] 2]) + 3.0}]
 set plates {}
 for {set j 0} {$j < $cc_units} {incr j} {
@@ -403,7 +413,6 @@ for {set j 0} {$j < $cc_units} {incr j} {
     lappend plates $labels
     set cc_x [expr {[lindex [extent xcc$j] 2] + 1.5}]
 }
-set cc_left [lindex [extent xcc0] 0]
 set cc_right [lindex [extent xcc[expr {$cc_units - 1}]] 2]
 tie p $well_right $n_floor $cc_right [expr {$n_floor + $tie}]
 
@@ -414,14 +423,16 @@ for {set j 0} {$j < $cc_units} {incr j} {
     stack 3 5 $z_stack $z_y
     rect m5 [expr {$z_stack - 0.15}] [expr {$z_y - 0.15}] [expr {$edge + 0.3}] [expr {$z_y + 0.15}]
 }
+rect m2 [expr {$z_x - 0.18}] [expr {$z_y - 0.22}] [expr {$z_x + 0.18}] [expr {$z_y + 0.22}]
+via 2 $z_x $z_y
 hwire m3 [expr {$z_x - 0.15}] [expr {$z_stack + 0.15}] $z_y 0.3
 
-# x on TopMetal1
-set x_stack [expr {$well_right + 0.82}]
-hwire m3 $well_right $x_stack $vdd_low 0.3
-stack 3 5 $x_stack $vdd_low
-via 5 $x_stack $vdd_low
-hwire m6 [expr {$x_stack - 0.82}] $cc_right $vdd_low 2.0
+# r on TopMetal1
+set r_pad [expr {[lindex [extent xcc0] 0] - 1.5}]
+hwire m3 [expr {$sr_r - 0.15}] $r_pad $r_y 0.3
+stack 3 5 $r_pad $r_y
+via 5 $r_pad $r_y
+hwire m6 [expr {$r_pad - 0.82}] $cc_right $r_y 2.0
 
 # POWER-DOWN
 # XSL and XSX stand between M1 and M1C under the tracks, gates down on an off

@@ -26,10 +26,10 @@ proc figures {prefix} {
     set table [measure::read_table ${prefix}_tran.dat {time stim ikick line}]
     set time [dict get $table time]
 
-    # step before 11 us, kick after
-    set split [measure::crossing $time 11e-6 up]
+    # step before 3.5 us, kick after
+    set split [measure::crossing $time 3.5e-6 up]
     if {$split < 0} {
-        fail "${prefix}_tran.dat ends before 11 us"
+        fail "${prefix}_tran.dat ends before 3.5 us"
     }
     set step_time [lrange $time 0 $split-1]
     set overshoot [measure::overshoot $step_time \
@@ -117,6 +117,9 @@ if {[dict get $generator g] <= 0 || [dict get $generator c] < 0} {
 if {[dict get $follower cgs] < 0} {
     fail "model fit: the follower's gate-to-line capacitance is negative ([format %.4g [dict get $follower cgs]] F)"
 }
+if {[dict get $follower cxl] < 0} {
+    fail "model fit: the capacitance from x to the line is negative ([format %.4g [dict get $follower cxl]] F)"
+}
 if {$i2q <= $i1q} {
     fail "model fit: the feedback current [format %.4g $i2q] A is not above the follower's [format %.4g $i1q] A"
 }
@@ -126,7 +129,7 @@ set knee [expr {4.0 * 1.380649e-23 * ($temperature + 273.15) / 1.602176634e-19}]
 
 set parameters [dict create \
     vlevel [dict get $point lvf] rgen [expr {1.0 / [dict get $generator g]}] cgen [dict get $generator c] \
-    cgs [dict get $follower cgs] \
+    cgs [dict get $follower cgs] cxl [dict get $follower cxl] \
     vinq [dict get $point in] vlineq [dict get $point line] gin [dict get $follower gin] \
     g1 [dict get $follower g1] i1q $i1q vknee $knee \
     vxq [dict get $point x] gx [dict get $x gx] cx [dict get $x cx] rz [dict get $x rz] cc [dict get $x cc] \
@@ -164,7 +167,7 @@ measure::main {
     # FITTED PARAMETERS
     foreach {name scale unit} {
         gin 1e6 us g1 1e6 us gm2 1e6 us gx 1e6 us cx 1e15 ff rz 1e-3 kohm cc 1e12 pf cl 1e15 ff
-        cgs 1e15 ff rgen 1e-3 kohm cgen 1e12 pf i1q 1e6 ua i2q 1e6 ua
+        cgs 1e15 ff cxl 1e15 ff rgen 1e-3 kohm cgen 1e12 pf i1q 1e6 ua i2q 1e6 ua
     } {
         measure::emit fit_${name}_$unit [expr {[dict get $parameters $name] * $scale}]
     }

@@ -177,10 +177,12 @@ proc fit::same_frequencies {args} {
 # The input run drives the follower's gate, the line run puts a test current
 # into the line. With the gate's input vi, the line vl and x vx, the line
 # and x nodes obey
-#   -gin vi + g1 vl + s cgs (vl - vi) + gm2 vx + (gl + s cl) vl = itest
-#    gin vi - g1 vl + Yx vx = 0
+#   -gin vi + g1 vl + s cgs (vl - vi) + s cxl (vl - vx) + gm2 vx + (gl + s cl) vl = itest
+#    gin vi - g1 vl + s cxl (vx - vl) + Yx vx = 0
 # The ratio g1/gin follows from Yx being the same in both runs, and the
-# line equation is then linear in gin, cgs, gm2, gl and cl.
+# line equation is then linear in gin, cgs, cxl, gm2, gl and cl. cxl is M2's
+# gate-to-drain capacitance with the wiring between x and the line; left
+# out, it pulls cgs below zero once x and the line couple by a few fF.
 
 proc fit::follower {input line top} {
     variable pi
@@ -215,6 +217,7 @@ proc fit::follower {input line top} {
             set coefficients [list \
                 [csub [cscale $vl $ratio] $vi] \
                 [jw $omega [csub $vl $vi]] \
+                [jw $omega [csub $vl $vx]] \
                 $vx \
                 $vl \
                 [jw $omega $vl]]
@@ -222,13 +225,13 @@ proc fit::follower {input line top} {
             add_equation rows rhs $coefficients [list $itest 0.0] $weight
         }
     }
-    lassign [least_squares $rows $rhs] gin cgs gm2 gl cl
+    lassign [least_squares $rows $rhs] gin cgs cxl gm2 gl cl
     foreach name {gin gm2} value [list $gin $gm2] {
         if {$value <= 0} {
             error "$name fitted as [format %.4g $value], not a transconductance"
         }
     }
-    return [dict create gin $gin g1 [expr {$ratio * $gin}] cgs $cgs gm2 $gm2 gl $gl cl $cl]
+    return [dict create gin $gin g1 [expr {$ratio * $gin}] cgs $cgs cxl $cxl gm2 $gm2 gl $gl cl $cl]
 }
 
 # X NODE
@@ -238,13 +241,18 @@ proc fit::follower {input line top} {
 # a search, and cx and cc by least squares at each time constant.
 
 proc fit::x_admittance {input line parameters index} {
+    variable pi
     dict with parameters {}
+    set omega [expr {2.0 * $pi * [lindex [dict get $input frequency] $index]}]
+    set cxl [expr {[dict exists $parameters cxl] ? [dict get $parameters cxl] : 0.0}]
     set list {}
     foreach response [list $input $line] {
         set vi [lindex [dict get $response in] $index]
         set vl [lindex [dict get $response line] $index]
         set vx [lindex [dict get $response x] $index]
-        lappend list [cdiv [csub [cscale $vl $g1] [cscale $vi $gin]] $vx]
+        set current [csub [cscale $vl $g1] [cscale $vi $gin]]
+        set current [csub $current [jw $omega [cscale [csub $vx $vl] $cxl]]]
+        lappend list [cdiv $current $vx]
     }
     return $list
 }

@@ -12,6 +12,7 @@ module nb_line(lvf, in, line, vss);
     parameter real rgen = 80e3 from (0:inf);       // its output resistance
     parameter real cgen = 7e-12 from [0:inf);      // its bypass
     parameter real cgs = 4e-15 from [0:inf);       // follower gate to line
+    parameter real cxl = 2e-15 from [0:inf);       // x to line, M2's gate to drain and wiring
 
     // FOLLOWER
     parameter real vinq = 0.65;                    // input at rest
@@ -51,6 +52,7 @@ module nb_line(lvf, in, line, vss);
         // X NODE
         I(vss, x) <+ i1q;
         I(x, vss) <+ gx * (V(x, vss) - vxq) + cx * ddt(V(x, vss));
+        I(x, line) <+ cxl * ddt(V(x, line));
         I(x, z) <+ V(x, z) / rz;
         I(z, vss) <+ cc * ddt(V(z, vss));
 

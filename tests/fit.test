@@ -52,13 +52,30 @@ test follower-known {gin, g1, gm2, the line's admittance and cgs come back} -bod
     fitted $parameters {gin 115e-6 g1 129e-6 gm2 77e-6 gl 6.3e-6 cl 1.08e-12 cgs 4e-15} 0.01
 } -result {}
 
+test follower-coupled {the capacitance from x to the line comes back beside cgs} -body {
+    set parameters [fit::follower [response model_coupled_input.dat] [response model_coupled_line.dat] 30e6]
+    fitted $parameters {gin 115e-6 g1 129e-6 gm2 77e-6 gl 6.3e-6 cl 1.08e-12 cgs 1e-15 cxl 3e-15} 0.01
+} -result {}
+
+test follower-no-coupling {cxl comes back as zero where x and the line do not couple} -body {
+    set parameters [fit::follower [response model_input.dat] [response model_line.dat] 30e6]
+    expr {abs([dict get $parameters cxl]) < 1e-18}
+} -result 1
+
+test x-node-coupled {the Rz-Cc network comes back with x and the line coupled} -body {
+    set input [response model_coupled_input.dat]
+    set line [response model_coupled_line.dat]
+    set parameters [fit::x_node $input $line [fit::follower $input $line 30e6] 30e6]
+    fitted $parameters {gx 0.65e-6 cx 55e-15 rz 25e3 cc 1.2e-12} 0.01
+} -result {}
+
 test follower-swapped-feedback {positive feedback is no follower to fit} -body {
     fit::follower [response model_swapped_input.dat] [response model_swapped_line.dat] 30e6
 } -returnCodes error -match glob -result {*not a transconductance*}
 
 test follower-runs-swapped {the line run given as the input run fails} -body {
     fit::follower [response model_line.dat] [response model_input.dat] 30e6
-} -returnCodes error -match glob -result {*gin fitted as -1, not a transconductance*}
+} -returnCodes error -match glob -result {*gin fitted as -1.002, not a transconductance*}
 
 test follower-narrow-band {a band with too few points fails} -body {
     fit::follower [response model_input.dat] [response model_line.dat] 1.5e3

@@ -65,6 +65,7 @@ proc solve_network {p f excitation} {
     dict with p {}
     set yg [c [expr {1.0 / $rgen}] [expr {$w * $cgen}]]
     set scgs [c 0 [expr {$w * $cgs}]]
+    set scxl [c 0 [expr {$w * $cxl}]]
     set yl [c $gl [expr {$w * $cl}]]
     set branch [cdiv [c 0 [expr {$w * $cc}]] [c 1 [expr {$w * $rz * $cc}]]]
     set yx [cadd [c $gx [expr {$w * $cx}]] $branch]
@@ -72,8 +73,8 @@ proc solve_network {p f excitation} {
     set matrix [list \
         [list $yg $scgs [cneg $scgs] [c 0] [c $ilevel]] \
         [list [c -1] [c 1] [c 0] [c 0] [c $stim]] \
-        [list [c 0] [cneg [cadd [c $gin] $scgs]] [cadd [cadd [c $g1] $scgs] $yl] [c $gm2] [c $itest]] \
-        [list [c 0] [c $gin] [c [expr {-$g1}]] $yx [c 0]]]
+        [list [c 0] [cneg [cadd [c $gin] $scgs]] [cadd [cadd [cadd [c $g1] $scgs] $scxl] $yl] [csub [c $gm2] $scxl] [c $itest]] \
+        [list [c 0] [c $gin] [csub [c [expr {-$g1}]] $scxl] [cadd $yx $scxl] [c 0]]]
     return [csolve $matrix]
 }
 
@@ -102,7 +103,7 @@ proc load_case {name g c} {
 # PARAMETERS
 # Close to the core at tt: a 67 MHz line with 25 kohm and 1.2 pF Rz-Cc network.
 set typical [dict create \
-    gin 115e-6 g1 129e-6 cgs 4e-15 gm2 77e-6 gl 6.3e-6 cl 1.08e-12 \
+    gin 115e-6 g1 129e-6 cgs 4e-15 cxl 0.0 gm2 77e-6 gl 6.3e-6 cl 1.08e-12 \
     gx 0.65e-6 cx 55e-15 rz 25e3 cc 1.2e-12 rgen 83e3 cgen 7.6e-12]
 
 response_case model_input.dat $typical input
@@ -115,6 +116,12 @@ load_case model_load.dat 25e-9 1.1e-12
 set fast [dict merge $typical {rz 5e3 cc 0.6e-12}]
 response_case model_fast_input.dat $fast input
 response_case model_fast_line.dat $fast line
+
+# The same with x and the line coupled by 3 fF, and a smaller cgs, which a
+# fit without the coupling would take as negative.
+set coupled [dict merge $typical {cgs 1e-15 cxl 3e-15}]
+response_case model_coupled_input.dat $coupled input
+response_case model_coupled_line.dat $coupled line
 
 # The feedback device's sign swapped: positive feedback.
 set swapped [dict merge $typical {gm2 -77e-6}]

@@ -171,7 +171,11 @@ While designing:
 | `overshoot_mismatch` | ss_cold, ss_hot, ss_fastp_cold and ss_fastp_hot, 20 samples, 3 sigma |
 | `kick_settle_mismatch` | ss_cold, ss_hot, ff_slowp_cold and ff_hot, 20 samples, 3 sigma |
 | `line_supply_mismatch` | ss_cold and ss_fastp_cold, 20 samples, 3 sigma |
-| every other row | every corner and crossing |
+| `supply_current_hs` | tt only, with `hs` high |
+| `output_resistance_mismatch_hs`, `line_impedance_1mhz_mismatch_hs`, `kick_settle_mismatch_hs` | ss_cold, with `hs` high, 20 samples, 3 sigma |
+| `overshoot_mismatch_hs` | ss_cold, ss_fastp_cold and ss_fastp_hot, with `hs` high, 20 samples, 3 sigma |
+| `mode_level_mismatch` | ss_cold, 20 samples of `mode_hs`, 3 sigma |
+| every other row | every corner and crossing, the rows ending in `_hs` with `hs` high |
 
 A tt-only row that misses at another corner is therefore not a failure of `make sim`. `make sim CORNER=ss`, for example, shows `main_typical` missed, because the outputs give 0.70 uA at ss_cold by design, and still exits 0. Pass `--samples 0` to `signoff sim` by hand to run a bench at its nominal point alone.
 
@@ -197,7 +201,7 @@ A tt-only row that misses at another corner is therefore not a failure of `make 
 | `model` | command bench (`model/bench.tcl`): fits the line model to the core at the corner, then prints the model's bandwidth error against the core, and each view's line impedance at 1 kHz and 1 MHz, overshoot and 2 uA kick peak, with the fitted parameters |
 | `block_ssf`, `block_level` | the drawn cells alone, extracted, in their own configurations |
 
-The line exists so that kickback from the peripherals' switched-capacitor loads settles fast, so `ac` and `kick` judge it at those frequencies and time scales as well as at 1 kHz. `ac` writes the impedance from 1 kHz to 1 GHz at 40 points a decade to `zout.dat`. `z_500_khz` is interpolated on log scales, and when the impedance does not pass 500 ohm within the sweep the post script says so and prints no value. In `kick` the load current steps from rest to 2 uA into the line at 2 us, back to rest at 7 us and to 2 uA out of the line at 9 us, with 1 ns edges and a 1 ns step limit, in a transient that starts from the operating point. The peak is the largest deviation from the line's value at the edge. The settling time runs from the edge until the line stays within 0.5 mV of its final value, the mean over the last tenth of the step's window. A line that has not settled by half the window fails the post script rather than give a number. A load that swings from 2 uA in straight to 2 uA out, a 4 uA step, is not a case of the benches. The first independent review measured it at 10.2 mV and 206 to 208 ns at ss_cold and ff_slowp_cold, on the revision before the level feed moved to MB.
+The line exists so that kickback from the peripherals' switched-capacitor loads settles fast, so `ac` and `kick` judge it at those frequencies and time scales as well as at 1 kHz. `ac` writes the impedance from 1 kHz to 1 GHz at 40 points a decade to `zout.dat`. `z_500_khz` is interpolated on log scales, and when the impedance does not pass 500 ohm within the sweep the post script says so and prints no value. In `kick` the load current steps from rest to 2 uA into the line at 0.5 us, back to rest at 2.5 us and to 2 uA out of the line at 3.5 us, with 1 ns edges and a 1 ns step limit, in a transient that starts from the operating point. The peak is the largest deviation from the line's value at the edge. The settling time runs from the edge until the line stays within 0.5 mV of its final value, the mean over the last tenth of the step's window. A line that has not settled by half the window fails the post script rather than give a number. A load that swings from 2 uA in straight to 2 uA out, a 4 uA step, is not a case of the benches. The first independent review measured it at 10.2 mV and 206 to 208 ns at ss_cold and ff_slowp_cold, on the revision before the level feed moved to MB.
 
 `step`, `ac` and `kick` read only nets, such as `v(xdut.xfollower.x)`, and the currents of the bench's own sources, because the core's devices are renumbered once it is extracted. Every bench that starts from an operating point also prints the reference copy (`iref_ua`), so a reference left at zero current shows. Every bench drives `pd` and `hs` through 1 kohm with 1 ns edges, `pd` held low unless the bench is about power-down and `hs` from the deck parameter `hs` (default 0), so a row in high-speed mode is the same bench with `at = {hs = 1}`. Idle and off currents come from a transient. The post-processing scripts (`benches/post_*.tcl`, `benches/measure.tcl`) and the scripts that `make sim` and `make mc` use have their tests in `tests/`, with their inputs in `tests/cases/`.
 
