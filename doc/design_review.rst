@@ -6,8 +6,11 @@ by hand calculation from the kit's model files. A second review of the plan
 and the specification added case R2-1, and a review of the first circuit and
 of revision 2 of the plan added R3-1 to R3-7, and a review of the signed-off
 design and of revision 3 (power-down, start-up) added R4-1 to R4-8. The
-changes we made after that had independent reviews of their own (RV, RW and
-RX below). Each finding keeps
+review of revision 4 (the high-speed mode) added R5-1 to R5-9, of which
+R5-4 to R5-8 concern the mode and are in the table. R5-1 to R5-3 and R5-9
+are not built yet and are listed in ``signoff/pending``. The changes we
+made after the reviews had independent reviews of their own (RV to RY, RZ
+and RH below). Each finding keeps
 its failing case, its severity, the fix or the reason for none, and the test
 or run that covers it.
 
@@ -356,6 +359,60 @@ as schematics. Margins come from the ``margin`` bench on the schematic
        layout yet, so no LVS of it is run.
      - Every bench runs from the one definition.
 
+   * - R5-4
+     - On an edge of ``hs`` M1's current doubles while its gate sits on
+       ``lvf`` behind the 7.4 pF bypass. The line peaks 15 to 25 mV off and
+       is back within 1 mV only after about 1.5 us.
+     - breaks the mode-change budget
+     - Budget as the plan restates it: the line within 1 mV in 2 us, its
+       peak within 30 mV and the outputs within 1 %, with the settling time
+       given to the peripherals' designers in the README. No second M1
+       pair, which would load x (R5-7).
+     - ``mode_hs`` at every corner and crossing in CI (rows
+       ``mode_settle``, ``mode_line_peak``, ``mode_out_peak``,
+       ``mode_level``). With 2 uA on the line and pulses on ``hs`` in
+       ``make modes``.
+     - @R54@
+   * - R5-5
+     - M2 is moderately inverted, so at twice the current g_m2 rises only
+       about 1.5 times and the 1 MHz impedance falls about 2.5 times, to
+       about 420 ohm at the slow cold corners.
+     - misses the mode's purpose
+     - A second M2 switched in with ``hs``, at its drain (C13), so g_m2
+       doubles at constant density and x stays put.
+     - ``ac`` with ``hs`` high at every corner and crossing
+       (``line_impedance_1mhz_hs``, 350 ohm, stretch 250 ohm), and under
+       mismatch at ss_cold.
+     - @R55@
+   * - R5-6
+     - A bypass across part of Rz at x's level gets too little gate drive
+       at ss_cold, and the full Rz in high-speed mode overshoots 8 to 10 %.
+     - breaks overshoot in high-speed mode
+     - The bypassed part sits at ``vss`` and is shorted by an NMOS with
+       full gate drive. Built as x, Rz1, Cc, Rz2, ``vss`` (C12), with Rz2
+       9 of the 24 kohm (C11).
+     - ``step`` and ``ac`` with ``hs`` high at every corner and crossing,
+       ``overshoot_mismatch_hs`` at ss_cold, ss_fastp_cold and
+       ss_fastp_hot.
+     - @R56@
+   * - R5-7
+     - More cascode drains on x would add about 15 fF to x in both modes
+       and break the low-power mismatch rows of overshoot and kick
+       settling.
+     - breaks low-power rows
+     - Nothing added to x but M2b's gate: one half of MB is switched out
+       in its drain. M2 and M2b are drawn as one device.
+     - Every low-power row in CI, extracted.
+     - @R57@
+   * - R5-8
+     - Switching units at their gates would dump charge on ``ibs`` and
+       ``pc``, starve every copy of MB for about 0.45 us and dip the
+       outputs by about 30 %.
+     - breaks the mode-change budget
+     - No gate on ``ibs`` or ``pc`` is switched.
+     - ``mode_hs`` prints the outputs' and the line's peaks at every edge.
+     - @R58@
+
 Changes after the review
 ------------------------
 
@@ -408,6 +465,32 @@ C10. Cc is 1.09 pF (27 um square) in place of 1.15 pF, so that the line
 settles from a 2 uA step out of it about 8 ns sooner at the slow cold
 corners, for about 0.4 points more overshoot (Design failures, Kick
 settling under mismatch at its bound).
+
+C11. The high-speed mode of revision 4 is built as the plan gives it
+(``hs`` filtered like ``pd`` and gated with ``on`` into ``fast``, one half
+of MB switched out in its drain, a second M2, part of Rz bypassed at
+``vss``, a second stack of line diodes), with the choices that follow. The
+bypassed part is 9 of the 24 kohm, set on the overshoot with ``hs`` high
+under mismatch at ss_cold (Design failures, High-speed mode: damping with
+half of Rz bypassed). The line's diodes are two stacks of four 12 um /
+0.5 um devices, one switched in by XSL.
+
+C12. The compensation branch runs x, Rz1, Cc, Rz2, ``vss``, with Cc's
+bottom plate on z, in place of the plan's x, Cc, z, Rz, ``vss``. Drawn in
+the plan's order, the bottom plate's 9.8 fF to the substrate sat across Rz
+(Design failures, Compensation order as drawn).
+
+C13. The second M2 is switched at its drain. At its source it floated in
+low-power mode and the line model's fit failed (Design failures, Second
+feedback device switched at its source). The line model carries the
+capacitance from x to the line.
+
+C14. The ``step``, ``kick`` and ``model`` benches run windows of 1.5 to
+2 us after each edge, in place of 4 to 5 us, to keep CI within its time
+with the rows of the second mode. At ss_cold and ss_fastp_cold the
+overshoot moved by under 0.01 points, and at ss_cold and ff_slowp_cold the
+kick settling by under 0.2 ns, in both modes. The model bench's own
+response runs were not compared across the change.
 
 Independent reviews of the changes
 ----------------------------------
@@ -627,3 +710,79 @@ and RY-1 to RY-5 are that review's findings.
        and at ss_cold the line settles last.
      - None.
      - Corrected.
+
+Reviews of the high-speed mode
+------------------------------
+
+The mode as first built (C11, with the branch in the plan's order and M2b
+switched at its source) was reviewed at commit 3c73f97 by a reviewer who had
+no part in it, on the schematic, with runs of their own. RZ-1 to RZ-7 are
+its findings. C12 and C13 were then reviewed at commit 5a85fbe, with the
+drawn cells extracted, by another reviewer with no part in them, and RH-1
+onwards are that review's findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, result
+   * - RZ-1
+     - ``line_impedance_1mhz_mismatch_hs`` at ss_cold reads 399 ohm at
+       mean plus 3 sigma of 20 samples against 350 ohm (nominal 331 ohm,
+       sigma 21 ohm).
+     - breaks an own row
+     - None found. Three attempts and a sensitivity run put the spread on
+       the reference's MN1, MB's kept half and the sink MSS (Design
+       failures, High-speed mode: line impedance at 1 MHz under mismatch).
+     - The row in CI, listed in ``signoff/pending``. @RZ1@
+   * - RZ-2
+     - ``step`` with ``hs`` high at ss_fastp_cold reads 8.92 % at mean plus
+       3 sigma of 10 samples (nominal 7.62 %), a corner that no row with
+       ``hs`` high ran.
+     - breaks the plan's 8 % target
+     - ``overshoot_mismatch_hs`` runs at ss_fastp_cold and ss_fastp_hot as
+       well. More of Rz in high-speed mode made it worse. C12 took back
+       what the drawn branch had added.
+     - The row in CI. @RZ2@
+   * - RZ-3
+     - With ``hs`` high the M3 units keep 8 mV beyond saturation at
+       ss_cold (24 mV at tt), since they carry twice the current under the
+       same cascode bias.
+     - margin under the plan's 50 mV
+     - None: switching ``pc`` is what R5-8 rules out, and a wider cascode
+       loads x (R5-7). Recorded in ``stack_margin``.
+     - ``margin`` with ``hs`` high at every corner (schematic, commit
+       6b3c43d). Every nominal row with ``hs`` high holds.
+   * - RZ-4
+     - The ``margin`` bench still probed MB by its old name and stopped at
+       every corner.
+     - breaks a bench
+     - It reads MBa and M2b.
+     - ``margin`` at every corner in both modes.
+   * - RZ-5
+     - A wake-up with ``hs`` held high overshoots the line by 6.1 mV at tt
+       and ff_hot, against 0.6 and 1.4 mV in low-power mode and the own
+       5 mV ``wake_line_peak`` row, and the power-down buffer's comment said
+       the switches stay in low-power mode on the way out of power-down.
+     - a transition that misbehaves
+     - The comment now says that ``fast`` rises with ``on``. No fix in the
+       circuit: holding ``fast`` low until the line settles would make the
+       mode change later, a step of up to 30 mV. Listed in
+       ``signoff/pending`` as ``wake_line_peak_hs``.
+     - ``wake`` with ``hs`` high in CI, ``mode_glitch`` with ``hs`` high in
+       ``make modes``: up to 9.4 mV at ff_slowp_cold.
+   * - RZ-6
+     - The README had no ``hs`` in its ports and port order.
+     - minor, docs
+     - Added, with a section on the mode.
+     - None.
+   * - RZ-7
+     - This note had no rows for R5-4 to R5-8.
+     - minor, docs
+     - Added above.
+     - None.
+@RHROWS@

@@ -504,8 +504,9 @@ two equal halves of 23.5 um of rppd the overshoot with ``hs`` high under
 mismatch at ss_cold read 8.10 % at mean plus 3 sigma over 20 fixed-seed
 samples, past the 8 % of ``overshoot_mismatch_hs``, while the 1 MHz
 impedance and the kick settling had room. The damping wants more of Rz left
-in high-speed mode. Trials, each ``signoff sim`` of ``step``, ``ac`` and
-``kick`` with ``hs`` high at ss_cold over the same 20 samples:
+in high-speed mode. Trials on the schematic, with the branch then ordered
+x, Cc, z, Rz, ``vss`` (see Compensation order as drawn, below), each ``signoff sim`` of ``step``,
+``ac`` and ``kick`` with ``hs`` high at ss_cold over the same 20 samples:
 
 1. 19 um kept and 28 um bypassed: 8.63 % at the nominal point and 9.32 % at
    3 sigma, the wrong way.
@@ -598,3 +599,48 @@ The ``margin`` bench probed MB by its old name and stopped with "no such
 device or model name" at every corner once MB became two halves. It now
 reads MB's kept half, MBa, and the second feedback device M2b, whose figure
 means nothing in low-power mode, where its source floats.
+
+Compensation order as drawn
+---------------------------
+
+The plan puts the high-speed bypass at ``vss`` by ordering the compensation
+branch x, Cc, z, Rz, ``vss``, the same as x, Rz, z, Cc, ``vss`` in small
+signal. Drawn that way, Cc's bottom plate carried 9.8 fF to the substrate on
+z, across the whole of Rz, and the extracted overshoot at ss_fastp_cold rose
+to 8.42 % in low-power mode (7.13 % on the schematic, 7.21 % as drawn before
+the mode) and 10.61 % in high-speed mode, past ``overshoot_design`` and
+``overshoot_hs``. Taking that capacitance off z in a copy of the extracted
+netlist gave 7.69 %, and moving it to x 8.28 %. Neither Rz nor Cc buys it
+back in both modes: with 40 um of Rz and Cc at 28 um square the low-power
+figure came to 7.66 %, which leaves ``overshoot_mismatch`` no room, and more
+Cc slows the kick settling past its own mismatch row.
+
+Fix: the branch is x, XRz1, z, Cc, r, XRz2, ``vss``. XRz2 still sits at
+``vss``, so XSR bypasses it with full gate drive, and Cc's bottom plate is on
+z, where its capacitance stands beside Cc. The extracted overshoot at
+ss_fastp_cold reads 7.54 % in low-power mode and 9.07 % in high-speed mode
+(``signoff sim`` of ``step`` on the circuit of commit 5a85fbe). The CI run
+gives the figures at every corner.
+
+Second feedback device switched at its source
+---------------------------------------------
+
+With XM2b switched in at its source, its source floated in low-power mode.
+The line model's fit then took the follower's gate-to-line capacitance as
+-22 fF on the schematic and -54 fF as drawn at ss_fastp_cold, and the
+``model`` bench stopped, while the same circuit without XM2b fitted 7.8 fF.
+Fix: XM2b is switched at its drain by XS2, from the line, and its source is
+on ``vss``. In low-power mode it pulls its own drain to ``vss`` and is off.
+
+Line model without the x-to-line capacitance
+--------------------------------------------
+
+Drawn with XM2b switched at its drain, x and the line couple by 2.8 fF
+(1.8 fF before the mode), and the fit's gate-to-line capacitance came out at
+-0.5 fF at ss_fastp_cold and -1.2 fF at ss_cold. The fit had no term for
+that coupling, so it pulled cgs down to stand in for it. Fix: the model and
+its fit carry a capacitance cxl from x to the line. The fit then reads cgs
+6.0 to 9.8 fF and cxl 2.4 to 3.0 fF at ss_cold, ss_fastp_cold, tt and
+ff_hot, with the bandwidth within 6 % of the core's (``signoff sim`` of
+``model``). The fit's tests gained a case with x and the line coupled by
+3 fF.

@@ -390,13 +390,19 @@ via 2 $sr_r $r_y
 lassign [dict get $rz R2_[expr {$segments - 1}]] z_x z_y
 
 # x down to XRz1's top end
+# On Metal4 straight down from the x bus, so that x runs beside no line
+# track. A Metal3 run beside the line track put 1.2 fF between the two.
 lassign [dict get $rz R1_$rz_low] rz_in y
 if {abs($y - $x_track) < 0.6} {
     error "Rz's top ends at $y um run into the x track at $x_track um"
 }
+if {$rz_in > $well_right - 0.3} {
+    error "XRz1's top end at $rz_in um lies beyond the x bus, which ends at $well_right um"
+}
 rect m2 [expr {$rz_in - 0.2}] [expr {min($y, $x_track) - 0.2}] [expr {$rz_in + 0.2}] [expr {max($y, $x_track) + 0.2}]
-via 2 $rz_in $x_track
-hwire m3 $x_riser $rz_in $x_track 0.3
+stack 2 4 $rz_in $x_track
+vwire m4 $rz_in $x_track $vdd_low 0.3
+via 3 $rz_in $vdd_low
 
 # CC
 # Units side by side, bottom plates on z, each reached from a Metal3 track

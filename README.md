@@ -33,14 +33,18 @@ All blocks are hand-written SPICE subcircuits under `cells/`, on sg13_lv_nmos, s
 | `nb_startup` | Senses the zero-current state on `nc`, the sink cascodes' gate, with a narrow NMOS, pulls the PMOS gates down until the reference runs, then lets go. Its pull-up is opened and its sense node clamped while powered down | 0.07 uA |
 | `nb_mirror` | Wide-swing PMOS diode MD on `ibm`, four cascoded 1 uA outputs of 8 um2 each, and a plain low-overdrive PMOS feed of two units for the level generator, copies of the follower's diode MB | 7 uA |
 | `nb_level` | Two replicas of the follower's M1 and M1C at a fifth of their width on the 2 uA feed, over a stack of four diodes that sets the line, with a 7.4 pF MOS bypass on `lvf`, clamped to `vss` while powered down. A second stack is switched in with `fast`, so the line keeps its level when the feed doubles | (in the feed) |
-| `nb_ssf` | MB diode on `ibs` in two halves, five cascoded M3 units giving 5 uA into x, one more unit biasing the line, the self-cascode follower M1/M1C, the feedback device M2, and Cc (1.09 pF) on x over Rz (24 kohm) to `vss`. In high-speed mode one half of MB is switched out in its drain, so every copy on `ibs` doubles, a second M2 is switched in at its source, and the lower 9 kohm of Rz is bypassed | 7 uA, 14 uA with `hs` high |
+| `nb_ssf` | MB diode on `ibs` in two halves, five cascoded M3 units giving 5 uA into x, one more unit biasing the line, the self-cascode follower M1/M1C, the feedback device M2, and the compensation branch from x: Rz1 (15 kohm), Cc (1.09 pF) and Rz2 (9 kohm) to `vss`. In high-speed mode one half of MB is switched out in its drain, so every copy on `ibs` doubles, a second M2 is switched in at its drain, and Rz2 is bypassed | 7 uA, 14 uA with `hs` high |
 
-We departed from the plan in four places, each kept in `doc/design_review.rst` beside the review's findings with the independent review that followed it.
+We departed from the plan in eight places, each kept in `doc/design_review.rst` beside the review's findings with the independent review that followed it.
 
 - A plain M1 has only about 160 kohm of output resistance at 5 uA in this process, which gave 570 ohm at tt. M1 is a self-cascode: a short lower half under a wide upper half with one gate.
 - One more unit of MB sources about 1 uA into the line, so that M2 idles above M1's current. A 2 uA step out of the line otherwise cut M2's current by 60 % at ss_cold, where the constant-gm reference gives 0.7 uA, and the line took 200 ns to settle.
 - The level generator's feed copies the follower's diode MB at 0.1 V overdrive instead of the mirror's diode MD, so it keeps saturated with `lvf` close to `vdd` and the line holds against the supply. `nb_mirror` takes `ibs` for this.
 - The level generator runs two replicas on 2 uA instead of one on 1 uA. The time constant of its resistance with the bypass, about 1 us at ss_cold on 1 uA, set how long the line took to come within 1 mV after a power-down, and a boost of the feed on wake-up was tried and changed no wake time.
+- The compensation branch runs x, Rz1, Cc, Rz2, `vss`, where the plan's revision 4 has x, Cc, z, Rz, `vss`. Drawn in the plan's order, Cc's bottom plate put about 10 fF across Rz and the overshoot at ss_fastp_cold rose by 1.2 points in low-power mode and 3 points in high-speed mode. Rz2 still sits at `vss`, so its bypass is an NMOS with full gate drive.
+- The bypassed part is 9 of the 24 kohm, not half. The overshoot with `hs` high under mismatch at ss_cold read 8.1 % at 3 sigma with halves.
+- The second M2 is switched at its drain, not at its source. Switched at its source, it floated in low-power mode and the line model's fit failed.
+- The line's diodes are two stacks of four 12 um / 0.5 um devices, one always in and one switched in with `hs`, so the line keeps its level across modes and the two stacks' mismatch sets the step between modes.
 
 `doc/failures.rst` keeps the failures met on the way, with their causes and fixes.
 
@@ -74,6 +78,14 @@ While `pd` is high every current stops. `nb_powerdown` filters `pd` and buffers 
 The footer lifts the NMOS sources by tens of millivolts while powered down, so the long NMOS devices above it see a negative V_GS. With the footer held on, the off current read 33.7 nA at tt and 502 nA at ff_hot against 4.4 nA and 101 nA with it (schematic runs of the `wake` bench on commit 0512e1b). `ng` and `nc` are clamped to `vss` itself. The `lvf` bypass is a thin-oxide MOS capacitor whose gate tunnelling (9 nA at ss_cold to 147 nA at ff_hot) would cost off current and droop 6 to 20 mV per microsecond, so `lvf` is let go to `vss` and charged again on wake-up.
 
 On wake-up `on` rises within nanoseconds, the start-up's sense node rises on its pull-up and the kick pulls `pg` down through a 50 kohm resistor, which holds the kick to about 20 uA at every corner, so the reference comes up without driving the outputs past four times their current. The 2 uA feed charges `lvf` again, and the two replicas settle it with a time constant of about 0.5 us at ss_cold. The `wake` bench holds `pd` high through the supply ramp and releases it at a steady supply, powers down for 20 us, releases again and ends with a 200 ns glitch, all in one transient, and measures the off current over the last 5 us of the power-down. Wake-up is the time from `pd` crossing half of `vdd` until every output stays within 1 % and the line within 1 mV of its running value. The bench also prints how far the outputs and the line overshoot on the way. In the CI run below, wake-up took 2.9 to 4.5 us after 20 us powered down and after power-on, the glitch recovery 2.8 to 4.4 us, and the off current was 5.2 nA at tt and at most 103 nA at ff_hot. On wake-up the outputs peaked at 1.15 to 3.4 times their running current and the line at most 1.5 mV above its value, and pulses of 2 ns and 5 ns on `pd` moved the line by under 0.001 mV. The mode changes that the bench leaves out (glitches of 20 ns and 2 us, slow edges, a release on the ramp, 1 ms at ff_hot) are recorded, with their figures, in the note Power-down and start-up records (`doc/power_down.rst`).
+
+## High-speed mode
+
+While `hs` is high, `nb_ssf` switches out one half of its diode MB in its drain, so the follower's five M3 units, the line bias unit and the level feed all double their current, with no gate on `ibs` or `pc` switched. A second M2 is switched in at its drain, so M2 keeps its current density and x stays where it is, and XSR bypasses Rz2, since the doubled g_m2 wants less of Rz. `nb_level` switches in a second stack of line diodes for the doubled feed, so the line keeps its level. `fast`, which drives every mode switch, comes from `hs` through the same filter as `pd` and a gate with `on`, so pulses under about 20 ns never reach the switches, and the switches sit in their low-power state while the chip is powered down. `fast` rises with `on`, so a wake-up with `hs` high runs in high-speed mode from the start, and the line then overshoots its running value by up to about 9 mV (listed in `signoff/pending`).
+
+@MODETABLE@
+
+An edge of `hs` moves M1's current while its gate sits on `lvf` behind the 7.4 pF bypass, so the line steps and then settles with the level generator. @MODESETTLE@ Peripheral designers should change `hs` while their switched-capacitor loads are idle and allow 1.5 us before they rely on the line within 1 mV. The outputs, whose mirror sees none of the mode's switches, move by under 0.5 %. The note High-speed mode records (`doc/high_speed.rst`) gives the changes that CI leaves out: `hs` changed while the line carries 2 uA, pulses of 20 ns and 2 us on `hs`, and `hs` held high through power-on, glitches on `pd` and a release on the supply ramp.
 
 ## Results
 
@@ -211,7 +223,7 @@ The line exists so that kickback from the peripherals' switched-capacitor loads 
 
 ## Drawn core
 
-`layout/nb_ssf.tcl` and `layout/nb_level.tcl` are short Magic Tcl scripts that place the kit's device generators and wire them by hand, with each device's size in a table at the top. `layout/draw.tcl` holds their shared drawing procedures. In `nb_ssf`, the five M3 units and the line bias unit are split into two fingers each and placed in one mirror-symmetric row (dummy, f, a to e, MBa, MBb, e to a, f, dummy), so MB's two halves, one finger each, share the centroid of the units they copy, with each cascode finger under its unit. MB's switch sits above the row over MBb's drain. M1C is two 10 um fingers that share their drain on x, and M2 and M2b are the two fingers of one device that share the line drain, so the mode adds only M2b's gate to x. Rz is eight straight rppd segments of 5.875 um in series beside the NMOS row, three for the bypassed part and five for the rest, with the tap between them at the top and the bypass switch below it. Cc sits beside the array, its top plate on x and its bottom plate on z. Substrate ties ring the NMOS devices, Rz and Cc, and the PMOS well has its own ring of n+ ties. The power-down switches sit in spare room: the x and line clamps between M1 and M1C under their tracks, and the `ibs` clamp in the well above the mirror row's centre. The ports and the nets x and z are labelled on metal in the top cell.
+`layout/nb_ssf.tcl` and `layout/nb_level.tcl` are short Magic Tcl scripts that place the kit's device generators and wire them by hand, with each device's size in a table at the top. `layout/draw.tcl` holds their shared drawing procedures. In `nb_ssf`, the five M3 units and the line bias unit are split into two fingers each and placed in one mirror-symmetric row (dummy, f, a to e, MBa, MBb, e to a, f, dummy), so MB's two halves, one finger each, share the centroid of the units they copy, with each cascode finger under its unit. MB's switch sits above the row over MBb's drain. M1C is two 10 um fingers that share their drain on x, and M2 and M2b are the two fingers of one device that share their source, so the mode adds only M2b's gate to x. Rz is eight straight rppd segments of 5.875 um beside the NMOS row, three for Rz2, whose top end r meets XSR, and five for Rz1, whose top end meets x. Cc sits beside the array with its bottom plate on z, where its capacitance to the substrate stands beside Cc, and its top plate strapped on TopMetal1 to r. Substrate ties ring the NMOS devices, Rz and Cc, and the PMOS well has its own ring of n+ ties. The power-down switches sit in spare room: the x and line clamps between M1 and M1C under their tracks, and the `ibs` clamp in the well above the mirror row's centre. The ports and the nets x and z are labelled on metal in the top cell.
 
 In `nb_level` the NMOS devices stand in one row beside the MOS bypass: the `lvf` clamp, the two copies of each replica device side by side on a shared gate bar, and the mode switch, with `mu` and `mid` on Metal3 tracks. The two stacks of line diodes sit above them, each one strip of eight 6 um fingers on one gate bar with its columns in the order mid, a, b, c, foot, c, b, a, mid, so that every device of the stack has one finger on each side of the centre. Substrate ties ring the cell. The ports and the nets `mid` and `ml` are labelled on metal in the top cell.
 
