@@ -785,4 +785,48 @@ onwards are that review's findings.
      - minor, docs
      - Added above.
      - None.
-@RHROWS@
+   * - RH-1
+     - With ``hs`` high the extracted overshoot reads 9.07 % at
+       ss_fastp_cold and 9.64 % at ss_fastp_hot, over the plan's 8 % and
+       0.36 points under the specification's 10 % at ss_fastp_hot, against
+       7.75 % on the schematic.
+     - breaks the plan's 8 % target
+     - x reaches Rz1 on Metal4 (RH-2), which takes about 0.1 point off.
+       Nothing more was found in the time: Rz and Cc trade the two modes'
+       rows against each other. ``overshoot_mismatch_hs`` is listed in
+       ``signoff/pending``.
+     - ``overshoot_hs`` and ``overshoot_mismatch_hs`` in CI. @RH1@
+   * - RH-2
+     - x and the line coupled by 2.84 fF as drawn (1.63 fF before), from
+       the x track's Metal3 run to Rz beside the line track. Without that
+       capacitor the overshoot at ss_fastp_cold with ``hs`` high read
+       8.63 % in place of 9.07 %.
+     - part of RH-1
+     - x goes down to Rz1 on Metal4 from the x bus and runs beside no line
+       track: 2.34 fF.
+     - ``signoff extract`` of ``nb_ssf``. ``step`` at ss_fastp_cold and
+       ss_fastp_hot: 7.45 and 6.60 % in low-power mode, 8.99 and 9.57 %
+       with ``hs`` high.
+   * - RH-3
+     - ``overshoot_mismatch`` in low-power mode at ss_fastp_cold projects
+       to about 8.1 % at 3 sigma from a nominal 7.54 %.
+     - risks a row once met (calculation)
+     - RH-2. The 20 samples run in CI.
+     - @RH3@
+   * - RH-4
+     - The README described the branch and M2b before the change.
+     - minor, docs
+     - Corrected.
+     - None.
+   * - RH-5
+     - This note and the README lacked the R5 rows and the departure from
+       the plan's order, and Design failures lacked the record behind it.
+     - minor, docs
+     - Added (C11 to C14, Design failures, Compensation order as drawn).
+     - None.
+   * - RH-6
+     - The note High-speed mode records asks for 1.5 us where its own table
+       reads 1.51 us, and its runs precede C12 and C13.
+     - minor, docs
+     - The note gives 1.6 us and says which circuit its runs are of.
+     - None.

@@ -4,11 +4,15 @@ High-speed mode records
 These runs change ``hs`` in the ways that CI leaves out, at every corner and
 crossing. They are of commit 6b3c43d with ``nb_ssf`` and ``nb_level``
 extracted from their layout, made by ``make modes`` (11.8 minutes on this
-machine), and every bench ran and printed its figures. CI judges ``hs``
+machine), and every bench ran and printed its figures. That circuit still
+had the compensation branch in the plan's order and M2b switched at its
+source (Design review, C12 and C13). They were not run again on the
+circuit as it now stands, whose mode changes without load CI judges at
+every corner in ``mode_hs``. CI judges ``hs``
 raised and lowered with no load on the line (``mode_hs``), the wake-up with
 ``hs`` held high (``wake`` with ``hs = 1``) and every line row in both modes.
 
-The peripherals' designers should allow 1.5 us after an edge of ``hs``
+The peripherals' designers should allow 1.6 us after an edge of ``hs``
 before they rely on the line within 1 mV, and expect the line to move by up
 to 30 mV meanwhile. The step comes from M1's current doubling while its gate
 sits on ``lvf`` behind the 7.4 pF bypass, so it is the same on both edges
