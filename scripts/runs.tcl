@@ -138,8 +138,24 @@ proc runs::rows {paths} {
             set bound [dict get $table corners]
         }
         set unit [expr {[dict exists $table unit] ? [dict get $table unit] : ""}]
+
+        # Settings of a row run at other deck parameters, as in its run
+        # folders' names: at = {hs = 1} gives _hs_1.
+        set suffix ""
+        if {[dict exists $table at]} {
+            set at [dict get $table at]
+            if {![regexp {^\{(.*)\}$} $at -> pairs]} {
+                error "row [dict get $table name]: at is not an inline table: $at"
+            }
+            foreach pair [split $pairs ,] {
+                if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$} $pair -> name value]} {
+                    error "row [dict get $table name]: no name and number in at: $at"
+                }
+                append suffix _${name}_$value
+            }
+        }
         dict set rows [dict get $table name] [dict create limit $limit unit $unit \
-            figure [dict get $table figure] bound $bound samples $samples]
+            figure [dict get $table figure] bound $bound samples $samples suffix $suffix]
     }
     return $rows
 }
@@ -164,7 +180,8 @@ proc runs::values {path rows} {
         if {![is_number $value]} {
             error "$path:$line_number: no number in: $line"
         }
-        if {![regexp {^([a-z][a-z0-9_]*)(?:, 3sigma of ([0-9]+) samples)?$} $where -> corner]} {
+        if {![regexp {^([a-z][a-z0-9_]*)(?: [a-z_][a-z0-9_]*=[-+0-9.eE]+)*(?:, 3sigma of ([0-9]+) samples)?$} \
+                $where -> corner]} {
             error "$path:$line_number: no corner in: $line"
         }
         if {![dict exists $rows $row]} {
@@ -236,11 +253,16 @@ proc runs::view {folder} {
 
 # Run folders behind a row's figure at one corner: the nominal run, or the
 # samples of a mismatch row.
-proc runs::folders {spec bench corner samples} {
-    if {$samples > 0} {
-        set folders [glob -nocomplain -type d [file join $spec $bench ${corner}_sample_*]]
-    } else {
-        set folders [glob -nocomplain -type d [file join $spec $bench $corner]]
+proc runs::folders {spec bench corner samples {suffix ""}} {
+    # signoff run names a folder hs_1, signoff sim hs_1.0
+    set names [lsort -unique [list $corner$suffix [regsub -all {(_[A-Za-z0-9]+_[-+0-9]+)(?=_|$)} $corner$suffix {\1.0}]]]
+    set folders {}
+    foreach name $names {
+        if {$samples > 0} {
+            lappend folders {*}[glob -nocomplain -type d [file join $spec $bench ${name}_sample_*]]
+        } else {
+            lappend folders {*}[glob -nocomplain -type d [file join $spec $bench $name]]
+        }
     }
     if {[llength $folders] == 0} {
         error "no run folder of bench $bench at $corner under $spec"
@@ -254,7 +276,8 @@ proc runs::row_view {spec row info corner} {
         return model
     }
     set views {}
-    foreach folder [folders $spec $bench $corner [dict get $info samples]] {
+    set suffix [expr {[dict exists $info suffix] ? [dict get $info suffix] : ""}]
+    foreach folder [folders $spec $bench $corner [dict get $info samples] $suffix] {
         lappend views [view $folder]
     }
     return [lsort -unique $views]

@@ -171,20 +171,27 @@ proc make_values {spec rows} {
         if {$corners eq ""} {
             set corners $::datasheet_corners
         }
+        # A row at other settings, such as hs = 1, names them after its
+        # corner, as signoff run does ("tt hs=1", folder tt_hs_1).
+        set suffix [dict get $info suffix]
+        set settings [join [lmap {name_ value_} [lrange [split $suffix _] 1 end] {string cat $name_ = $value_}] " "]
+        set at [expr {$settings eq "" ? "" : " $settings"}]
+
         # Written from the last corner back, so no column follows the file.
         foreach corner [lreverse $corners] {
             set value [row_value $index $corner]
             set unit [dict get $info unit]
             if {[dict get $info samples] > 0} {
-                set where "\"$corner, 3sigma of [dict get $info samples] samples\""
+                set where "\"$corner$at, 3sigma of [dict get $info samples] samples\""
                 append text "$name,$where,-$value,$unit,schematic\n$name,$where,$value,$unit,schematic\n"
                 foreach i {1 2} {
-                    write_text [file join $spec $bench ${corner}_sample_$i cells.spice] [cells_text $bench extracted]
+                    write_text [file join $spec $bench $corner${suffix}_sample_$i cells.spice] [cells_text $bench extracted]
                 }
             } else {
-                append text "$name,$corner,$value,$unit,schematic\n"
+                set where [expr {$at eq "" ? $corner : "\"$corner$at\""}]
+                append text "$name,$where,$value,$unit,schematic\n"
                 if {$bench ne "model"} {
-                    write_text [file join $spec $bench $corner cells.spice] [cells_text $bench \
+                    write_text [file join $spec $bench $corner$suffix cells.spice] [cells_text $bench \
                         [expr {$bench eq "span" ? "schematic" : "extracted"}]]
                 }
             }
