@@ -644,3 +644,26 @@ its fit carry a capacitance cxl from x to the line. The fit then reads cgs
 ff_hot, with the bandwidth within 6 % of the core's (``signoff sim`` of
 ``model``). The fit's tests gained a case with x and the line coupled by
 3 fF.
+
+Off current of the mode's filter
+--------------------------------
+
+The ``signoff run`` of the main configuration on commit 965767e read
+``off_current_typical`` at 11.9 nA at tt against its 10 nA, where the
+low-power circuit before the mode read 5.2 nA, and ``off_current`` rose at
+every corner (27.0 nA at ff_cold against 4.6 nA). An operating point of the
+whole circuit powered down, with each block on a supply of its own, put
+7.7 nA at tt and 25.7 nA at ff_cold on the power-down buffer. While ``hs`` is
+low the filter's node ``hlag`` sits at ``vdd``, and with it the gate of the
+filter's NMOS capacitor (9 um2 of thin oxide, 3.9 nA of gate tunnelling at
+tt) and of the trigger's two input devices (0.8 nA each); ``fastb`` at
+``vdd`` held the gate of the ``fast`` driver's NMOS (0.8 nA). Fix: the
+filter's capacitor is a 9 um square MIM capacitor, which does not tunnel,
+and the trigger's NMOS inputs and the driver's NMOS are 0.15 um by 2 um in
+place of 0.3 um by 4 um, the same stack per width with a quarter of the gate
+area. The MIM size was chosen so that the filter still rejects pulses on
+``hs`` of up to 50 ns and passes 60 ns at tt, ss_cold and ff_hot, as before
+(a bench of the power-down buffer alone with 60 fF on ``fast``). The
+powered-down buffer then draws 2.3 nA at tt and 6.8 nA at ff_cold, and
+``signoff sim`` of ``wake`` at tt reads 6.5 nA off with ``hs`` low and 5.8 nA
+with it high.

@@ -28,7 +28,7 @@ All blocks are hand-written SPICE subcircuits under `cells/`, on sg13_lv_nmos, s
 
 | Block | Function | Current at tt |
 |---|---|---|
-| `nb_powerdown` | A glitch filter on `pd` (a slow stage on a MOS capacitor, then a Schmitt trigger) and two inverters. `off` is high and `on` low while powered down, and pulses on `pd` shorter than about 20 ns do not pass. `hs` passes the same filter and a gate with `on`, so `fast` is high only in high-speed mode while the chip runs | leakage only |
+| `nb_powerdown` | A glitch filter on `pd` (a slow stage on a MOS capacitor, then a Schmitt trigger) and two inverters. `off` is high and `on` low while powered down, and pulses on `pd` shorter than about 20 ns do not pass. `hs` passes a filter of the same delay, on a MIM capacitor since `hs` idles low, and a gate with `on`, so `fast` is high only in high-speed mode while the chip runs | leakage only |
 | `nb_reference` | Beta multiplier with its K = 8 NMOS pair weakly inverted and one 70 kohm rppd resistor. The sinks `ibm` and `ibs` and the pair's MN2 are cascoded from a replica of MN1, so the sinks copy MN1 at its own V_DS and the current does not follow the supply. Gives the cascode bias `pc` from a replica of the cascodes. A footer switch under the NMOS sources opens while powered down | 4 uA |
 | `nb_startup` | Senses the zero-current state on `nc`, the sink cascodes' gate, with a narrow NMOS, pulls the PMOS gates down until the reference runs, then lets go. Its pull-up is opened and its sense node clamped while powered down | 0.07 uA |
 | `nb_mirror` | Wide-swing PMOS diode MD on `ibm`, four cascoded 1 uA outputs of 8 um2 each, and a plain low-overdrive PMOS feed of two units for the level generator, copies of the follower's diode MB | 7 uA |
@@ -81,7 +81,7 @@ On wake-up `on` rises within nanoseconds, the start-up's sense node rises on its
 
 ## High-speed mode
 
-While `hs` is high, `nb_ssf` switches out one half of its diode MB in its drain, so the follower's five M3 units, the line bias unit and the level feed all double their current, with no gate on `ibs` or `pc` switched. A second M2 is switched in at its drain, so M2 keeps its current density and x stays where it is, and XSR bypasses Rz2, since the doubled g_m2 wants less of Rz. `nb_level` switches in a second stack of line diodes for the doubled feed, so the line keeps its level. `fast`, which drives every mode switch, comes from `hs` through the same filter as `pd` and a gate with `on`, so pulses under about 20 ns never reach the switches, and the switches sit in their low-power state while the chip is powered down. `fast` rises with `on`, so a wake-up with `hs` high runs in high-speed mode from the start, and the line then overshoots its running value by up to about 9 mV (listed in `signoff/pending`).
+While `hs` is high, `nb_ssf` switches out one half of its diode MB in its drain, so the follower's five M3 units, the line bias unit and the level feed all double their current, with no gate on `ibs` or `pc` switched. A second M2 is switched in at its drain, so M2 keeps its current density and x stays where it is, and XSR bypasses Rz2, since the doubled g_m2 wants less of Rz. `nb_level` switches in a second stack of line diodes for the doubled feed, so the line keeps its level. `fast`, which drives every mode switch, comes from `hs` through a filter like that on `pd` and a gate with `on`, so pulses under about 20 ns never reach the switches, and the switches sit in their low-power state while the chip is powered down. `fast` rises with `on`, so a wake-up with `hs` high runs in high-speed mode from the start, and the line then overshoots its running value by up to about 9 mV (listed in `signoff/pending`).
 
 @MODETABLE@
 
