@@ -22,7 +22,12 @@ Rhs hs_drive hs 1k   ; logic driver
 .param iload=0
 Iload 0 line {iload}
 
-.option method=gear reltol=1e-4
+* rshunt puts 1 pA per volt from every node to ground, which moves no figure
+* here (the line and the outputs carry microamperes). Without it one
+* fixed-seed sample at ss_cold stopped with the time step too small at the
+* falling edge of fast; with it that sample's figures agree within 0.02 us,
+* 0.05 mV and 0.002 % with a run at a 2 ns step limit.
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(hs) v(vdd) v(line) i(Vsupply) i(v.xload.vout1) i(v.xload.vout2) i(v.xload.vout3)
 + i(v.xload.vout4)

@@ -31,16 +31,16 @@ XMN2 off on    vss vss sg13_lv_nmos w=0.3u l=4u
 * The same filter as on pd, so a pulse on hs shorter than about 20 ns does
 * not reach the mode switches. The trigger's stacks are long, so a slow edge
 * on hs costs little current while it passes mid-supply. hs is low most of
-* the time, also through the microcontroller's stop modes, so no NMOS gate
-* larger than a third of a square micron sits at vdd in that state.
+* the time, also through the microcontroller's stop modes, when hlag sits at
+* vdd, so its capacitor is a MIM capacitor and not an NMOS one.
 XMPH hlag   hs     vdd vdd sg13_lv_pmos w=0.3u l=10u ; as on pd
 XMNH hlag   hs     vss vss sg13_lv_nmos w=0.3u l=20u
-XCH  hlag   vss    cap_cmim w=9u l=9u               ; MIM, 0.12 pF, rejects the same pulses as pd's filter; a MOS capacitor here held the full supply across its thin oxide while hs is low, and leaked 3.9 nA at tt, powered down too
+XCH  hlag   vss    cap_cmim w=8u l=8u               ; MIM, 96 fF, rejects the same pulses as pd's filter; a MOS capacitor here held the full supply across its thin oxide while hs is low, and leaked 3.9 nA at tt, powered down too
 XMH1 hp     hlag   vdd vdd sg13_lv_pmos w=0.3u l=2u  ; Schmitt trigger, long stacks
 XMH2 hclean hlag   hp  vdd sg13_lv_pmos w=0.3u l=2u
 XMH3 hp     hclean vss vdd sg13_lv_pmos w=0.3u l=4u  ; weak feedback
-XMH4 hn     hlag   vss vss sg13_lv_nmos w=0.15u l=2u ; as long a stack per width as the PMOS, with a quarter of the gate area, since its gate sits at vdd while hs is low
-XMH5 hclean hlag   hn  vss sg13_lv_nmos w=0.15u l=2u
+XMH4 hn     hlag   vss vss sg13_lv_nmos w=0.3u l=4u
+XMH5 hclean hlag   hn  vss sg13_lv_nmos w=0.3u l=4u
 XMH6 hn     hclean vdd vss sg13_lv_nmos w=0.3u l=4u  ; weak feedback
 
 * MODE GATE
@@ -52,7 +52,7 @@ XMG2 fastb on     vdd vdd sg13_lv_pmos w=0.3u l=1u
 XMG3 fastb hclean gn  vss sg13_lv_nmos w=0.3u l=1u
 XMG4 gn    on     vss vss sg13_lv_nmos w=0.3u l=1u
 XMP3 fast  fastb  vdd vdd sg13_lv_pmos w=0.3u l=2u ; fast high in high-speed mode, drives the mode switches
-XMN3 fast  fastb  vss vss sg13_lv_nmos w=0.15u l=2u ; weak, small gate: fastb sits at vdd while hs is low
+XMN3 fast  fastb  vss vss sg13_lv_nmos w=0.3u l=4u
 
 * WIRE LOADS
 Cw_lag    lag    vss 1f    ; wire load

@@ -657,13 +657,25 @@ whole circuit powered down, with each block on a supply of its own, put
 low the filter's node ``hlag`` sits at ``vdd``, and with it the gate of the
 filter's NMOS capacitor (9 um2 of thin oxide, 3.9 nA of gate tunnelling at
 tt) and of the trigger's two input devices (0.8 nA each); ``fastb`` at
-``vdd`` held the gate of the ``fast`` driver's NMOS (0.8 nA). Fix: the
-filter's capacitor is a 9 um square MIM capacitor, which does not tunnel,
-and the trigger's NMOS inputs and the driver's NMOS are 0.15 um by 2 um in
-place of 0.3 um by 4 um, the same stack per width with a quarter of the gate
-area. The MIM size was chosen so that the filter still rejects pulses on
-``hs`` of up to 50 ns and passes 60 ns at tt, ss_cold and ff_hot, as before
-(a bench of the power-down buffer alone with 60 fF on ``fast``). The
-powered-down buffer then draws 2.3 nA at tt and 6.8 nA at ff_cold, and
-``signoff sim`` of ``wake`` at tt reads 6.5 nA off with ``hs`` low and 5.8 nA
-with it high.
+``vdd`` held the gate of the ``fast`` driver's NMOS (0.8 nA).
+
+A first fix made the capacitor a MIM capacitor and cut the three NMOS gates
+to 0.15 um by 2 um, the same stack per width with a quarter of the gate
+area. The powered-down buffer then drew 2.3 nA at tt and 6.8 nA at ff_cold,
+and ``wake`` at tt read 6.5 nA off. But the ``signoff run`` of that circuit
+(commit 4d5f0ca) lost nine figures: the operating point of ``kick`` at
+ss_cold and of four mismatch samples there failed in ngspice's transient
+fallback, and one sample of ``mode_hs`` stopped with the time step too small
+at an edge of ``fast``. The same runs with the three devices at their old
+size all completed. Fix: the capacitor alone is a MIM capacitor, 8 um
+square, which rejects pulses on ``hs`` of up to 50 ns at tt, ss_cold and
+ff_hot and passes 60 ns at tt and ss_cold and 70 ns at ff_hot, as the NMOS
+capacitor did (a bench of the power-down buffer alone with 60 fF on
+``fast``). ``signoff sim`` of ``wake`` at tt reads 8.0 nA off with ``hs`` low
+and 6.3 nA with it high. Every operating point and transient of ``ac``,
+``step``, ``kick``, ``mode_hs`` and ``op`` at ss_cold, nominal and over the 20
+fixed-seed samples, and of ``ac``, ``step``, ``kick`` and ``span`` at
+ss_fastp_cold then completed but one sample of ``mode_hs``, which again
+stopped at the falling edge of ``fast``. ``mode_hs`` now puts 1 pA per volt
+from every node to ground (``rshunt``); its 30 runs then complete, and the
+failing sample's figures agree with a run at a 2 ns step limit.
