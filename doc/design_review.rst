@@ -756,7 +756,8 @@ onwards are that review's findings.
      - None: switching ``pc`` is what R5-8 rules out, and a wider cascode
        loads x (R5-7). Recorded in ``stack_margin``.
      - ``margin`` with ``hs`` high at every corner (schematic, commit
-       6b3c43d). Every nominal row with ``hs`` high holds.
+       6b3c43d, and again on b5fa089: 8.3 mV). Every nominal row with ``hs``
+       high holds.
    * - RZ-4
      - The ``margin`` bench still probed MB by its old name and stopped at
        every corner.

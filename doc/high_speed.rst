@@ -2,15 +2,12 @@ High-speed mode records
 =======================
 
 These runs change ``hs`` in the ways that CI leaves out, at every corner and
-crossing. They are of commit 6b3c43d with ``nb_ssf`` and ``nb_level``
-extracted from their layout, made by ``make modes`` (11.8 minutes on this
-machine), and every bench ran and printed its figures. That circuit still
-had the compensation branch in the plan's order and M2b switched at its
-source (Design review, C12 and C13). They were not run again on the
-circuit as it now stands, whose mode changes without load CI judges at
-every corner in ``mode_hs``. CI judges ``hs``
-raised and lowered with no load on the line (``mode_hs``), the wake-up with
-``hs`` held high (``wake`` with ``hs = 1``) and every line row in both modes.
+crossing. They are of commit b5fa089 with ``nb_ssf`` and ``nb_level``
+extracted from their layout, made by ``make modes`` on a clean clone with an
+empty HOME (324 s), and every bench ran and printed its figures. CI judges
+``hs`` raised and lowered with no load on the line (``mode_hs``), the
+wake-up with ``hs`` held high (``wake`` with ``hs = 1``) and every line row in
+both modes.
 
 The peripherals' designers should allow 1.6 us after an edge of ``hs``
 before they rely on the line within 1 mV, and expect the line to move by up
@@ -40,54 +37,54 @@ edge of the two.
      - Outputs (%)
      - Level step (mV)
    * - tt
-     - 1.3 / 1.29
-     - 22.5 / 21.7
-     - 0.21
-     - -0.25 / -0.14
+     - 1.32 / 1.32
+     - 22.6 / 21.7
+     - 0.22
+     - -0.26 / -0.15
    * - ss_cold
-     - 1.26 / 1.26
+     - 1.3 / 1.3
      - 16.9 / 15.8
-     - 0.29
-     - -0.39 / -0.32
+     - 0.23
+     - -0.40 / -0.32
    * - ss_hot
-     - 1.47 / 1.47
+     - 1.52 / 1.52
      - 26.3 / 25.3
      - 0.18
-     - -0.51 / -0.37
+     - -0.52 / -0.38
    * - ff_cold
      - 1.15 / 1.15
      - 18.3 / 17.5
-     - 0.28
+     - 0.53
      - +0.15 / +0.22
    * - ff_hot
      - 1.29 / 1.29
      - 28.4 / 27.7
-     - 0.18
-     - -0.20 / -0.07
+     - 0.14
+     - -0.21 / -0.08
    * - ss_fastp_cold
-     - 1.11 / 1.11
+     - 1.14 / 1.13
      - 17.8 / 17
-     - 0.23
+     - 0.19
      - -0.36 / -0.30
    * - ss_fastp_hot
-     - 1.29 / 1.29
+     - 1.32 / 1.32
      - 27.9 / 27.3
-     - 0.15
-     - -0.55 / -0.45
+     - 0.13
+     - -0.57 / -0.46
    * - ff_hot_lowv
-     - 1.32 / 1.32
-     - 28.1 / 27.4
-     - 0.16
-     - -0.06 / +0.07
+     - 1.33 / 1.33
+     - 28.1 / 27.5
+     - 0.12
+     - -0.08 / +0.05
    * - ff_slowp_hot_lowv
-     - 1.51 / 1.51
-     - 26.5 / 25.6
-     - 0.19
-     - -0.01 / +0.14
+     - 1.53 / 1.53
+     - 26.6 / 25.6
+     - 0.14
+     - -0.03 / +0.13
    * - ff_slowp_cold
-     - 1.32 / 1.32
+     - 1.33 / 1.33
      - 17.5 / 16.3
-     - 0.31
+     - 0.29
      - +0.15 / +0.24
 
 Every case holds the budgets that ``mode_hs`` rows set without load: the
@@ -98,8 +95,8 @@ Pulses on hs
 ------------
 
 ``mode_hs_pulse`` gives a 20 ns pulse at 30 us and a 2 us pulse at 45 us.
-The power-down buffer filters ``hs`` as it filters ``pd``, so the 20 ns pulse
-does not reach the switches. Its line figure is the larger move over its two
+The power-down buffer filters ``hs`` with the same delay as ``pd``, so the
+20 ns pulse does not reach the switches. Its line figure is the larger move over its two
 edges, and the outputs move through the chip's coupling from the pin. The
 2 us pulse is a full mode change and back.
 
@@ -113,65 +110,65 @@ edges, and the outputs move through the chip's coupling from the pin. The
      - 2 us: line peak (mV)
      - 2 us: outputs (%)
    * - tt
-     - 0.0012
-     - 0.32
-     - 1.29
-     - 22.3
-     - 0.21
-   * - ss_cold
-     - 0.00066
+     - 0.0021
      - 0.33
-     - 1.26
+     - 1.32
+     - 22.3
+     - 0.19
+   * - ss_cold
+     - 0.0013
+     - 0.34
+     - 1.3
      - 16.6
-     - 0.29
+     - 0.23
    * - ss_hot
      - 0.0014
-     - 0.25
-     - 1.47
-     - 26.1
+     - 0.32
+     - 1.52
+     - 26.2
      - 0.18
    * - ff_cold
-     - 0.0011
-     - 0.57
+     - 0.0028
+     - 0.45
      - 1.15
      - 18.1
-     - 0.26
+     - 0.25
    * - ff_hot
-     - 0.0017
-     - 0.16
+     - 0.0037
+     - 0.14
      - 1.29
      - 28.2
-     - 0.17
+     - 0.14
    * - ss_fastp_cold
-     - 0.00085
-     - 0.27
-     - 1.11
-     - 17.5
-     - 0.23
-   * - ss_fastp_hot
      - 0.0017
-     - 0.21
-     - 1.29
+     - 0.27
+     - 1.14
+     - 17.5
+     - 0.19
+   * - ss_fastp_hot
+     - 0.0019
+     - 0.25
+     - 1.32
      - 27.7
-     - 0.13
-   * - ff_hot_lowv
-     - 0.0014
      - 0.15
-     - 1.32
+   * - ff_hot_lowv
+     - 0.0028
+     - 0.14
+     - 1.33
      - 28
-     - 0.16
+     - 0.12
    * - ff_slowp_hot_lowv
-     - 0.0011
-     - 0.19
-     - 1.51
+     - 0.002
+     - 0.21
+     - 1.53
      - 26.4
-     - 0.19
+     - 0.14
    * - ff_slowp_cold
-     - 0.00082
-     - 0.7
-     - 1.32
+     - 0.002
+     - 0.53
+     - 1.33
      - 17.2
-     - 0.33
+     - 0.29
 
 hs held high from power-on
 --------------------------
@@ -193,7 +190,7 @@ reach the clamps in either mode.
      - Release on the ramp: recovery (us)
      - Glitch: outputs peak (%)
    * - tt
-     - 7.71
+     - 7.72
      - 3.59 (3.59)
      - 5.9 (0.57)
      - 5.42 (5.42)
@@ -209,7 +206,7 @@ reach the clamps in either mode.
      - 3.71 (3.94)
      - 2.1 (0.12)
      - 5.28 (6.53)
-     - 38.6 (38.8)
+     - 38.5 (38.5)
    * - ff_cold
      - 6.07
      - 3.42 (3.42)
@@ -219,27 +216,27 @@ reach the clamps in either mode.
    * - ff_hot
      - 7.77
      - 3.11 (3.16)
-     - 5.6 (1.2)
+     - 5.7 (1.2)
      - 5.13 (5.13)
-     - 47.1 (48)
+     - 47.4 (48)
    * - ss_fastp_cold
-     - 8.12
+     - 8.11
      - 3.54 (3.95)
      - 2.2 (0.036)
      - 5.76 (6.47)
-     - 120 (121)
+     - 120 (120)
    * - ss_fastp_hot
      - 9.33
-     - 3.19 (3.6)
+     - 3.18 (3.6)
      - 1.3 (0.082)
      - 5.21 (6.11)
-     - 21.9 (22.1)
+     - 21.6 (22.2)
    * - ff_hot_lowv
      - 8.25
-     - 2.7 (3.01)
+     - 2.69 (3.01)
      - 1.1 (0.11)
      - 4.77 (5.13)
-     - 13.9 (13.1)
+     - 13.7 (13.1)
    * - ff_slowp_hot_lowv
      - 8.44
      - 3.29 (3.29)

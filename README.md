@@ -85,7 +85,7 @@ While `hs` is high, `nb_ssf` switches out one half of its diode MB in its drain,
 
 @MODETABLE@
 
-An edge of `hs` moves M1's current while its gate sits on `lvf` behind the 7.4 pF bypass, so the line steps and then settles with the level generator. @MODESETTLE@ Peripheral designers should change `hs` while their switched-capacitor loads are idle and allow 1.6 us before they rely on the line within 1 mV. The outputs, whose mirror sees none of the mode's switches, move by under 0.5 %. The note High-speed mode records (`doc/high_speed.rst`) gives the changes that CI leaves out: `hs` changed while the line carries 2 uA, pulses of 20 ns and 2 us on `hs`, and `hs` held high through power-on, glitches on `pd` and a release on the supply ramp.
+An edge of `hs` moves M1's current while its gate sits on `lvf` behind the 7.4 pF bypass, so the line steps and then settles with the level generator. @MODESETTLE@ Peripheral designers should change `hs` while their switched-capacitor loads are idle and allow 1.6 us before they rely on the line within 1 mV. The outputs, whose mirror sees none of the mode's switches, move by under 0.6 %, also with 2 uA on the line and for a 20 ns pulse on `hs`, which the filter keeps from the switches but which couples from the pin. The note High-speed mode records (`doc/high_speed.rst`) gives the changes that CI leaves out: `hs` changed while the line carries 2 uA, pulses of 20 ns and 2 us on `hs`, and `hs` held high through power-on, glitches on `pd` and a release on the supply ramp.
 
 ## Results
 
