@@ -200,14 +200,20 @@ comma         := ,
 space         := $(subst ,, )
 run_missing   = $(if $(wildcard $(RUN)/spec/values.csv),,yes)
 extra_missing = $(filter-out $(wildcard $(EXTRA_BENCHES:%=$(RUN)/spec/%)),$(EXTRA_BENCHES:%=$(RUN)/spec/%))
+# The drawn cells' reports, which the datasheet reads beside the run.
+DRAWN_CELLS   := nb_ssf nb_level
+cells_missing = $(foreach cell,$(DRAWN_CELLS),$(if $(wildcard $(dir $(RUN))$(cell)/report.json),,$(cell)))
 
-datasheet: $(if $(run_missing)$(extra_missing),layout)
+datasheet: $(if $(run_missing)$(extra_missing)$(cells_missing),layout)
+	@if [ -n "$(run_missing)$(cells_missing)" ] && [ "$(RUN)" != build/signoff/nipper_bias ]; then \
+	    echo "error: $(RUN) lacks$(if $(run_missing), spec/values.csv)$(foreach cell,$(cells_missing), ../$(cell)/report.json)" >&2; exit 1; \
+	fi
 	@if [ -n "$(run_missing)" ]; then \
-	    if [ "$(RUN)" != build/signoff/nipper_bias ]; then \
-	        echo "error: $(RUN)/spec/values.csv is missing" >&2; exit 1; \
-	    fi; \
 	    signoff run $(CONFIG) --only spec || exit 1; \
 	fi
+	@for cell in $(cells_missing); do \
+	    signoff run signoff/$$cell.toml || exit 1; \
+	done
 	@rm -rf $(EXTRA); failed=0; \
 	if [ -n "$(extra_missing)" ]; then \
 	    signoff sim $(CONFIG) $(notdir $(extra_missing)) --corner $(subst $(space),$(comma),$(corners)) \

@@ -33,7 +33,12 @@ Xin4  in4 0 output_load
 Vdrive drive 0 PWL(0 0 50u 0 250u {vdd})
 Vout1  out1 drive 0    ; ammeter, positive out of the output
 
-.option method=gear reltol=1e-4
+* rshunt puts 1 pA per volt from every node to ground, against the 1 % of
+* out1's current (at least 7 nA) that the bench resolves. Without it the run
+* at ss_cold stopped with the time step too small on the supply ramp; with
+* it that run reads the same compliance within 0.01 mV as one at a 20 ns
+* step limit.
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(out1) v(out2) v(vdd) i(Vout1) i(Vout2)
 

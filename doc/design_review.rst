@@ -7,8 +7,9 @@ and the specification added case R2-1, and a review of the first circuit and
 of revision 2 of the plan added R3-1 to R3-7, and a review of the signed-off
 design and of revision 3 (power-down, start-up) added R4-1 to R4-8. The
 review of revision 4 (the high-speed mode) added R5-1 to R5-9, of which
-R5-4 to R5-8 concern the mode and are in the table. R5-1 to R5-3 and R5-9
-are not built yet and are listed in ``signoff/pending``. The changes we
+R5-3 to R5-9 are in the table. R5-1 and R5-2, which belong with the
+drawing of the power-down buffer and the wake-up, are not built yet and are
+listed in ``signoff/pending``. The changes we
 made after the reviews had independent reviews of their own (RV to RY, RZ
 and RH below). Each finding keeps
 its failing case, its severity, the fix or the reason for none, and the test
@@ -412,6 +413,26 @@ as schematics. Margins come from the ``margin`` bench on the schematic
      - No gate on ``ibs`` or ``pc`` is switched.
      - ``mode_hs`` prints the outputs' and the line's peaks at every edge.
      - @R58@
+   * - R5-3
+     - ``benches/wake.sp`` explained its 10 ns step limit by a boost latch
+       that was removed.
+     - minor
+     - The comment now says what the limit does: it resolves the wake-up
+       times to 10 ns against their 5 us bound.
+     - Reading.
+   * - R5-9
+     - ``make datasheet`` on a clean clone ran the main configuration and
+       then failed its ``core`` part, since it read the drawn cells'
+       reports, which only CI made.
+     - breaks a user's command
+     - ``make datasheet`` runs ``signoff run`` on ``signoff/nb_ssf.toml`` and
+       ``signoff/nb_level.toml`` when their reports are missing beside the
+       run.
+     - ``make datasheet`` on the clone of the CI run of commit a7ff2c5 with
+       both cells' reports taken away: both configurations ran (SIGNOFF
+       PASS) and the ``core`` part was generated. A ``make datasheet`` with
+       no run at all, which would also run the main configuration, was not
+       repeated.
 
 Changes after the review
 ------------------------

@@ -679,3 +679,7 @@ ss_fastp_cold then completed but one sample of ``mode_hs``, which again
 stopped at the falling edge of ``fast``. ``mode_hs`` now puts 1 pA per volt
 from every node to ground (``rshunt``); its 30 runs then complete, and the
 failing sample's figures agree with a run at a 2 ns step limit.
+The CI run of commit a7ff2c5 then lost ``compliance`` at ss_cold, which
+stopped on the supply ramp with the time step too small at the supply node.
+``compliance`` got the same shunts; that run then completes and reads the
+compliance within 0.01 mV of a run at a 20 ns step limit.

@@ -165,7 +165,7 @@ While designing:
 | `make model CORNER=tt` | compiles `model/nb_line.va` with OpenVAF into `build/model/`, then runs the `model` bench at that corner: fits the line model to the extracted core and prints the model's figures beside the core's |
 | `make fault-model FAULT=cc_four_units CORNER=tt` | the same on a copy of the tree with a planted fault applied, to show how far the fault moves the model |
 | `make record` | the long record: the line model under 300 cycles of switched-capacitor kickback from four peripherals at tt and ss_cold, checked against the extracted core over the first 10 cycles (about 2 minutes) |
-| `make datasheet` | fills the generated parts of `doc/datasheet.rst` and its plots from `RUN` (default `build/signoff/nipper_bias`, made by `signoff run signoff/nipper_bias.toml --only spec` when it is missing), runs `budget` at every corner into `build/datasheet/extra` when the run has none, and fails naming each part it could not fill |
+| `make datasheet` | fills the generated parts of `doc/datasheet.rst` and its plots from `RUN` (default `build/signoff/nipper_bias`, made by `signoff run signoff/nipper_bias.toml --only spec` when it is missing) and the drawn cells' reports beside it (made by `signoff run` of `signoff/nb_ssf.toml` and `signoff/nb_level.toml` when missing), runs `budget` at every corner into `build/datasheet/extra` when the run has none, and fails naming each part it could not fill |
 
 `make sim` is a design command, not the sign-off. Its exit status says whether every bench ran and printed its figures. It fails when ngspice reports an error, when a post script fails or prints no figure, when a bench prints no figure, or when `signoff sim` itself stops. A missed row does not fail it. `scripts/check_runs.tcl` makes this check from the run folders and the lines that `signoff sim` prints for each run, since a run folder keeps no status of its own and the log of a failed ngspice run can still hold figures. `make mc` fails in the same cases.
 
