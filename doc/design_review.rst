@@ -373,7 +373,11 @@ as schematics. Margins come from the ``margin`` bench on the schematic
        ``mode_settle``, ``mode_line_peak``, ``mode_out_peak``,
        ``mode_level``). With 2 uA on the line and pulses on ``hs`` in
        ``make modes``.
-     - @R54@
+     - Met at every corner and crossing in the CI run of 67a2d7d: back within
+       1 mV in 1.14 to 1.53 us, peak 16.5 to 28.1 mV, outputs within 0.34 %,
+       level step -0.53 to 0.18 mV; under mismatch at ss_cold -3 to 2.2 mV.
+       Under load and with pulses: ``make modes`` of b5fa089 (note High-speed
+       mode records), every case within the budget.
    * - R5-5
      - M2 is moderately inverted, so at twice the current g_m2 rises only
        about 1.5 times and the 1 MHz impedance falls about 2.5 times, to
@@ -384,7 +388,9 @@ as schematics. Margins come from the ``margin`` bench on the schematic
      - ``ac`` with ``hs`` high at every corner and crossing
        (``line_impedance_1mhz_hs``, 350 ohm, stretch 250 ohm), and under
        mismatch at ss_cold.
-     - @R55@
+     - ``line_impedance_1mhz_hs`` 175 to 334 ohm in the CI run of 67a2d7d,
+       met; the 250 ohm stretch row missed at 4 of 10 corners. Under mismatch
+       at ss_cold 390 ohm at 3 sigma, missed and listed (RZ-1).
    * - R5-6
      - A bypass across part of Rz at x's level gets too little gate drive
        at ss_cold, and the full Rz in high-speed mode overshoots 8 to 10 %.
@@ -395,7 +401,10 @@ as schematics. Margins come from the ``margin`` bench on the schematic
      - ``step`` and ``ac`` with ``hs`` high at every corner and crossing,
        ``overshoot_mismatch_hs`` at ss_cold, ss_fastp_cold and
        ss_fastp_hot.
-     - @R56@
+     - ``overshoot_hs`` 5.23 to 9.57 % at the nominal point in the CI run of
+       67a2d7d, met against 10 %. ``overshoot_mismatch_hs`` 8.27 % at ss_cold,
+       10.2 % at ss_fastp_cold and 11.1 % at ss_fastp_hot at 3 sigma, missed
+       against 8 % and listed (RZ-2, RH-1).
    * - R5-7
      - More cascode drains on x would add about 15 fF to x in both modes
        and break the low-power mismatch rows of overshoot and kick
@@ -404,7 +413,12 @@ as schematics. Margins come from the ``margin`` bench on the schematic
      - Nothing added to x but M2b's gate: one half of MB is switched out
        in its drain. M2 and M2b are drawn as one device.
      - Every low-power row in CI, extracted.
-     - @R57@
+     - Every low-power row met in the CI run of 67a2d7d, extracted:
+       ``overshoot_mismatch`` 7.95 % at ss_fastp_cold,
+       ``kick_settle_mismatch`` 188.2 ns at ff_slowp_cold.
+       ``off_current_typical`` had read 11.9 nA in the run of 965767e, from
+       the mode's filter in the power-down buffer rather than from x; now 7.9
+       nA (Design failures, Off current of the mode's filter).
    * - R5-8
      - Switching units at their gates would dump charge on ``ibs`` and
        ``pc``, starve every copy of MB for about 0.45 us and dip the
@@ -412,7 +426,8 @@ as schematics. Margins come from the ``margin`` bench on the schematic
      - breaks the mode-change budget
      - No gate on ``ibs`` or ``pc`` is switched.
      - ``mode_hs`` prints the outputs' and the line's peaks at every edge.
-     - @R58@
+     - ``mode_out_peak`` 0.12 to 0.34 % over the corners in the CI run of
+       67a2d7d, met against 1 %.
    * - R5-3
      - ``benches/wake.sp`` explained its 10 ns step limit by a boost latch
        that was removed.
@@ -759,7 +774,8 @@ onwards are that review's findings.
      - None found. Three attempts and a sensitivity run put the spread on
        the reference's MN1, MB's kept half and the sink MSS (Design
        failures, High-speed mode: line impedance at 1 MHz under mismatch).
-     - The row in CI, listed in ``signoff/pending``. @RZ1@
+     - The row in CI, listed in ``signoff/pending``. CI run of 67a2d7d: 390
+       ohm.
    * - RZ-2
      - ``step`` with ``hs`` high at ss_fastp_cold reads 8.92 % at mean plus
        3 sigma of 10 samples (nominal 7.62 %), a corner that no row with
@@ -768,7 +784,8 @@ onwards are that review's findings.
      - ``overshoot_mismatch_hs`` runs at ss_fastp_cold and ss_fastp_hot as
        well. More of Rz in high-speed mode made it worse. C12 took back
        what the drawn branch had added.
-     - The row in CI. @RZ2@
+     - The row in CI. CI run of 67a2d7d: 8.27 % at ss_cold, 10.2 % at
+       ss_fastp_cold, 11.1 % at ss_fastp_hot, missed and listed.
    * - RZ-3
      - With ``hs`` high the M3 units keep 8 mV beyond saturation at
        ss_cold (24 mV at tt), since they carry twice the current under the
@@ -817,7 +834,8 @@ onwards are that review's findings.
        Nothing more was found in the time: Rz and Cc trade the two modes'
        rows against each other. ``overshoot_mismatch_hs`` is listed in
        ``signoff/pending``.
-     - ``overshoot_hs`` and ``overshoot_mismatch_hs`` in CI. @RH1@
+     - ``overshoot_hs`` and ``overshoot_mismatch_hs`` in CI. CI run of
+       67a2d7d: nominal 8.99 and 9.57 %, at 3 sigma 10.2 and 11.1 %.
    * - RH-2
      - x and the line coupled by 2.84 fF as drawn (1.63 fF before), from
        the x track's Metal3 run to Rz beside the line track. Without that
@@ -834,7 +852,7 @@ onwards are that review's findings.
        to about 8.1 % at 3 sigma from a nominal 7.54 %.
      - risks a row once met (calculation)
      - RH-2. The 20 samples run in CI.
-     - @RH3@
+     - CI run of 67a2d7d: 7.95 % at 3 sigma, met.
    * - RH-4
      - The README described the branch and M2b before the change.
      - minor, docs

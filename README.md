@@ -77,65 +77,95 @@ While `pd` is high every current stops. `nb_powerdown` filters `pd` and buffers 
 
 The footer lifts the NMOS sources by tens of millivolts while powered down, so the long NMOS devices above it see a negative V_GS. With the footer held on, the off current read 33.7 nA at tt and 502 nA at ff_hot against 4.4 nA and 101 nA with it (schematic runs of the `wake` bench on commit 0512e1b). `ng` and `nc` are clamped to `vss` itself. The `lvf` bypass is a thin-oxide MOS capacitor whose gate tunnelling (9 nA at ss_cold to 147 nA at ff_hot) would cost off current and droop 6 to 20 mV per microsecond, so `lvf` is let go to `vss` and charged again on wake-up.
 
-On wake-up `on` rises within nanoseconds, the start-up's sense node rises on its pull-up and the kick pulls `pg` down through a 50 kohm resistor, which holds the kick to about 20 uA at every corner, so the reference comes up without driving the outputs past four times their current. The 2 uA feed charges `lvf` again, and the two replicas settle it with a time constant of about 0.5 us at ss_cold. The `wake` bench holds `pd` high through the supply ramp and releases it at a steady supply, powers down for 20 us, releases again and ends with a 200 ns glitch, all in one transient, and measures the off current over the last 5 us of the power-down. Wake-up is the time from `pd` crossing half of `vdd` until every output stays within 1 % and the line within 1 mV of its running value. The bench also prints how far the outputs and the line overshoot on the way. In the CI run below, wake-up took 2.9 to 4.5 us after 20 us powered down and after power-on, the glitch recovery 2.8 to 4.4 us, and the off current was 5.2 nA at tt and at most 103 nA at ff_hot. On wake-up the outputs peaked at 1.15 to 3.4 times their running current and the line at most 1.5 mV above its value, and pulses of 2 ns and 5 ns on `pd` moved the line by under 0.001 mV. The mode changes that the bench leaves out (glitches of 20 ns and 2 us, slow edges, a release on the ramp, 1 ms at ff_hot) are recorded, with their figures, in the note Power-down and start-up records (`doc/power_down.rst`).
+On wake-up `on` rises within nanoseconds, the start-up's sense node rises on its pull-up and the kick pulls `pg` down through a 50 kohm resistor, which holds the kick to about 20 uA at every corner, so the reference comes up without driving the outputs past four times their current. The 2 uA feed charges `lvf` again, and the two replicas settle it with a time constant of about 0.5 us at ss_cold. The `wake` bench holds `pd` high through the supply ramp and releases it at a steady supply, powers down for 20 us, releases again and ends with a 200 ns glitch, all in one transient, and measures the off current over the last 5 us of the power-down. Wake-up is the time from `pd` crossing half of `vdd` until every output stays within 1 % and the line within 1 mV of its running value. The bench also prints how far the outputs and the line overshoot on the way. In the CI run below, wake-up took 2.97 to 4.56 us after 20 us powered down and after power-on, the glitch recovery 2.94 to 4.48 us, and the off current was 7.9 nA at tt and at most 131 nA at ff_hot, against 5.2 nA and 103 nA before the high-speed mode (CI run of commit 6cb69b0): the gates of the mode filter's trigger and of `fast`'s driver sit at `vdd` while `hs` is low and tunnel (Design failures, Off current of the mode's filter). On wake-up the outputs peaked at 1.15 to 3.4 times their running current and the line at most 1.3 mV above its value, and pulses of 2 ns and 5 ns on `pd` moved the line by under 0.0003 mV. The mode changes that the bench leaves out (glitches of 20 ns and 2 us, slow edges, a release on the ramp, 1 ms at ff_hot) are recorded, with their figures, in the note Power-down and start-up records (`doc/power_down.rst`).
 
 ## High-speed mode
 
 While `hs` is high, `nb_ssf` switches out one half of its diode MB in its drain, so the follower's five M3 units, the line bias unit and the level feed all double their current, with no gate on `ibs` or `pc` switched. A second M2 is switched in at its drain, so M2 keeps its current density and x stays where it is, and XSR bypasses Rz2, since the doubled g_m2 wants less of Rz. `nb_level` switches in a second stack of line diodes for the doubled feed, so the line keeps its level. `fast`, which drives every mode switch, comes from `hs` through a filter like that on `pd` and a gate with `on`, so pulses under about 20 ns never reach the switches, and the switches sit in their low-power state while the chip is powered down. `fast` rises with `on`, so a wake-up with `hs` high runs in high-speed mode from the start, and the line then overshoots its running value by up to about 9 mV (listed in `signoff/pending`).
 
-@MODETABLE@
+The two modes side by side over the five corners and five crossings, from the CI run of commit 67a2d7d (the figures of the results table below):
 
-An edge of `hs` moves M1's current while its gate sits on `lvf` behind the 7.4 pF bypass, so the line steps and then settles with the level generator. @MODESETTLE@ Peripheral designers should change `hs` while their switched-capacitor loads are idle and allow 1.6 us before they rely on the line within 1 mV. The outputs, whose mirror sees none of the mode's switches, move by under 0.6 %, also with 2 uA on the line and for a 20 ns pulse on `hs`, which the filter keeps from the switches but which couples from the pin. The note High-speed mode records (`doc/high_speed.rst`) gives the changes that CI leaves out: `hs` changed while the line carries 2 uA, pulses of 20 ns and 2 us on `hs`, and `hs` held high through power-on, glitches on `pd` and a release on the supply ramp.
+| Figure | Low-power (`hs` low) | High-speed (`hs` high) | Bound |
+|---|---|---|---|
+| Supply current at tt | 18.45 uA | 26.09 uA | at most 30 uA in both modes |
+| Line output resistance at 1 kHz | 38.9 to 98.9 ohm | 24.3 to 62.3 ohm | at most 500 ohm |
+| Line impedance at 1 MHz | 517 to 1051 ohm | 175 to 334 ohm | at most 1500 ohm low-power, 350 ohm high-speed (own rows) |
+| Overshoot on a 50 mV step | 4.57 to 7.45 % | 5.23 to 9.57 % | at most 10 % |
+| Peak of the line for a 2 uA load step | 4.6 to 6.09 mV | 2.57 to 3.31 mV | at most 10 mV low-power, 5 mV high-speed (own rows) |
+| Settling within 0.5 mV after a 2 uA load step | 82.4 to 164 ns | 34.3 to 64.7 ns | at most 200 ns low-power, 100 ns high-speed (own rows) |
+| Wake-up after 20 us powered down | 2.97 to 4.56 us | 2.77 to 3.91 us | at most 5 us |
+
+An edge of `hs` moves M1's current while its gate sits on `lvf` behind the 7.4 pF bypass, so the line steps and then settles with the level generator. In the same run `mode_hs` read the line back within 1 mV 1.14 to 1.53 us after an edge, its largest move 16.5 to 28.1 mV, the outputs within 0.34 %, and the settled line with `hs` high -0.53 to 0.18 mV from its level with `hs` low (-3 to 2.2 mV at ss_cold under mismatch, 3 sigma of 20 samples). Peripheral designers should change `hs` while their switched-capacitor loads are idle and allow 1.6 us before they rely on the line within 1 mV. The outputs, whose mirror sees none of the mode's switches, move by under 0.6 %, also with 2 uA on the line and for a 20 ns pulse on `hs`, which the filter keeps from the switches but which couples from the pin. The note High-speed mode records (`doc/high_speed.rst`) gives the changes that CI leaves out: `hs` changed while the line carries 2 uA, pulses of 20 ns and 2 us on `hs`, and `hs` held high through power-on, glitches on `pd` and a release on the supply ramp.
 
 ## Results
 
-Every row at every corner, from the CI run of commit 6cb69b0 on a clean clone with an empty HOME (`signoff run signoff/nipper_bias.toml` inside `.ci/run`), whose last line was SIGNOFF PASS for all three configurations. The table was made from that run's `build/signoff/nipper_bias/spec/values.csv` by `tclsh scripts/results.tcl values.csv signoff/nipper_bias.limits.toml signoff/nipper_bias.toml`, which reads each figure's view from the run folders beside it. Besides the five locked corners, the configuration adds five crossings: slow transistors with fast passives at 1.08 V, cold and hot (`ss_fastp_cold`, `ss_fastp_hot`), fast transistors at 85 C and 1.08 V (`ff_hot_lowv`), and fast transistors with slow passives at 85 C and 1.08 V (`ff_slowp_hot_lowv`) and at -40 C and 1.32 V (`ff_slowp_cold`). The rows from `line_impedance_1mhz` down are our own: the line at the kickback's frequencies and time scales, against the supply, the start-up, power-down and wake-up, the outputs' compliance, and the line under mismatch.
+Every row at every corner, from the CI run of commit 67a2d7d on a clean clone with an empty HOME (`signoff run signoff/nipper_bias.toml` inside `.ci/run`). Its last lines were SIGNOFF OPEN for the main configuration, whose two failed rows are listed in `signoff/pending`, and SIGNOFF PASS for `nb_ssf` and `nb_level`. The table was made from that run's `build/signoff/nipper_bias/spec/values.csv` by `tclsh scripts/results.tcl values.csv signoff/nipper_bias.limits.toml signoff/nipper_bias.toml`, which reads each figure's view from the run folders beside it. Besides the five locked corners, the configuration adds five crossings: slow transistors with fast passives at 1.08 V, cold and hot (`ss_fastp_cold`, `ss_fastp_hot`), fast transistors at 85 C and 1.08 V (`ff_hot_lowv`), and fast transistors with slow passives at 85 C and 1.08 V (`ff_slowp_hot_lowv`) and at -40 C and 1.32 V (`ff_slowp_cold`). The rows from `line_impedance_1mhz` down are our own: the line at the kickback's frequencies and time scales, against the supply, the start-up, power-down and wake-up, the outputs' compliance, and the line under mismatch.
 
 "extracted" means the whole circuit with `nb_ssf` and `nb_level` extracted from their layout and the other four blocks as schematics. signoff says so in its notes ("nb_powerdown, nb_reference, nb_startup, nb_mirror: simulated from the SPICE netlist, with no layout extracted"), while its `values.csv` and its row lines label every figure "schematic". `model_bandwidth` compares the Verilog-A model, fitted at each corner, with that circuit. A mismatch row shows mean minus and plus 3 sigma of its 20 fixed-seed samples (50 at tt for the output mismatch rows). The stretch rows are printed and gate nothing.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_fastp_cold | ss_fastp_hot | ff_hot_lowv | ff_slowp_hot_lowv | ff_slowp_cold | View |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | supply_current | at most 30 | uA | 18.45 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
-| output_resistance | at most 500 | ohm | 64.55 | 43.48 | 84.03 | 43.97 | 86.13 | 38.81 | 75.2 | 86.97 | 97.4 | 49.28 | extracted |
-| bandwidth | at least 5 | MHz | 67.92 | 51.12 | 62.25 | 72.15 | 86.82 | 72.65 | 87.67 | 85.43 | 60.65 | 50.53 | extracted |
-| peaking | at most 1 | dB | 0.3093 | 0.3699 | 0.2729 | 0.3691 | 0.2258 | 0.3996 | 0.3064 | 0.229 | 0.201 | 0.3416 | extracted |
-| overshoot | at most 10 | % | 5.753 | 6.883 | 5.165 | 6.785 | 4.892 | 7.213 | 6.002 | 4.929 | 4.343 | 6.494 | extracted |
-| low_resistance_span | at least 200 | mV | 418 | 481.2 | 422.6 | 414 | 333.1 | 490.3 | 438.2 | 327.9 | 313.9 | 401.5 | extracted |
-| startup | at most 20 | us | 7.723 | 7.93 | 9.267 | 6.068 | 7.764 | 8.04 | 9.33 | 8.246 | 8.429 | 5.735 | extracted |
-| mismatch_12 | at least -5, at most 5 | % | -3.14 to 2.469 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
-| mismatch_23 | at least -5, at most 5 | % | -2.579 to 3.083 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
-| mismatch_34 | at least -5, at most 5 | % | -2.731 to 2.383 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
+| output_resistance | at most 500 | ohm | 65.15 | 43.51 | 85.26 | 44.16 | 87.58 | 38.86 | 76.37 | 88.41 | 98.93 | 49.45 | extracted |
+| bandwidth | at least 5 | MHz | 68.22 | 51.62 | 62.46 | 72.57 | 86.84 | 73.11 | 87.36 | 85.47 | 61.02 | 51 | extracted |
+| peaking | at most 1 | dB | 0.3129 | 0.3709 | 0.2773 | 0.3717 | 0.2375 | 0.4014 | 0.3133 | 0.2408 | 0.2101 | 0.3432 | extracted |
+| overshoot | at most 10 | % | 5.977 | 6.965 | 5.439 | 6.863 | 5.435 | 7.452 | 6.604 | 5.45 | 4.571 | 6.484 | extracted |
+| low_resistance_span | at least 200 | mV | 419.6 | 481.2 | 422.6 | 413.9 | 333.1 | 488.5 | 436.6 | 327.9 | 312.3 | 399.8 | extracted |
+| startup | at most 20 | us | 7.717 | 7.93 | 9.267 | 6.073 | 7.769 | 8.048 | 9.328 | 8.253 | 8.436 | 5.734 | extracted |
+| mismatch_12 | at least -5, at most 5 | % | -2.99 to 2.847 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
+| mismatch_23 | at least -5, at most 5 | % | -2.828 to 2.707 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
+| mismatch_34 | at least -5, at most 5 | % | -3.071 to 3.226 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
 | main_typical | at least 0.9, at most 1.1 | uA | 1.015 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
-| main_corners | at least 0.15, at most 0.55 | V | 0.2984 | 0.3906 | 0.3101 | 0.2909 | 0.2142 | 0.3969 | 0.3205 | 0.2134 | 0.2032 | 0.2842 | extracted |
-| model_bandwidth | at least -15, at most 15 | % | -2.933 | -0.9223 | -3.383 | -2.198 | -5.18 | -2.302 | -5.128 | -4.805 | -2.969 | -0.6975 | model |
+| main_corners | at least 0.15, at most 0.55 | V | 0.303 | 0.3916 | 0.3157 | 0.2941 | 0.2212 | 0.3984 | 0.327 | 0.2204 | 0.2093 | 0.287 | extracted |
+| model_bandwidth | at least -15, at most 15 | % | -3.827 | -1.81 | -4.232 | -3.215 | -5.854 | -3.336 | -5.878 | -5.494 | -3.749 | -1.535 | model |
 | supply_current_stretch | at most 20 (stretch) | uA | 18.45 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
-| output_resistance_stretch | at most 200 (stretch) | ohm | 64.55 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
-| line_impedance_1mhz | at most 1500 | ohm | 722.9 | 1042 | 845 | 635.2 | 518.8 | 632.9 | 515 | 527 | 858.4 | 1050 | extracted |
-| kick_peak | at most 10 | mV | 5.175 | 6.073 | 5.26 | 5.283 | 4.569 | 5.321 | 4.646 | 4.626 | 5.242 | 6.054 | extracted |
-| kick_settle | at most 200 | ns | 112.7 | 161.8 | 130.6 | 99.58 | 82.3 | 99.28 | 81.83 | 83.07 | 132 | 162.5 | extracted |
-| overshoot_design | at most 8 | % | 5.753 | 6.883 | 5.165 | 6.785 | 4.892 | 7.213 | 6.002 | 4.929 | 4.343 | 6.494 | extracted |
-| iout_supply | at least -0.25, at most 0.25 | % | -0.1656 | -0.2224 | -0.2021 | -0.1404 | -0.1645 | -0.2226 | -0.2087 | -0.2122 | -0.2287 | -0.1396 | extracted |
-| line_supply | at least -0.5, at most 0.5 | mV | -0.1595 | -0.3419 | -0.2303 | -0.1203 | -0.1344 | -0.3962 | -0.2598 | -0.1808 | -0.1739 | -0.1127 | extracted |
-| startup_kick | at least 0.45 | V | 0.8801 | 0.9099 | 0.7882 | 0.9669 | 0.7777 | 0.8947 | 0.7737 | 0.6481 | 0.663 | 0.9911 | extracted |
+| output_resistance_stretch | at most 200 (stretch) | ohm | 65.15 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
+| line_impedance_1mhz | at most 1500 | ohm | 724.6 | 1043 | 846.9 | 636.9 | 519.7 | 634 | 516.6 | 527.9 | 859.4 | 1051 | extracted |
+| kick_peak | at most 10 | mV | 5.206 | 6.091 | 5.292 | 5.303 | 4.601 | 5.338 | 4.681 | 4.657 | 5.272 | 6.071 | extracted |
+| kick_settle | at most 200 | ns | 113.6 | 162.9 | 131.5 | 100.4 | 82.77 | 100 | 82.4 | 83.55 | 132.8 | 163.6 | extracted |
+| overshoot_design | at most 8 | % | 5.977 | 6.965 | 5.439 | 6.863 | 5.435 | 7.452 | 6.604 | 5.45 | 4.571 | 6.484 | extracted |
+| iout_supply | at least -0.25, at most 0.25 | % | -0.1656 | -0.2224 | -0.2021 | -0.1404 | -0.1644 | -0.2226 | -0.2087 | -0.2122 | -0.2286 | -0.1396 | extracted |
+| line_supply | at least -0.5, at most 0.5 | mV | -0.1699 | -0.3396 | -0.2447 | -0.1281 | -0.1454 | -0.3882 | -0.2765 | -0.1953 | -0.1873 | -0.1198 | extracted |
+| startup_kick | at least 0.45 | V | 0.8801 | 0.9099 | 0.788 | 0.9658 | 0.7771 | 0.8946 | 0.7736 | 0.6482 | 0.6629 | 0.9902 | extracted |
 | startup_residual | at most 0.13 | uA | 0.06524 | 0.05136 | 0.03419 | 0.1197 | 0.08403 | 0.05136 | 0.03419 | 0.05356 | 0.05369 | 0.1197 | extracted |
-| off_current_typical | at most 10 | nA | 5.18 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
-| off_current | at most 300 | nA | 5.18 | 0.384 | 14.02 | 4.572 | 103.4 | 0.3247 | 14.05 | 94.6 | 94.38 | 4.622 | extracted |
-| wake | at most 5 | us | 3.595 | 4.48 | 3.819 | 3.428 | 3.171 | 3.883 | 3.494 | 2.871 | 3.335 | 3.782 | extracted |
-| wake_first | at most 10 | us | 3.595 | 4.438 | 3.82 | 3.429 | 3.168 | 3.839 | 3.497 | 2.872 | 3.334 | 3.783 | extracted |
-| wake_peak | at most 300 | % | 102.6 | 159 | 39.76 | 200.6 | 49.99 | 130.3 | 22.79 | 15.24 | 31.08 | 238.2 | extracted |
-| wake_line_peak | at most 5 | mV | 0.6485 | 0.02445 | 0.1567 | 1.166 | 1.451 | 0.05084 | 0.108 | 0.1701 | 0.3879 | 0.943 | extracted |
-| spike_line_peak | at most 5 | mV | 0.0002475 | 0.0001593 | 0.0001976 | 0.0002913 | 0.0003449 | 0.0002147 | 0.0002904 | 0.0002819 | 0.0002089 | 0.0002158 | extracted |
-| spike_peak | at most 300 | % | 0.7028 | 2.36 | 0.5334 | 0.991 | 0.4823 | 1.918 | 0.429 | 0.4877 | 0.6038 | 1.217 | extracted |
-| wake_glitch | at most 5 | us | 3.526 | 4.401 | 3.745 | 3.42 | 3.092 | 3.803 | 3.425 | 2.846 | 3.206 | 3.774 | extracted |
+| off_current_typical | at most 10 | nA | 7.901 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
+| off_current | at most 300 | nA | 7.901 | 0.5697 | 14.95 | 13.37 | 131.3 | 0.5695 | 14.9 | 107.8 | 107.5 | 13.26 | extracted |
+| wake | at most 5 | us | 3.596 | 4.561 | 3.928 | 3.429 | 3.204 | 3.953 | 3.592 | 2.969 | 3.337 | 3.783 | extracted |
+| wake_first | at most 10 | us | 3.596 | 4.523 | 3.927 | 3.43 | 3.207 | 3.919 | 3.592 | 2.969 | 3.337 | 3.784 | extracted |
+| wake_peak | at most 300 | % | 102.7 | 159.6 | 39.77 | 201 | 49.95 | 129.6 | 22.59 | 15.18 | 31.12 | 238.2 | extracted |
+| wake_line_peak | at most 5 | mV | 0.5761 | 0.01933 | 0.1265 | 1.091 | 1.338 | 0.04164 | 0.08473 | 0.1417 | 0.3339 | 0.8659 | extracted |
+| spike_line_peak | at most 5 | mV | 0.0002336 | 8.616e-5 | 0.0001861 | 0.0002361 | 0.0003241 | 0.0001489 | 0.0002726 | 0.0002641 | 0.0001935 | 0.0001539 | extracted |
+| spike_peak | at most 300 | % | 0.702 | 2.353 | 0.5331 | 0.9891 | 0.4781 | 1.912 | 0.4287 | 0.4813 | 0.5961 | 1.214 | extracted |
+| wake_glitch | at most 5 | us | 3.529 | 4.476 | 3.851 | 3.421 | 3.119 | 3.871 | 3.519 | 2.944 | 3.207 | 3.774 | extracted |
 | out1_headroom | at most 0.6 | V | 0.2477 | 0.1879 | 0.2813 | 0.208 | 0.3055 | 0.2026 | 0.3047 | 0.3006 | 0.278 | 0.1928 | extracted |
-| output_resistance_mismatch | at most 500 | ohm | not bound | 36.89 to 49.73 | 67.7 to 99.6 | not bound | 66.64 to 104.1 | not bound | not bound | not bound | not bound | not bound | extracted |
-| overshoot_mismatch | at most 8 | % | not bound | 6.198 to 7.553 | 4.967 to 5.382 | not bound | not bound | 6.727 to 7.766 | 5.744 to 6.39 | not bound | not bound | not bound | extracted |
-| line_impedance_1mhz_mismatch | at most 1500 | ohm | not bound | 784.7 to 1293 | 712.3 to 972.5 | not bound | 444.5 to 589.3 | not bound | not bound | not bound | not bound | not bound | extracted |
-| kick_settle_mismatch | at most 200 | ns | not bound | 133.7 to 189.9 | 118.6 to 142.5 | not bound | 75.38 to 89.01 | not bound | not bound | not bound | not bound | 133.9 to 190.9 | extracted |
-| line_level_mismatch | at least 0.15, at most 0.55 | V | not bound | 0.3752 to 0.4057 | 0.296 to 0.3241 | not bound | not bound | not bound | not bound | not bound | not bound | not bound | extracted |
-| line_supply_mismatch | at least -0.5, at most 0.5 | mV | not bound | -0.3731 to -0.3151 | not bound | not bound | not bound | -0.4375 to -0.3608 | not bound | not bound | not bound | not bound | extracted |
+| output_resistance_hs | at most 500 | ohm | 40.15 | 26.65 | 53.7 | 27.57 | 56 | 24.3 | 49.78 | 56.99 | 62.34 | 30.21 | extracted |
+| bandwidth_hs | at least 5 | MHz | 136.8 | 103.6 | 124.2 | 144.9 | 169.6 | 144.2 | 168.8 | 166.3 | 121.8 | 103.6 | extracted |
+| peaking_hs | at most 1 | dB | 0.2764 | 0.3346 | 0.2419 | 0.3376 | 0.2046 | 0.3752 | 0.2924 | 0.208 | 0.17 | 0.3014 | extracted |
+| overshoot_hs | at most 10 | % | 7.077 | 7.406 | 6.561 | 7.829 | 7.814 | 8.99 | 9.572 | 7.653 | 5.234 | 6.443 | extracted |
+| low_resistance_span_hs | at least 200 | mV | 422.5 | 485.8 | 427.2 | 419.1 | 336.9 | 492.8 | 438.7 | 330.1 | 315.5 | 407.2 | extracted |
+| supply_current_hs | at most 30 | uA | 26.09 | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | tt only | extracted |
+| line_impedance_1mhz_hs | at most 350 | ohm | 232.8 | 333.9 | 278.4 | 202.1 | 175.6 | 204.2 | 174.6 | 179.1 | 283.1 | 331.1 | extracted |
+| line_impedance_1mhz_hs_stretch | at most 250 (stretch) | ohm | 232.8 | 333.9 | 278.4 | 202.1 | 175.6 | 204.2 | 174.6 | 179.1 | 283.1 | 331.1 | extracted |
+| kick_peak_hs | at most 5 | mV | 2.879 | 3.312 | 2.939 | 2.901 | 2.574 | 2.954 | 2.635 | 2.607 | 2.911 | 3.264 | extracted |
+| kick_settle_hs | at most 100 | ns | 46.42 | 64.7 | 54.71 | 40.4 | 34.28 | 40.74 | 34.43 | 34.8 | 55.12 | 64.35 | extracted |
+| wake_hs | at most 5 | us | 3.596 | 3.905 | 3.719 | 3.429 | 3.133 | 3.541 | 3.195 | 2.774 | 3.335 | 3.783 | extracted |
+| mode_level | at least -5, at most 5 | mV | -0.216 | -0.3704 | -0.4681 | 0.1728 | -0.1602 | -0.338 | -0.527 | -0.02956 | 0.03013 | 0.1761 | extracted |
+| mode_settle | at most 2 | us | 1.316 | 1.304 | 1.519 | 1.153 | 1.292 | 1.135 | 1.318 | 1.333 | 1.533 | 1.333 | extracted |
+| mode_line_peak | at most 30 | mV | 22.23 | 16.54 | 25.92 | 18 | 28.1 | 17.48 | 27.63 | 27.85 | 26.19 | 17.06 | extracted |
+| mode_out_peak | at most 1 | % | 0.2132 | 0.2374 | 0.344 | 0.2518 | 0.1393 | 0.1913 | 0.1286 | 0.1163 | 0.1331 | 0.289 | extracted |
+| output_resistance_mismatch | at most 500 | ohm | not bound | 38.54 to 48.33 | 73.17 to 97.05 | not bound | 73.29 to 101.6 | not bound | not bound | not bound | not bound | not bound | extracted |
+| overshoot_mismatch | at most 8 | % | not bound | 6.489 to 7.444 | 5.311 to 5.592 | not bound | not bound | 7.046 to 7.953 | 6.101 to 7.226 | not bound | not bound | not bound | extracted |
+| line_impedance_1mhz_mismatch | at most 1500 | ohm | not bound | 822.4 to 1254 | 734.8 to 952.4 | not bound | 456.4 to 580.7 | not bound | not bound | not bound | not bound | not bound | extracted |
+| kick_settle_mismatch | at most 200 | ns | not bound | 138.7 to 186.8 | 121.1 to 141.8 | not bound | 76.67 to 88.95 | not bound | not bound | not bound | not bound | 139.1 to 188.2 | extracted |
+| line_level_mismatch | at least 0.15, at most 0.55 | V | not bound | 0.3726 to 0.406 | 0.298 to 0.3292 | not bound | not bound | not bound | not bound | not bound | not bound | not bound | extracted |
+| line_supply_mismatch | at least -0.5, at most 0.5 | mV | not bound | -0.3745 to -0.2986 | not bound | not bound | not bound | -0.4353 to -0.333 | not bound | not bound | not bound | not bound | extracted |
+| output_resistance_mismatch_hs | at most 500 | ohm | not bound | 23.46 to 29.95 | not bound | not bound | not bound | not bound | not bound | not bound | not bound | not bound | extracted |
+| line_impedance_1mhz_mismatch_hs | at most 350 | ohm | not bound | 281.3 to 390.4 | not bound | not bound | not bound | not bound | not bound | not bound | not bound | not bound | extracted |
+| overshoot_mismatch_hs | at most 8 | % | not bound | 6.535 to 8.271 | not bound | not bound | not bound | 7.731 to 10.23 | 8.294 to 11.06 | not bound | not bound | not bound | extracted |
+| kick_settle_mismatch_hs | at most 100 | ns | not bound | 58.1 to 72.01 | not bound | not bound | not bound | not bound | not bound | not bound | not bound | not bound | extracted |
+| mode_level_mismatch | at least -5, at most 5 | mV | not bound | -2.97 to 2.178 | not bound | not bound | not bound | not bound | not bound | not bound | not bound | not bound | extracted |
 
-No row is open. `signoff/pending` holds the stack devices that keep less than the plan's 50 mV beyond saturation while every row holds, and a `tool:` row for signoff's view tags. The six planted faults of the main configuration and the one of `nb_ssf` all failed their checks in the same run. The two rows with least room are our own mismatch rows at the slow cold corners, `kick_settle_mismatch` (190.9 ns at ff_slowp_cold against 200 ns) and `overshoot_mismatch` (7.77 % at ss_fastp_cold against 8 %), which Cc trades against each other (Design failures, Kick settling under mismatch at its bound). The `wake` row is judged at the nominal point, where ss_cold reads 4.48 us; over 10 fixed-seed mismatch samples outside CI it reads 4.10 to 4.73 us there, and 5.11 us at mean plus 3 sigma, past its 5 us (note Power-down and start-up records). `doc/datasheet.rst` carries the same figures with the benches' other figures, plots and the model against the core, generated by `make datasheet` from this run.
+Two rows are open, both our own rows under mismatch with `hs` high, each listed in `signoff/pending` with its best figure after three recorded attempts (Design failures): `line_impedance_1mhz_mismatch_hs` reads 390 ohm at ss_cold against 350 ohm (nominal 334 ohm), and `overshoot_mismatch_hs` 8.27 % at ss_cold, 10.2 % at ss_fastp_cold and 11.1 % at ss_fastp_hot against 8 %, where the nominal overshoot with `hs` high reads up to 9.57 %, under the specification's 10 %. The stretch row `line_impedance_1mhz_hs_stretch` (250 ohm) is missed at four corners (ss_cold, ss_hot, ff_slowp_hot_lowv and ff_slowp_cold) and gates nothing. `signoff/pending` also holds the stack devices that keep less than the plan's 50 mV beyond saturation while every row holds, the line's overshoot on a wake-up with `hs` high (`wake_line_peak_hs`), two findings of the plan's review that belong with the drawing of the power-down buffer and the wake-up (R5-1 and R5-2), and a `tool:` row for signoff's view tags. The seven planted faults of the main configuration and the one of `nb_ssf` all failed their checks in the same run. In low-power mode the rows with least room are our own mismatch rows at the slow cold corners, `kick_settle_mismatch` (188.2 ns at ff_slowp_cold against 200 ns) and `overshoot_mismatch` (7.95 % at ss_fastp_cold against 8 %), which Cc trades against each other (Design failures, Kick settling under mismatch at its bound). The `wake` row is judged at the nominal point, where ss_cold reads 4.56 us; over 10 fixed-seed mismatch samples outside CI, on an earlier circuit, it read 5.11 us at mean plus 3 sigma there, past its 5 us (note Power-down and start-up records; R5-2 in `signoff/pending`). `doc/datasheet.rst` carries the same figures with the benches' other figures, plots and the model against the core, generated by `make datasheet` from this run.
 
 ## Set-up and use
 
@@ -230,7 +260,7 @@ In `nb_level` the NMOS devices stand in one row beside the MOS bypass: the `lvf`
 ![nb_ssf](doc/nb_ssf.png)
 ![nb_level](doc/nb_level.png)
 
-The pictures are generated by `make layout-png`. In the CI run above signoff measured `nb_ssf` at 1921 um2 and `nb_level` at 1039 um2. Each cell has a configuration of kind analog of its own (`signoff/nb_ssf.toml`, `signoff/nb_level.toml`) with a typical and two extreme corners, where DRC, LVS and C extraction run and one row judges the extracted cell alone (`block_ssf.rout_ohm` at most 500 ohm, `block_level.lvf_v` within its window). In the main configuration both cells are simulated from their layout, with `parasitics = "c"`, and a run without `build/gds/CELL.gds` gives no figure for any row, so it fails. signoff extracts the GDS afresh in every run and keeps no extracted netlist between runs, and CI and `make sim` rebuild the GDS from the scripts first.
+The pictures are generated by `make layout-png`. In the CI run above signoff measured `nb_ssf` at 1921 um2 and `nb_level` at 1108 um2. Each cell has a configuration of kind analog of its own (`signoff/nb_ssf.toml`, `signoff/nb_level.toml`) with a typical and two extreme corners, where DRC, LVS and C extraction run and one row judges the extracted cell alone (`block_ssf.rout_ohm` at most 500 ohm, `block_level.lvf_v` within its window). In the main configuration both cells are simulated from their layout, with `parasitics = "c"`, and a run without `build/gds/CELL.gds` gives no figure for any row, so it fails. signoff extracts the GDS afresh in every run and keeps no extracted netlist between runs, and CI and `make sim` rebuild the GDS from the scripts first.
 
 ## Own rule checks
 
@@ -279,4 +309,4 @@ The power-down and mode pins are driven by filters, inverters and one NAND gate,
 
 ## CI
 
-A whole `.ci/run` took 1192 s on a clean clone with an empty HOME, in the run above, on this 8-core machine. In that run the main configuration's rows took 850 s, most of it the 20-sample mismatch rows of the line, whose step runs at a 0.5 ns limit, and its six planted faults 274 s. Each drawn cell's configuration took under 20 s. CI compiles the line model from source in every run of the `model` bench. The long record (`make record`), the mode changes (`make modes`) and the datasheet (`make datasheet`) are not part of CI.
+A whole `.ci/run` took 1274 s (21.2 minutes) on a clean clone of commit 67a2d7d with an empty HOME, in the run above, on this 8-core machine. In that run the main configuration's rows took 980 s, most of it the 20-sample mismatch rows of the line in both modes, whose step runs at a 0.5 ns limit, and its seven planted faults 216 s. Each drawn cell's configuration took under 10 s. CI compiles the line model from source in every run of the `model` bench. The long record (`make record`), the mode changes (`make modes`) and the datasheet (`make datasheet`) are not part of CI.
