@@ -255,7 +255,7 @@ proc runs::view {folder} {
 # samples of a mismatch row.
 proc runs::folders {spec bench corner samples {suffix ""}} {
     # signoff run names a folder hs_1, signoff sim hs_1.0
-    set names [lsort -unique [list $corner$suffix [regsub -all {(_[A-Za-z0-9]+_[-+0-9]+)(?=_|$)} $corner$suffix {\1.0}]]]
+    set names [lsort -unique [list $corner$suffix $corner[regsub -all {(_[A-Za-z0-9]+_[-+0-9]+)(?=_|$)} $suffix {\1.0}]]]
     set folders {}
     foreach name $names {
         if {$samples > 0} {
@@ -276,8 +276,7 @@ proc runs::row_view {spec row info corner} {
         return model
     }
     set views {}
-    set suffix [expr {[dict exists $info suffix] ? [dict get $info suffix] : ""}]
-    foreach folder [folders $spec $bench $corner [dict get $info samples] $suffix] {
+    foreach folder [folders $spec $bench $corner [dict get $info samples] [dict get $info suffix]] {
         lappend views [view $folder]
     }
     return [lsort -unique $views]
