@@ -83,7 +83,7 @@ On wake-up `on` rises within nanoseconds, the start-up's sense node rises on its
 
 While `hs` is high, `nb_ssf` switches out one half of its diode MB in its drain, so the follower's five M3 units, the line bias unit and the level feed all double their current, with no gate on `ibs` or `pc` switched. A second M2 is switched in at its drain, so M2 keeps its current density and x stays where it is, and XSR bypasses Rz2, since the doubled g_m2 wants less of Rz. `nb_level` switches in a second stack of line diodes for the doubled feed, so the line keeps its level. `fast`, which drives every mode switch, comes from `hs` through a filter like that on `pd` and a gate with `on`, so pulses under about 20 ns never reach the switches, and the switches sit in their low-power state while the chip is powered down. `fast` rises with `on`, so a wake-up with `hs` high runs in high-speed mode from the start, and the line then overshoots its running value by up to about 9 mV (listed in `signoff/pending`).
 
-The two modes side by side over the five corners and five crossings, from the CI run of commit 67a2d7d (the figures of the results table below):
+The two modes side by side over the five corners and five crossings, from the CI runs of commits 67a2d7d and 5b3ab76, whose `values.csv` are identical (the figures of the results table below):
 
 | Figure | Low-power (`hs` low) | High-speed (`hs` high) | Bound |
 |---|---|---|---|
@@ -99,7 +99,7 @@ An edge of `hs` moves M1's current while its gate sits on `lvf` behind the 7.4 p
 
 ## Results
 
-Every row at every corner, from the CI run of commit 67a2d7d on a clean clone with an empty HOME (`signoff run signoff/nipper_bias.toml` inside `.ci/run`). Its last lines were SIGNOFF OPEN for the main configuration, whose two failed rows are listed in `signoff/pending`, and SIGNOFF PASS for `nb_ssf` and `nb_level`. The table was made from that run's `build/signoff/nipper_bias/spec/values.csv` by `tclsh scripts/results.tcl values.csv signoff/nipper_bias.limits.toml signoff/nipper_bias.toml`, which reads each figure's view from the run folders beside it. Besides the five locked corners, the configuration adds five crossings: slow transistors with fast passives at 1.08 V, cold and hot (`ss_fastp_cold`, `ss_fastp_hot`), fast transistors at 85 C and 1.08 V (`ff_hot_lowv`), and fast transistors with slow passives at 85 C and 1.08 V (`ff_slowp_hot_lowv`) and at -40 C and 1.32 V (`ff_slowp_cold`). The rows from `line_impedance_1mhz` down are our own: the line at the kickback's frequencies and time scales, against the supply, the start-up, power-down and wake-up, the outputs' compliance, and the line under mismatch.
+Every row at every corner, from the CI run of commit 67a2d7d on a clean clone with an empty HOME (`signoff run signoff/nipper_bias.toml` inside `.ci/run`). The CI run of commit 5b3ab76, which added these figures to the docs, gave the same `values.csv` line for line and the same last lines. Its last lines were SIGNOFF OPEN for the main configuration, whose two failed rows are listed in `signoff/pending`, and SIGNOFF PASS for `nb_ssf` and `nb_level`. The table was made from that run's `build/signoff/nipper_bias/spec/values.csv` by `tclsh scripts/results.tcl values.csv signoff/nipper_bias.limits.toml signoff/nipper_bias.toml`, which reads each figure's view from the run folders beside it. Besides the five locked corners, the configuration adds five crossings: slow transistors with fast passives at 1.08 V, cold and hot (`ss_fastp_cold`, `ss_fastp_hot`), fast transistors at 85 C and 1.08 V (`ff_hot_lowv`), and fast transistors with slow passives at 85 C and 1.08 V (`ff_slowp_hot_lowv`) and at -40 C and 1.32 V (`ff_slowp_cold`). The rows from `line_impedance_1mhz` down are our own: the line at the kickback's frequencies and time scales, against the supply, the start-up, power-down and wake-up, the outputs' compliance, and the line under mismatch.
 
 "extracted" means the whole circuit with `nb_ssf` and `nb_level` extracted from their layout and the other four blocks as schematics. signoff says so in its notes ("nb_powerdown, nb_reference, nb_startup, nb_mirror: simulated from the SPICE netlist, with no layout extracted"), while its `values.csv` and its row lines label every figure "schematic". `model_bandwidth` compares the Verilog-A model, fitted at each corner, with that circuit. A mismatch row shows mean minus and plus 3 sigma of its 20 fixed-seed samples (50 at tt for the output mismatch rows). The stretch rows are printed and gate nothing.
 
@@ -309,4 +309,4 @@ The power-down and mode pins are driven by filters, inverters and one NAND gate,
 
 ## CI
 
-A whole `.ci/run` took 1274 s (21.2 minutes) on a clean clone of commit 67a2d7d with an empty HOME, in the run above, on this 8-core machine. In that run the main configuration's rows took 980 s, most of it the 20-sample mismatch rows of the line in both modes, whose step runs at a 0.5 ns limit, and its seven planted faults 216 s. Each drawn cell's configuration took under 10 s. CI compiles the line model from source in every run of the `model` bench. The long record (`make record`), the mode changes (`make modes`) and the datasheet (`make datasheet`) are not part of CI.
+A whole `.ci/run` took 1282 s (21.4 minutes) on a clean clone of commit 5b3ab76 with an empty HOME, on this 8-core machine, and 1274 s on commit 67a2d7d. In the run of 5b3ab76 the main configuration's rows took 1001 s, most of it the 20-sample mismatch rows of the line in both modes, whose step runs at a 0.5 ns limit, and its seven planted faults 207 s. Each drawn cell's configuration took under 10 s. CI compiles the line model from source in every run of the `model` bench. The long record (`make record`), the mode changes (`make modes`) and the datasheet (`make datasheet`) are not part of CI.
