@@ -7,7 +7,7 @@
 * any pulse that gets through at least 18 ns long. A clamp pulse of a few
 * nanoseconds resets the reference but not lvf, and the kick then pumps lvf
 * and the line 5 to 50 mV high.
-XMPF lag   pd    vdd vdd sg13_lv_pmos w=0.3u l=10u ; weak, 30 to 80 ns over the corners
+XMPF lag   pd    vdd vdd sg13_lv_pmos w=0.3u l=10u ; weak, so lag moves slowly on XMCF
 XMNF lag   pd    vss vss sg13_lv_nmos w=0.3u l=20u ; balanced with the PMOS
 XMCF vss   lag   vss vss sg13_lv_nmos w=3u l=3u    ; MOS capacitor, about 0.1 pF
 XMS1 sp    lag   vdd vdd sg13_lv_pmos w=1u l=0.3u  ; Schmitt trigger
@@ -28,9 +28,9 @@ XMP2 off on    vdd vdd sg13_lv_pmos w=0.3u l=2u ; off high while powered down, d
 XMN2 off on    vss vss sg13_lv_nmos w=0.3u l=4u
 
 * GLITCH FILTER ON HS
-* The same filter as on pd, so a pulse on hs shorter than about 20 ns does
-* not reach the mode switches. The trigger's stacks are long, so a slow edge
-* on hs costs little current while it passes mid-supply. hs is low most of
+* Built like the filter on pd but slower. A pulse on hs shorter than about
+* 20 ns does not reach the mode switches. The trigger's stacks are long, so
+* a slow edge on hs costs little current at mid-supply. hs is low most of
 * the time, also through the microcontroller's stop modes, when hlag sits at
 * vdd, so its capacitor is a MIM capacitor and not an NMOS one.
 XMPH hlag   hs     vdd vdd sg13_lv_pmos w=0.3u l=10u ; as on pd

@@ -17,9 +17,10 @@ replicates the follower, so the line tracks the follower's own V_GS over
 process and temperature.
 
 Every figure in this datasheet comes from a sign-off run of the whole
-circuit. The follower (``nb_ssf``) and the level generator (``nb_level``)
-are simulated from their extracted layout and the other four blocks as
-schematics. Each table says which run it was generated from, and each
+circuit, but for the line's limits of load under Ports and Operating
+conditions, whose runs are named under Operating conditions. The follower
+(``nb_ssf``) and the level generator (``nb_level``) are simulated from their
+extracted layout and the other four blocks as schematics. Each table says which run it was generated from, and each
 figure is tagged with its view (extracted, schematic or model).
 
 Block diagram
@@ -28,6 +29,7 @@ Block diagram
 ::
 
       pd --> nb_powerdown --> on, off (to every block)
+      hs -->              --> fast (to nb_ssf and nb_level)
 
                nb_startup
                    | nc, pg
@@ -57,7 +59,8 @@ diode. The level generator (``nb_level``) runs two replicas of the follower
 on that 2 uA feed, and its ``lvf`` is clamped while powered down. The
 follower (``nb_ssf``) holds M1 at 5 uA and drives the line. The power-down
 buffer (``nb_powerdown``) turns ``pd`` into ``on`` and ``off``, which drive
-the clamps of every block.
+the clamps of every block, and ``hs`` into ``fast``, which drives the mode
+switches of the follower and the level generator.
 
 Ports
 -----
@@ -80,7 +83,11 @@ The top level is ``nipper_bias`` in ``cells/nipper_bias.sp``.
    * - ``line``
      - output
      - Shared low reference of the peripherals' switched-capacitor loads.
-       Its level at each corner is the row ``main_corners``.
+       Its level at each corner is the row ``main_corners``. The line
+       sources at most the follower's current, which is lowest at ss_cold.
+       It holds within 10 mV up to 3.96 uA drawn out of it at ss_cold and
+       5.83 uA at tt, and 7.66 and 11.3 uA with ``hs`` high. A steady load
+       beyond that pulls the line down.
    * - ``out1`` to ``out4``
      - output
      - 1 uA at typical, sourced into the peripherals' NMOS mirror diodes.
@@ -91,8 +98,14 @@ The top level is ``nipper_bias`` in ``cells/nipper_bias.sp``.
      - input
      - Power-down, CMOS level in the ``vdd`` domain, high = off. The line
        is pulled to ``vss`` while powered down.
+   * - ``hs``
+     - input
+     - High-speed mode, CMOS level in the ``vdd`` domain, high = follower
+       at 10 uA. Ignored while ``pd`` is high, and may change at any time.
+       Tie it to ``vss`` where the mode is not used, because a floating
+       ``hs`` sets the follower's mode.
 
-The port order is ``nipper_bias vdd vss line out1 out2 out3 out4 pd``.
+The port order is ``nipper_bias vdd vss line out1 out2 out3 out4 pd hs``.
 
 Operating conditions
 --------------------
@@ -109,9 +122,24 @@ Operating conditions
      - -40 to 85 C
    * - Line load
      - 1 pF of cap_cmim (25.82 um x 25.82 um) and four gates of the
-       peripherals' input devices (sg13_lv_nmos 4 um / 0.5 um)
+       peripherals' input devices (sg13_lv_nmos 4 um / 0.5 um). The 1 pF
+       is part of the follower's compensation and must be placed on the
+       line. The overshoot stays within the specification's 10 % at every
+       corner in both modes from 1 to 1.5 pF, where it reads up to 9.99 %.
+       With the gates alone it reads 16.8 to 21.6 %, with 2 pF up to
+       12.6 %, and with 0.9 pF 10.8 % at ss_fastp_hot with ``hs`` high.
    * - Output load
      - One NMOS mirror diode per output (sg13_lv_nmos 2 um / 2 um)
+
+The line's limits of load come from runs of commit 1553940 at every corner
+and crossing in both modes, with ``nb_ssf`` and ``nb_level`` extracted, and
+neither run is one of the project's benches. The current that the line
+sources is a DC sweep of a steady current drawn out of the line with the
+loads above. The range of capacitance is the ``step`` bench with the line's
+cap_cmim scaled to 0.5, 0.8, 0.9, 1, 1.1, 1.2, 1.4, 1.5 and 2 pF, or left
+out. Of those runs, 0.9 pF at ss_fastp_cold in low-power mode stopped with
+the time step too small. Only the overshoot was run at other capacitances,
+and every other figure here is at 1 pF.
 
 The benches load the circuit as in ``benches/loads.sp`` and feed it from the
 supply through 1 ohm. We characterise it at the five corners of the
@@ -566,8 +594,9 @@ drives the line, the follower's drain x carries its own capacitance and
 conductance and the Rz-Cc network (Rz to a third node that carries Cc), and
 M2's transconductance sinks from the line. M1's and M2's currents are
 clamped at zero so that the one-sided slewing shows, since the line can
-source no more than M3's current. The input network, the level generator's
-resistance and its bypass, sits ahead of the loop. The parameters are fitted
+source no more than M2's idle current, that of M3 and the line bias unit
+together. The input network, the level generator's resistance and its
+bypass, sits ahead of the loop. The parameters are fitted
 at each corner from the core's responses at that corner, and never typed
 in. The ``model`` bench fits the model to the extracted core at each corner,
 then simulates both with the same load and stimuli. In the run below its

@@ -755,7 +755,8 @@ switched at its source) was reviewed at commit 3c73f97 by a reviewer who had
 no part in it, on the schematic, with runs of their own. RZ-1 to RZ-7 are
 its findings. C12 and C13 were then reviewed at commit 5a85fbe, with the
 drawn cells extracted, by another reviewer with no part in them, and RH-1
-onwards are that review's findings.
+onwards are that review's findings. RD-1 is a review of the documents
+against the circuit at commit 1553940.
 
 .. list-table::
    :header-rows: 1
@@ -869,4 +870,11 @@ onwards are that review's findings.
        reads 1.51 us, and its runs precede C12 and C13.
      - minor, docs
      - The note gives 1.6 us and says which circuit its runs are of.
+     - None.
+   * - RD-1
+     - The filter delays on ``pd`` and ``hs`` were wrong, the datasheet
+       lacked ``hs``, and no document said that the 1 pF compensates the
+       follower or what current the line sources.
+     - minor, docs
+     - Corrected from runs of commit 1553940.
      - None.

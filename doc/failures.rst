@@ -435,9 +435,7 @@ cleared and the peak stays under 3 mV. Fix: the power-down buffer filters
 ``pd`` with a slow first stage (0.3 um / 10 um and 0.3 um / 20 um) on a MOS
 capacitor, followed by a Schmitt trigger. Pulses up to 20 ns never reach
 ``on`` and ``off`` at any corner, and the hysteresis keeps any pulse that
-does get through at least 18 ns long. The buffer adds 31 to 77 ns to each
-edge of ``pd`` (standalone runs of the buffer at ff_hot, ff_hot_lowv,
-ff_cold, tt, ss_hot and ss_cold). The trigger's first feedback devices
+does get through at least 18 ns long. The trigger's first feedback devices
 (0.5 um / 0.3 um) snapped so fast that the solver stopped the ``wake`` run
 at tt with "timestep too small" as ``pd`` rose, and the ``kick`` run at
 ff_cold found no operating point for its transient. With feedback devices
@@ -683,3 +681,17 @@ The CI run of commit a7ff2c5 then lost ``compliance`` at ss_cold, which
 stopped on the supply ramp with the time step too small at the supply node.
 ``compliance`` got the same shunts; that run then completes and reads the
 compliance within 0.01 mV of a run at a 20 ns step limit.
+
+Filter delays in the documents
+------------------------------
+
+The README and the note on short glitches gave the power-down buffer as
+adding 31 to 77 ns to each edge of ``pd``, from standalone runs of the
+buffer at six corners, and said that ``hs`` passes a filter of the same
+delay. Neither holds for the buffer as it stands. A transient of the whole
+circuit of commit 1553940 reads 57 ns for ``on`` to fall at tt and 88 ns for
+it to rise, up to 139 ns for ``off`` to fall at ss_hot, and 56 to 239 ns
+from ``hs`` to ``fast``. No record says which node or edge the old figure
+was read from. The wrong figure moved no row, since the wake-up and
+mode-settling rows are read from the pin. Fix: the README's section
+Power-down gives each edge from that run.

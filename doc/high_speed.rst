@@ -95,8 +95,9 @@ Pulses on hs
 ------------
 
 ``mode_hs_pulse`` gives a 20 ns pulse at 30 us and a 2 us pulse at 45 us.
-The power-down buffer filters ``hs`` with the same delay as ``pd``, so the
-20 ns pulse does not reach the switches. Its line figure is the larger move over its two
+The power-down buffer's filter on ``hs``, which is slower than the one on
+``pd`` (the README's section Power-down gives both delays), keeps the 20 ns
+pulse from the switches. Its line figure is the larger move over its two
 edges, and the outputs move through the chip's coupling from the pin. The
 2 us pulse is a full mode change and back.
 

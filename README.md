@@ -28,7 +28,7 @@ All blocks are hand-written SPICE subcircuits under `cells/`, on sg13_lv_nmos, s
 
 | Block | Function | Current at tt |
 |---|---|---|
-| `nb_powerdown` | A glitch filter on `pd` (a slow stage on a MOS capacitor, then a Schmitt trigger) and two inverters. `off` is high and `on` low while powered down, and pulses on `pd` shorter than about 20 ns do not pass. `hs` passes a filter of the same delay, on a MIM capacitor since `hs` idles low, and a gate with `on`, so `fast` is high only in high-speed mode while the chip runs | leakage only |
+| `nb_powerdown` | A glitch filter on `pd` (a slow stage on a MOS capacitor, then a Schmitt trigger) and two inverters. `off` is high and `on` low while powered down, and pulses on `pd` shorter than about 20 ns do not pass. `hs` passes a slower filter of its own, on a MIM capacitor since `hs` idles low, and a gate with `on`, so `fast` is high only in high-speed mode while the chip runs | leakage only |
 | `nb_reference` | Beta multiplier with its K = 8 NMOS pair weakly inverted and one 70 kohm rppd resistor. The sinks `ibm` and `ibs` and the pair's MN2 are cascoded from a replica of MN1, so the sinks copy MN1 at its own V_DS and the current does not follow the supply. Gives the cascode bias `pc` from a replica of the cascodes. A footer switch under the NMOS sources opens while powered down | 4 uA |
 | `nb_startup` | Senses the zero-current state on `nc`, the sink cascodes' gate, with a narrow NMOS, pulls the PMOS gates down until the reference runs, then lets go. Its pull-up is opened and its sense node clamped while powered down | 0.07 uA |
 | `nb_mirror` | Wide-swing PMOS diode MD on `ibm`, four cascoded 1 uA outputs of 8 um2 each, and a plain low-overdrive PMOS feed of two units for the level generator, copies of the follower's diode MB | 7 uA |
@@ -54,18 +54,33 @@ We departed from the plan in eight places, each kept in `doc/design_review.rst` 
 |---|---|---|
 | `vdd` | supply | 1.08 to 1.32 V |
 | `vss` | ground | ground and substrate |
-| `line` | output | shared low reference, 0.21 to 0.40 V over the corners, for 1 pF plus the peripherals' gates, pulled to `vss` while powered down |
+| `line` | output | shared low reference, 0.21 to 0.40 V over the corners, pulled to `vss` while powered down. The 1 pF of cap_cmim beside the peripherals' gates is part of the follower's compensation and must be placed on the line. The overshoot stays within the specification's 10 % at every corner in both modes from 1 to 1.5 pF, and exceeds it with the gates alone or with 2 pF. The line sources at most the follower's current, which is lowest at ss_cold. It holds within 10 mV up to 3.96 uA drawn out of it at ss_cold and 5.83 uA at tt (7.66 and 11.3 uA with `hs` high), and a steady load beyond that pulls it down |
 | `out1` .. `out4` | output | 1 uA at tt, sourced into the peripherals' NMOS mirror diodes, no current while powered down |
 | `pd` | input | power-down, CMOS level in the `vdd` domain, high = off |
-| `hs` | input | high-speed mode, CMOS level in the `vdd` domain, high = follower at 10 uA; ignored while `pd` is high, and may change at any time |
+| `hs` | input | high-speed mode, CMOS level in the `vdd` domain, high = follower at 10 uA; ignored while `pd` is high, and may change at any time. Tie it to `vss` where the mode is not used, because a floating `hs` sets the follower's mode |
 
 The top level's port order is `nipper_bias vdd vss line out1 out2 out3 out4 pd hs`. While `pd` is high the line is pulled to `vss`.
+
+The line's limits of load come from runs of commit 1553940 at every corner and crossing in both modes that are not benches of the project. The datasheet's section Operating conditions describes them and gives their figures.
 
 The reference is a constant-gm design, so its current follows temperature: the outputs give 0.70 uA at ss_cold and 1.40 uA at ff_hot (`op`). The specification bounds the output current at typical only.
 
 ## Power-down
 
-While `pd` is high every current stops. `nb_powerdown` filters `pd` and buffers it into `on` and `off`, which drive PMOS clamps to `vdd` and NMOS clamps to `vss`. The filter adds 31 to 77 ns to each edge of `pd` and keeps pulses up to 20 ns from the clamps, because a clamp pulse of a few nanoseconds resets the reference but not `lvf`, and the kick then lifts the line 5 to 50 mV for about a microsecond. Any pulse that does pass leaves the Schmitt trigger at least 18 ns long.
+While `pd` is high every current stops. `nb_powerdown` filters `pd` and buffers it into `on` and `off`, which drive PMOS clamps to `vdd` and NMOS clamps to `vss`. The filter keeps pulses up to 20 ns from the clamps, because a clamp pulse of a few nanoseconds resets the reference but not `lvf`, and the kick then lifts the line 5 to 50 mV for about a microsecond. Any pulse that does pass leaves the Schmitt trigger at least 18 ns long.
+
+The buffer delays every edge of `pd` and `hs`. The release of `pd` is slower than its assertion, and the filter on `hs` is slower than the one on `pd`. Most of each delay is in the slow stage and the trigger. `on` and `off` cross 2 to 24 ns after the trigger's output `clean`, and `fast` 5 to 12 ns after its own trigger's. The wake-up and mode-settling figures below are read from the pin, so they include these delays.
+
+| Edge | Output | tt (ns) | Every corner and crossing (ns) |
+|---|---|---|---|
+| `pd` rises | `on` falls | 57 | 39 to 85 |
+| `pd` rises | `off` rises | 69 | 46 to 102 |
+| `pd` falls | `on` rises | 88 | 61 to 131 |
+| `pd` falls | `off` falls | 93 | 65 to 139 |
+| `hs` rises | `fast` rises | 91 | 56 to 146 |
+| `hs` falls | `fast` falls | 151 | 98 to 239 |
+
+Each delay runs from the pin crossing half of `vdd` to the output crossing it, from the running state, with the pins driven through 1 kohm with 1 ns edges as the benches drive them. The figures are from a transient of the whole circuit of commit 1553940 with the datasheet's loads and `nb_ssf` and `nb_level` extracted, which is not one of the project's benches. The slowest corners are ss_hot and ss_fastp_hot, the fastest ff_cold and ff_slowp_cold. In the same run a 20 ns pulse on either pin moved `on`, `off` and `fast` by under 0.2 % of `vdd` at every corner.
 
 | Block | Held while powered down |
 |---|---|
@@ -77,11 +92,11 @@ While `pd` is high every current stops. `nb_powerdown` filters `pd` and buffers 
 
 The footer lifts the NMOS sources by tens of millivolts while powered down, so the long NMOS devices above it see a negative V_GS. With the footer held on, the off current read 33.7 nA at tt and 502 nA at ff_hot against 4.4 nA and 101 nA with it (schematic runs of the `wake` bench on commit 0512e1b). `ng` and `nc` are clamped to `vss` itself. The `lvf` bypass is a thin-oxide MOS capacitor whose gate tunnelling (9 nA at ss_cold to 147 nA at ff_hot) would cost off current and droop 6 to 20 mV per microsecond, so `lvf` is let go to `vss` and charged again on wake-up.
 
-On wake-up `on` rises within nanoseconds, the start-up's sense node rises on its pull-up and the kick pulls `pg` down through a 50 kohm resistor, which holds the kick to about 20 uA at every corner, so the reference comes up without driving the outputs past four times their current. The 2 uA feed charges `lvf` again, and the two replicas settle it with a time constant of about 0.5 us at ss_cold. The `wake` bench holds `pd` high through the supply ramp and releases it at a steady supply, powers down for 20 us, releases again and ends with a 200 ns glitch, all in one transient, and measures the off current over the last 5 us of the power-down. Wake-up is the time from `pd` crossing half of `vdd` until every output stays within 1 % and the line within 1 mV of its running value. The bench also prints how far the outputs and the line overshoot on the way. In the CI run below, wake-up took 2.97 to 4.56 us after 20 us powered down and after power-on, the glitch recovery 2.94 to 4.48 us, and the off current was 7.9 nA at tt and at most 131 nA at ff_hot, against 5.2 nA and 103 nA before the high-speed mode (CI run of commit 6cb69b0): the gates of the mode filter's trigger and of `fast`'s driver sit at `vdd` while `hs` is low and tunnel (Design failures, Off current of the mode's filter). On wake-up the outputs peaked at 1.15 to 3.4 times their running current and the line at most 1.3 mV above its value, and pulses of 2 ns and 5 ns on `pd` moved the line by under 0.0003 mV. The mode changes that the bench leaves out (glitches of 20 ns and 2 us, slow edges, a release on the ramp, 1 ms at ff_hot) are recorded, with their figures, in the note Power-down and start-up records (`doc/power_down.rst`).
+On wake-up, once `on` has risen after the filter's delay, the start-up's sense node rises on its pull-up and the kick pulls `pg` down through a 50 kohm resistor, which holds the kick to about 20 uA at every corner, so the reference comes up without driving the outputs past four times their current. The 2 uA feed charges `lvf` again, and the two replicas settle it with a time constant of about 0.5 us at ss_cold. The `wake` bench holds `pd` high through the supply ramp and releases it at a steady supply, powers down for 20 us, releases again and ends with a 200 ns glitch, all in one transient, and measures the off current over the last 5 us of the power-down. Wake-up is the time from `pd` crossing half of `vdd` until every output stays within 1 % and the line within 1 mV of its running value. The bench also prints how far the outputs and the line overshoot on the way. In the CI run below, wake-up took 2.97 to 4.56 us after 20 us powered down and after power-on, the glitch recovery 2.94 to 4.48 us, and the off current was 7.9 nA at tt and at most 131 nA at ff_hot, against 5.2 nA and 103 nA before the high-speed mode (CI run of commit 6cb69b0): the gates of the mode filter's trigger and of `fast`'s driver sit at `vdd` while `hs` is low and tunnel (Design failures, Off current of the mode's filter). On wake-up the outputs peaked at 1.15 to 3.4 times their running current and the line at most 1.3 mV above its value, and pulses of 2 ns and 5 ns on `pd` moved the line by under 0.0003 mV. The mode changes that the bench leaves out (glitches of 20 ns and 2 us, slow edges, a release on the ramp, 1 ms at ff_hot) are recorded, with their figures, in the note Power-down and start-up records (`doc/power_down.rst`).
 
 ## High-speed mode
 
-While `hs` is high, `nb_ssf` switches out one half of its diode MB in its drain, so the follower's five M3 units, the line bias unit and the level feed all double their current, with no gate on `ibs` or `pc` switched. A second M2 is switched in at its drain, so M2 keeps its current density and x stays where it is, and XSR bypasses Rz2, since the doubled g_m2 wants less of Rz. `nb_level` switches in a second stack of line diodes for the doubled feed, so the line keeps its level. `fast`, which drives every mode switch, comes from `hs` through a filter like that on `pd` and a gate with `on`, so pulses under about 20 ns never reach the switches, and the switches sit in their low-power state while the chip is powered down. `fast` rises with `on`, so a wake-up with `hs` high runs in high-speed mode from the start, and the line then overshoots its running value by up to about 9 mV (listed in `signoff/pending`).
+While `hs` is high, `nb_ssf` switches out one half of its diode MB in its drain, so the follower's five M3 units, the line bias unit and the level feed all double their current, with no gate on `ibs` or `pc` switched. A second M2 is switched in at its drain, so M2 keeps its current density and x stays where it is, and XSR bypasses Rz2, since the doubled g_m2 wants less of Rz. `nb_level` switches in a second stack of line diodes for the doubled feed, so the line keeps its level. `fast`, which drives every mode switch, comes from `hs` through a filter built like that on `pd` but slower (its delays are under Power-down) and a gate with `on`, so pulses under about 20 ns never reach the switches, and the switches sit in their low-power state while the chip is powered down. `fast` rises with `on`, so a wake-up with `hs` high runs in high-speed mode from the start, and the line then overshoots its running value by up to about 9 mV (listed in `signoff/pending`).
 
 The two modes side by side over the five corners and five crossings, from the CI runs of commits 67a2d7d and 5b3ab76, whose `values.csv` are identical (the figures of the results table below):
 
