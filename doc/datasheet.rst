@@ -17,11 +17,11 @@ replicates the follower, so the line tracks the follower's own V_GS over
 process and temperature.
 
 Every figure in this datasheet comes from a sign-off run of the whole
-circuit, but for the line's limits of load under Ports and Operating
-conditions, whose runs are named under Operating conditions. The follower
-(``nb_ssf``) and the level generator (``nb_level``) are simulated from their
-extracted layout and the other four blocks as schematics. Each table says which run it was generated from, and each
-figure is tagged with its view (extracted, schematic or model).
+circuit, but for the line's limits of load, whose runs are named under
+Operating conditions. The follower (``nb_ssf``) and the level generator
+(``nb_level``) are simulated from their extracted layout and the other four
+blocks as schematics. Each table says which run it was generated from, and
+each figure is tagged with its view (extracted, schematic or model).
 
 Block diagram
 -------------
@@ -135,8 +135,8 @@ The line's limits of load come from runs of commit 1553940 at every corner
 and crossing in both modes, with ``nb_ssf`` and ``nb_level`` extracted, and
 neither run is one of the project's benches. The current that the line
 sources is a DC sweep of a steady current drawn out of the line with the
-loads above. The range of capacitance is the ``step`` bench with the line's
-cap_cmim scaled to 0.5, 0.8, 0.9, 1, 1.1, 1.2, 1.4, 1.5 and 2 pF, or left
+loads above. The range of capacitance is a copy of the ``step`` bench's deck
+with the line's cap_cmim scaled to 0.5, 0.8, 0.9, 1, 1.1, 1.2, 1.4, 1.5 and 2 pF, or left
 out. Of those runs, 0.9 pF at ss_fastp_cold in low-power mode stopped with
 the time step too small. Only the overshoot was run at other capacitances,
 and every other figure here is at 1 pF.
@@ -596,9 +596,8 @@ M2's transconductance sinks from the line. M1's and M2's currents are
 clamped at zero so that the one-sided slewing shows, since the line can
 source no more than M2's idle current, that of M3 and the line bias unit
 together. The input network, the level generator's resistance and its
-bypass, sits ahead of the loop. The parameters are fitted
-at each corner from the core's responses at that corner, and never typed
-in. The ``model`` bench fits the model to the extracted core at each corner,
+bypass, sits ahead of the loop. The parameters are fitted at each corner
+from the core's responses at that corner, and never typed in. The ``model`` bench fits the model to the extracted core at each corner,
 then simulates both with the same load and stimuli. In the run below its
 bandwidth, input to line, stays within 5.4 % of the core's at every corner against the 15 % of
 the specification, and the line impedance at 1 kHz and 1 MHz within 1 %.

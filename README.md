@@ -61,7 +61,7 @@ We departed from the plan in eight places, each kept in `doc/design_review.rst` 
 
 The top level's port order is `nipper_bias vdd vss line out1 out2 out3 out4 pd hs`. While `pd` is high the line is pulled to `vss`.
 
-The line's limits of load come from runs of commit 1553940 at every corner and crossing in both modes that are not benches of the project. The datasheet's section Operating conditions describes them and gives their figures.
+The line's limits of load come from runs of commit 1553940, at every corner and crossing in both modes, of decks that are not benches of the project. The datasheet's section Operating conditions describes them and gives their figures.
 
 The reference is a constant-gm design, so its current follows temperature: the outputs give 0.70 uA at ss_cold and 1.40 uA at ff_hot (`op`). The specification bounds the output current at typical only.
 
