@@ -114,7 +114,7 @@ An edge of `hs` moves M1's current while its gate sits on `lvf` behind the 7.4 p
 
 ## Results
 
-Every row at every corner, from the CI run of commit 67a2d7d on a clean clone with an empty HOME (`signoff run signoff/nipper_bias.toml` inside `.ci/run`). The CI run of commit 5b3ab76, which added these figures to the docs, gave the same `values.csv` line for line and the same last lines. Its last lines were SIGNOFF OPEN for the main configuration, whose two failed rows are listed in `signoff/pending`, and SIGNOFF PASS for `nb_ssf` and `nb_level`. The table was made from that run's `build/signoff/nipper_bias/spec/values.csv` by `tclsh scripts/results.tcl values.csv signoff/nipper_bias.limits.toml signoff/nipper_bias.toml`, which reads each figure's view from the run folders beside it. Besides the five locked corners, the configuration adds five crossings: slow transistors with fast passives at 1.08 V, cold and hot (`ss_fastp_cold`, `ss_fastp_hot`), fast transistors at 85 C and 1.08 V (`ff_hot_lowv`), and fast transistors with slow passives at 85 C and 1.08 V (`ff_slowp_hot_lowv`) and at -40 C and 1.32 V (`ff_slowp_cold`). The rows from `line_impedance_1mhz` down are our own: the line at the kickback's frequencies and time scales, against the supply, the start-up, power-down and wake-up, the outputs' compliance, and the line under mismatch.
+Every row at every corner, from the CI run of commit 67a2d7d on a clean clone with an empty HOME (`signoff run signoff/nipper_bias.toml` inside `.ci/run`). The CI runs of commit 5b3ab76, which added these figures to the docs, and of commit d26e73c, twice (once with a copy of the project's shared folder beside the clone, where signoff's lock check passed), gave the same `values.csv` line for line and the same last lines. Its last lines were SIGNOFF OPEN for the main configuration, whose two failed rows are listed in `signoff/pending`, and SIGNOFF PASS for `nb_ssf` and `nb_level`. The table was made from that run's `build/signoff/nipper_bias/spec/values.csv` by `tclsh scripts/results.tcl values.csv signoff/nipper_bias.limits.toml signoff/nipper_bias.toml`, which reads each figure's view from the run folders beside it. Besides the five locked corners, the configuration adds five crossings: slow transistors with fast passives at 1.08 V, cold and hot (`ss_fastp_cold`, `ss_fastp_hot`), fast transistors at 85 C and 1.08 V (`ff_hot_lowv`), and fast transistors with slow passives at 85 C and 1.08 V (`ff_slowp_hot_lowv`) and at -40 C and 1.32 V (`ff_slowp_cold`). The rows from `line_impedance_1mhz` down are our own: the line at the kickback's frequencies and time scales, against the supply, the start-up, power-down and wake-up, the outputs' compliance, and the line under mismatch.
 
 "extracted" means the whole circuit with `nb_ssf` and `nb_level` extracted from their layout and the other four blocks as schematics. signoff says so in its notes ("nb_powerdown, nb_reference, nb_startup, nb_mirror: simulated from the SPICE netlist, with no layout extracted"), while its `values.csv` and its row lines label every figure "schematic". `model_bandwidth` compares the Verilog-A model, fitted at each corner, with that circuit. A mismatch row shows mean minus and plus 3 sigma of its 20 fixed-seed samples (50 at tt for the output mismatch rows). The stretch rows are printed and gate nothing.
 
@@ -324,4 +324,4 @@ The power-down and mode pins are driven by filters, inverters and one NAND gate,
 
 ## CI
 
-A whole `.ci/run` took 1282 s (21.4 minutes) on a clean clone of commit 5b3ab76 with an empty HOME, on this 8-core machine, and 1274 s on commit 67a2d7d. In the run of 5b3ab76 the main configuration's rows took 1001 s, most of it the 20-sample mismatch rows of the line in both modes, whose step runs at a 0.5 ns limit, and its seven planted faults 207 s. Each drawn cell's configuration took under 10 s. CI compiles the line model from source in every run of the `model` bench. The long record (`make record`), the mode changes (`make modes`) and the datasheet (`make datasheet`) are not part of CI.
+A whole `.ci/run` took 1282 s (21.4 minutes) on a clean clone of commit 5b3ab76 with an empty HOME, on this 8-core machine, and 1274 s on commit 67a2d7d. On commit d26e73c, which changed no simulation, it took 1854 s and 1930 s (the main configuration's rows 1465 s and 1527 s, its faults 297 s and 306 s), past our aim of 30 minutes; no cause was found. In the run of 5b3ab76 the main configuration's rows took 1001 s, most of it the 20-sample mismatch rows of the line in both modes, whose step runs at a 0.5 ns limit, and its seven planted faults 207 s. Each drawn cell's configuration took under 10 s. CI compiles the line model from source in every run of the `model` bench. The long record (`make record`), the mode changes (`make modes`) and the datasheet (`make datasheet`) are not part of CI.
